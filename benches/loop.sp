@@ -1,9 +1,10 @@
 loop: each transimpedance loop broken (Middlebrook double injection), Cf in place
-* The stage under test is assembled from its leaf cells as amp_core assembles them, with a
-* zero-volt probe between each TIA's input (gate side, dp/dn) and its feedback end
-* (fbp/fbn), and a current injector at the feedback end. A driver stage before it sets its
-* input common mode, 1 pF and a load stage sit on each output. Trim codes at mid scale
-* from tie cells, comparator clocks parked low.
+* The stage under test is amp's blocks with amp_core's feedback ends (fbp, fbn) left open by
+* amp's strap: a zero-volt probe joins each TIA input (gate side, dp/dn) to its feedback end,
+* and a current injector sits at the feedback end. The loop is broken in the core itself, so
+* the same deck measures the drawn core once it is extracted (design review, R8). A driver
+* stage before it sets its input common mode, 1 pF and a load stage sit on each output. Trim
+* codes at mid scale from tie cells, comparator clocks parked low.
 *   voltage injection: Tv = -v(f)/v(g);  current injection: Ti = i(into Rf)/i(into gate side)
 *   T = (Tv Ti - 1)/(Tv + Ti + 2)  (loop gain; positive at low frequency)
 * Figures, each side: pm_deg (180 + phase of T where |T| = 1), peak_db (the side's
@@ -22,13 +23,12 @@ xlo lo vdd 0 sg13g2_tielo
 xhi hi vdd 0 sg13g2_tiehi
 c1p o1p 0 1p
 c1n o1n 0 1p
-* stage under test, from its leaf cells
+* stage under test: amp's blocks with the core's feedback ends (fbp, fbn) as bench nodes
 xbias vdd 0 nbias pbias nref cgm_bias
-xpair vdd 0 o1p o1n dp dn nbias gm_pair
-xtiap vdd 0 dp fbp outp pbias nref tia
-xtian vdd 0 dn fbn outn pbias nref tia
+xcore vdd 0 o1p o1n outp outn dp dn fbp fbn nbias pbias nref amp_core
 xdac vdd 0 dp dn lo lo lo lo lo hi nref trim_dac
 xcmp vdd 0 outp outn lo dec2 dec2b strongarm
+xrep vdd 0 vcm2 nbias pbias nref vcm_replica
 vip dp fbp dc 0 ac 0
 iip 0 fbp dc 0 ac 0
 vin dn fbn dc 0 ac 0

@@ -7,7 +7,8 @@
 *   b0..b5  : trim code from the SAR (b5 the MSB)
 .subckt amp vdd vss inp inn outp outn vcm cmp_clk dec b0 b1 b2 b3 b4 b5
 xbias vdd vss nbias pbias nref cgm_bias
-xcore vdd vss inp inn outp outn dp dn nbias pbias nref amp_core
+* the core's feedback ends strapped to the TIA inputs (the loop bench breaks them instead)
+xcore vdd vss inp inn outp outn dp dn dp dn nbias pbias nref amp_core
 xdac vdd vss dp dn b0 b1 b2 b3 b4 b5 nref trim_dac
 xcmp vdd vss outp outn cmp_clk dec decb strongarm
 xrep vdd vss vcm nbias pbias nref vcm_replica
