@@ -26,9 +26,21 @@ xmb in pbias vdd vdd sg13_lv_pmos w=320u l=1u ng=160
 * DAC's ~28 uA a side and the pair's excess over the bleed the step puts out near 0.72 V,
 * inside the next pair's window
 xms in nref vss vss sg13_lv_nmos w=20u l=2u ng=10
-* feedback resistor: rppd 2u x 26u ~3.4 kOhm; gain = gm_pair (Rf - 1/gm) T/(1+T) ~10 V/V
-* with gm_pair ~3.6 mS and T ~6.5 in place (20.1 dB a stage at tt)
-xrf out fb vss rppd w=2u l=26u b=0
+* feedback resistor Rf: 12 of Rb's rppd unit (1u x 10u), three parallel strings of four,
+* 4/3 unit = 8/3 Rb ~3.47 kOhm, so Rf/Rb is a count of units and the units' end resistance
+* is the same share of both (design review R7); gain = gm_pair (Rf - 1/gm) T/(1+T) ~10 V/V
+xrf1a out  rf1a vss rppd w=1u l=10u b=0
+xrf1b rf1a rf1b vss rppd w=1u l=10u b=0
+xrf1c rf1b rf1c vss rppd w=1u l=10u b=0
+xrf1d rf1c fb   vss rppd w=1u l=10u b=0
+xrf2a out  rf2a vss rppd w=1u l=10u b=0
+xrf2b rf2a rf2b vss rppd w=1u l=10u b=0
+xrf2c rf2b rf2c vss rppd w=1u l=10u b=0
+xrf2d rf2c fb   vss rppd w=1u l=10u b=0
+xrf3a out  rf3a vss rppd w=1u l=10u b=0
+xrf3b rf3a rf3b vss rppd w=1u l=10u b=0
+xrf3c rf3b rf3c vss rppd w=1u l=10u b=0
+xrf3d rf3c fb   vss rppd w=1u l=10u b=0
 * feedback capacitor: MIM 3.6u x 3.6u ~20 fF across Rf, damps the loop (design review F1)
 xcf out fb cap_cmim w=3.6u l=3.6u
 .ends tia

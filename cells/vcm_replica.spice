@@ -19,9 +19,31 @@ xmb rin pbias vdd vdd sg13_lv_pmos w=160u l=1u ng=80
 * step sink: 1.5 nref units (3 fingers), set at tt so that vcm equals the chain's output CM
 * (the plain sink draws more than the pair half it copies, see above): vcm 0.73 V at tt
 xms rin nref vss vss sg13_lv_nmos w=6u l=2u ng=3
-* twice Rf: two Rf-sized rppd in series, matched to the TIA's Rf
-xrf1 vcm rm vss rppd w=2u l=26u b=0
-xrf2 rm rin vss rppd w=2u l=26u b=0
+* twice Rf: 24 of Rb's rppd unit (1u x 10u), three parallel strings of eight (8/3 unit)
+xr1a vcm r1a vss rppd w=1u l=10u b=0
+xr1b r1a r1b vss rppd w=1u l=10u b=0
+xr1c r1b r1c vss rppd w=1u l=10u b=0
+xr1d r1c r1d vss rppd w=1u l=10u b=0
+xr1e r1d r1e vss rppd w=1u l=10u b=0
+xr1f r1e r1f vss rppd w=1u l=10u b=0
+xr1g r1f r1g vss rppd w=1u l=10u b=0
+xr1h r1g rin vss rppd w=1u l=10u b=0
+xr2a vcm r2a vss rppd w=1u l=10u b=0
+xr2b r2a r2b vss rppd w=1u l=10u b=0
+xr2c r2b r2c vss rppd w=1u l=10u b=0
+xr2d r2c r2d vss rppd w=1u l=10u b=0
+xr2e r2d r2e vss rppd w=1u l=10u b=0
+xr2f r2e r2f vss rppd w=1u l=10u b=0
+xr2g r2f r2g vss rppd w=1u l=10u b=0
+xr2h r2g rin vss rppd w=1u l=10u b=0
+xr3a vcm r3a vss rppd w=1u l=10u b=0
+xr3b r3a r3b vss rppd w=1u l=10u b=0
+xr3c r3b r3c vss rppd w=1u l=10u b=0
+xr3d r3c r3d vss rppd w=1u l=10u b=0
+xr3e r3d r3e vss rppd w=1u l=10u b=0
+xr3f r3e r3f vss rppd w=1u l=10u b=0
+xr3g r3f r3g vss rppd w=1u l=10u b=0
+xr3h r3g rin vss rppd w=1u l=10u b=0
 * MIM across the feedback and a MIM to ground: vcm is a DC bias, keep it quiet
 xcf vcm rin cap_cmim w=3.6u l=3.6u
 xcd vcm vss cap_cmim w=18u l=18u
