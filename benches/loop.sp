@@ -1,7 +1,8 @@
 loop: each transimpedance loop broken (Middlebrook double injection), Cf in place
 * The stage under test is amp's blocks with amp_core's feedback ends (fbp, fbn) left open by
 * amp's strap: a zero-volt probe joins each TIA input (gate side, dp/dn) to its feedback end,
-* and a current injector sits at the feedback end. The loop is broken in the core itself, so
+* and a current injector sits at the feedback end; both sides are injected at once in
+* antiphase (differential mode). The loop is broken in the core itself, so
 * the same deck measures the drawn core once it is extracted (design review, R8). A driver
 * stage before it sets its input common mode, 1 pF and a load stage sit on each output. Trim
 * codes at mid scale from tie cells, comparator clocks parked low.
@@ -9,6 +10,10 @@ loop: each transimpedance loop broken (Middlebrook double injection), Cf in plac
 *   T = (Tv Ti - 1)/(Tv + Ti + 2)  (loop gain; positive at low frequency)
 * Figures, each side: pm_deg (180 + phase of T where |T| = 1), peak_db (the side's
 * closed-loop gain maximum above its 10 MHz value).
+* KLU and three gmin steps: each operating point of the four-stage netlist converges about
+* four times faster than with the sparse solver's default stepping, to the same solution
+* (tt 27 C chain, scratch run: outputs equal to 0.1 mV)
+.options klu gminsteps=3
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}
@@ -25,14 +30,15 @@ c1p o1p 0 1p
 c1n o1n 0 1p
 * stage under test: amp's blocks with the core's feedback ends (fbp, fbn) as bench nodes
 xbias vdd 0 nbias pbias nref cgm_bias
-xcore vdd 0 o1p o1n outp outn dp dn fbp fbn nbias pbias nref amp_core
+xcore vdd 0 o1p o1n outp outn dp dn fbp fbn nbias pbias pcm nref amp_core
+xcmfb vdd 0 outp outn vcm2 pcm nbias cmfb
 xdac vdd 0 dp dn lo lo lo lo lo hi nref trim_dac
 xcmp vdd 0 outp outn lo dec2 dec2b strongarm
-xrep vdd 0 vcm2 nbias pbias nref vcm_replica
+xrep vdd 0 vcm2 vcm2 nbias pbias nref vcm_replica
 vip dp fbp dc 0 ac 0
 iip 0 fbp dc 0 ac 0
-vin dn fbn dc 0 ac 0
-iin 0 fbn dc 0 ac 0
+vin dn fbn dc 0 ac 0 180
+iin 0 fbn dc 0 ac 0 180
 c2p outp 0 1p
 c2n outn 0 1p
 * load stage
@@ -55,16 +61,26 @@ echo "peak_db = $&pkp"
 echo "peak_db = $&pkn"
 alter @vsp[acmag] = 0
 alter @vsn[acmag] = 0
-* side p
+* differential injection: both sides at once in antiphase (the n side's sources carry 180
+* degrees), so that the common-mode loop
+* (cells/cmfb.spice) is not excited and each side's figure is its differential half-loop
 alter @vip[acmag] = 1
+alter @vin[acmag] = 1
 ac dec 40 1e6 1e10
-let tv = -v(fbp) / v(dp)
+let tvp = -v(fbp) / v(dp)
+let tvn = -v(fbn) / v(dn)
 alter @vip[acmag] = 0
+alter @vin[acmag] = 0
 alter @iip[acmag] = 1
+alter @iin[acmag] = 1
 ac dec 40 1e6 1e10
-let ti = (1 + i(vip)) / (-i(vip))
-let tvp = ac2.tv
-let t = (tvp * ti - 1) / (tvp + ti + 2)
+let tip = (1 + i(vip)) / (-i(vip))
+* the n side injects -1: into its feedback end flows -1 + i(vin), into its gate side -i(vin)
+let tin = (-1 + i(vin)) / (-i(vin))
+let tvp2 = ac2.tvp
+let tvn2 = ac2.tvn
+* side p
+let t = (tvp2 * tip - 1) / (tvp2 + tip + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
 meas ac fcp when tdb=0 fall=1 from=1e6 to=1e10
@@ -73,17 +89,8 @@ let pmp = 180 + php
 echo "pm_deg = $&pmp"
 let t0 = mag(t[0])
 echo "t0_p = $&t0"
-alter @iip[acmag] = 0
 * side n
-alter @vin[acmag] = 1
-ac dec 40 1e6 1e10
-let tv = -v(fbn) / v(dn)
-alter @vin[acmag] = 0
-alter @iin[acmag] = 1
-ac dec 40 1e6 1e10
-let ti = (1 + i(vin)) / (-i(vin))
-let tvn = ac4.tv
-let t = (tvn * ti - 1) / (tvn + ti + 2)
+let t = (tvn2 * tin - 1) / (tvn2 + tin + 2)
 let tdb = db(t)
 let tph = cph(t) * 180 / pi
 meas ac fcn when tdb=0 fall=1 from=1e6 to=1e10

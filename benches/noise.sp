@@ -4,7 +4,7 @@ noise: input-referred noise density at 10 MHz, .noise, differential drive
 * noiseless: the figure is the amplifier's own noise), input common mode from its vcm,
 * 1 pF and the next stage on each output.
 * Figures: vn_nv (input-referred at 10 MHz, nV/rtHz), rppd_pct (share of the output noise
-* power at 10 MHz from the two rppd feedback resistors, printed to show that they make
+* power at 10 MHz from the two feedback resistors' 24 rppd units, printed to show that they make
 * noise; schematic device names).
 .options sparse
 .include $ROOT/cells/amp_core.spice
@@ -35,9 +35,14 @@ if abs(f10 - 10e6) > 1
 end
 let vnn = inoise_spectrum[1] * 1e9
 echo "vn_nv = $&vnn"
-let rp = onoise_n.x1.xcore.xtiap.xrf.nr1[1]
-let rn = onoise_n.x1.xcore.xtian.xrf.nr1[1]
-let sh = 100 * (rp^2 + rn^2) / onoise_spectrum[1]^2
+* the feedback resistors: 12 rppd units a side (three strings of four)
+let rsq = 0
+foreach sd p n
+  foreach u 1a 1b 1c 1d 2a 2b 2c 2d 3a 3b 3c 3d
+    let rsq = rsq + onoise_n.x1.xcore.xtia{$sd}.xrf{$u}.nr1[1]^2
+  end
+end
+let sh = 100 * rsq / onoise_spectrum[1]^2
 echo "rppd_pct = $&sh"
 .endc
 .end

@@ -1,50 +1,60 @@
-* vcm_replica: half-scale replica of one half-circuit with no signal; its output is the
-* stage's output common mode, which is also the input common mode that the stage wants.
-* Ports: vdd vss vcm nbias pbias nref
-* Junction areas: the kit's sg13_lv_nmos/pmos compute as/ad/ps/pd from w and ng when left
-* at 0 (every device here leaves them at 0 on purpose).
-* The first stage of a chain has no TIA before it: its user biases the inputs from vcm
-* (through the source resistors), so its input sits where later stages' inputs sit, at
-* every corner and temperature. The pair half's drain current is copied by a plain
-* sink (no pair device: a gate tied to vcm would give the replica a second, dead state at
-* vcm ~0 V); that sink sits at ~0.5 V where the tail sits at ~0.25 V, a small systematic
-* error of the copy.
-.subckt vcm_replica vdd vss vcm nbias pbias nref
-* half of a pair half's current: 2.5 nbias units (80 fingers of 2u/1u) = 2.5 Iref
-xmt rin nbias vss vss sg13_lv_nmos w=160u l=1u ng=80
-* half-scale TIA: amplifier 6 fingers, load 88, bleed 80 (half of the TIA's 12, 176, 160)
-xmn vcm rin vss vss sg13_lv_nmos w=12u l=0.2u ng=6
-xml vcm pbias vdd vdd sg13_lv_pmos w=176u l=1u ng=88
-xmb rin pbias vdd vdd sg13_lv_pmos w=160u l=1u ng=80
-* step sink: 1.5 nref units (3 fingers), set at tt so that vcm equals the chain's output CM
-* (the plain sink draws more than the pair half it copies, see above): vcm 0.73 V at tt
-xms rin nref vss vss sg13_lv_nmos w=6u l=2u ng=3
-* twice Rf: 24 of Rb's rppd unit (1u x 10u), three parallel strings of eight (8/3 unit)
-xr1a vcm r1a vss rppd w=1u l=10u b=0
-xr1b r1a r1b vss rppd w=1u l=10u b=0
-xr1c r1b r1c vss rppd w=1u l=10u b=0
-xr1d r1c r1d vss rppd w=1u l=10u b=0
-xr1e r1d r1e vss rppd w=1u l=10u b=0
-xr1f r1e r1f vss rppd w=1u l=10u b=0
-xr1g r1f r1g vss rppd w=1u l=10u b=0
-xr1h r1g rin vss rppd w=1u l=10u b=0
-xr2a vcm r2a vss rppd w=1u l=10u b=0
-xr2b r2a r2b vss rppd w=1u l=10u b=0
-xr2c r2b r2c vss rppd w=1u l=10u b=0
-xr2d r2c r2d vss rppd w=1u l=10u b=0
-xr2e r2d r2e vss rppd w=1u l=10u b=0
-xr2f r2e r2f vss rppd w=1u l=10u b=0
-xr2g r2f r2g vss rppd w=1u l=10u b=0
-xr2h r2g rin vss rppd w=1u l=10u b=0
-xr3a vcm r3a vss rppd w=1u l=10u b=0
-xr3b r3a r3b vss rppd w=1u l=10u b=0
-xr3c r3b r3c vss rppd w=1u l=10u b=0
-xr3d r3c r3d vss rppd w=1u l=10u b=0
-xr3e r3d r3e vss rppd w=1u l=10u b=0
-xr3f r3e r3f vss rppd w=1u l=10u b=0
-xr3g r3f r3g vss rppd w=1u l=10u b=0
-xr3h r3g rin vss rppd w=1u l=10u b=0
-* MIM across the feedback and a MIM to ground: vcm is a DC bias, keep it quiet
-xcf vcm rin cap_cmim w=3.6u l=3.6u
-xcd vcm vss cap_cmim w=18u l=18u
+* vcm_replica: the input common mode that a stage's pair wants, as a replica of one pair unit
+* on one tail unit whose drain is held at X0 = V0/2. Its output vcm is the target of every
+* stage's output common-mode loop (cells/cmfb.spice) and the bias of the first stage's inputs,
+* so that every pair's tail sits at Vds = X0 (design review R2, R3).
+* Ports: vdd vss vcm fbr nbias pbias nref
+*   fbr: the replica pair unit's gate, the end of its loop; the level above straps it to vcm,
+*        so that a loop bench can break the loop there
+* vcm = X0 + Vgs(pair unit at a tail unit's current, source at X0, drain near the TIA's Vgs):
+*   the same device, current, source and drain voltages as each unit of a real pair whose
+*   input sits at vcm, so the copy holds at every corner (the first cut's plain sink read the
+*   pair's current at another Vds). X0 = I0 x 8 Rb units = V0 x 8/16 (R0 is 16 units): flat
+*   over temperature as V0 is. X0 ~0.22 V is the window's middle for the tail: at least its
+*   Vdsat + 50 mV at fast 85 C (0.17 + 0.05) and at most what leaves the TIA load 50 mV at
+*   slow 85 C (1.08 - Vgs_pair 0.51 - 0.1 swing - Vdsat_load 0.19 - 0.05 = 0.23).
+* A two-stage amplifier (pMOS input pair at X0, then an nMOS common source) drives vcm until the
+* tail unit's drain xs equals X0; the pair unit follows as a source follower inside that loop.
+* Junction areas: the kit's sg13_lv_* compute as/ad/ps/pd from w and ng (left at 0 here).
+.subckt vcm_replica vdd vss vcm fbr nbias pbias nref
+* ---- X0 = I0 x 8 units ------------------------------------------------------------------
+* one nref unit (4u/2u, the reference's own diode size) carries I0; a 1:1 pMOS mirror at L 2u
+* returns it into 8 of Rb's rppd unit in series (R0/2)
+xni  pi nref vss vss sg13_lv_nmos w=4u l=2u ng=2
+xpi  pi pi   vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xpo  x0 pi   vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xr1  x0  rx1 vss rppd w=1u l=10u b=0
+xr2  rx1 rx2 vss rppd w=1u l=10u b=0
+xr3  rx2 rx3 vss rppd w=1u l=10u b=0
+xr4  rx3 rx4 vss rppd w=1u l=10u b=0
+xr5  rx4 rx5 vss rppd w=1u l=10u b=0
+xr6  rx5 rx6 vss rppd w=1u l=10u b=0
+xr7  rx6 rx7 vss rppd w=1u l=10u b=0
+xr8  rx7 vss vss rppd w=1u l=10u b=0
+* ---- the replica pair unit on its tail unit ----------------------------------------------
+* tail unit: one nbias unit (64u/1u, 32 fingers), one tenth of the pair's tail
+xmt  xs  nbias vss vss sg13_lv_nmos w=64u l=1u ng=32
+* pair unit: the reference's gm unit (8u/0.3u, 4 fingers), a fifth of a pair half
+xmr  md  fbr   xs  vss sg13_lv_nmos w=8u l=0.3u ng=4
+* its drain held near the TIA's Vgs: two pbias units (2 Iref) feed md, the pair unit takes one,
+* a TIA-type diode (2 fingers of 2u/0.15u, the TIA device's finger at about its density)
+* takes the rest
+xpm  md  pbias vdd vdd sg13_lv_pmos w=128u l=1u ng=64
+xnm  md  md    vss vss sg13_lv_nmos w=4u l=0.15u ng=2
+* ---- amplifier: xs -> X0 ----------------------------------------------------------------
+* first stage: pMOS pair at X0 (8u/0.5u, weak inversion), tail of 4 pbias fingers (Iref/8);
+* nMOS mirror, its diode on the xs side, so that xs below X0 pulls o1 down and vcm up
+xot  ot  pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+xia  o1  x0    ot  vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xib  od  xs    ot  vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xnd  od  od    vss vss sg13_lv_nmos w=4u l=1u ng=2
+xno  o1  od    vss vss sg13_lv_nmos w=4u l=1u ng=2
+* second stage: nMOS common source with a load of 8 pbias fingers (Iref/4 ~17 uA)
+xn2  vcm o1    vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xp2  vcm pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=8
+* Miller compensation: MIM 20u x 20u (~0.6 pF) with one rppd unit (~2.6 kOhm, ~1/gm of xn2)
+* in series; crossover ~gm1/Cc ~25 MHz, well below the output pole
+xrz  vcm cz    vss rppd w=1u l=10u b=0
+xcc  cz  o1    cap_cmim w=20u l=20u
+* vcm is a DC bias: a small MIM to vss keeps it quiet
+xcd  vcm vss   cap_cmim w=10u l=10u
 .ends vcm_replica
