@@ -19,4 +19,7 @@ vc4 c4 0 dc 0
 vc5 c5 0 dc {vdd}
 clp outp 0 1p
 cln outn 0 1p
+* estimated wire from this stage's output to the next stage's input, ~50 um a side
+cwp outp 0 6f
+cwn outn 0 6f
 .ends coded_stage

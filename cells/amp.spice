@@ -16,4 +16,30 @@ xdac vdd vss dp dn b0 b1 b2 b3 b4 b5 nref trim_dac
 xcmp vdd vss outp outn cmp_clk dec decb strongarm
 * the replica's loop end strapped to its output (the cmloop bench breaks it instead)
 xrep vdd vss vcm vcm nbias pbias nref vcm_replica
+* Estimated wire loads of the nets routed between the blocks (docs/design.md, floor plan:
+* bias west of the core, trim DAC south, comparator north, replica and common-mode loop
+* east); Metal2/Metal3 at ~0.12 fF/um, to vss.
+* dp, dn: core to the trim DAC, ~40 um each
+cwdp dp  vss 4.8f
+cwdn dn  vss 4.8f
+* outp, outn: core to the comparator (~30 um), the common-mode sense (~40 um) and the
+* stage's output pin (~20 um)
+cwop outp vss 10.8f
+cwon outn vss 10.8f
+* bias runs: nbias (core, loop, replica) ~100 um; pbias (core, replica) ~100 um; nref (core,
+* DAC, replica) ~120 um; pcm (loop to core) ~40 um; vcm (replica to loop and pin) ~50 um
+cwnb nbias vss 12f
+cwpb pbias vss 12f
+cwnr nref  vss 14.4f
+cwpc pcm   vss 4.8f
+cwvc vcm   vss 6f
+* logic: cmp_clk and dec (pins to the comparator, ~40 um), b0..b5 (pins to the DAC, ~40 um)
+cwck cmp_clk vss 4.8f
+cwdc dec     vss 4.8f
+cwb0 b0 vss 4.8f
+cwb1 b1 vss 4.8f
+cwb2 b2 vss 4.8f
+cwb3 b3 vss 4.8f
+cwb4 b4 vss 4.8f
+cwb5 b5 vss 4.8f
 .ends amp

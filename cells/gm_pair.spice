@@ -14,4 +14,7 @@ xm2 dn inn cs vss sg13_lv_nmos w=40u l=0.3u ng=20
 * 2 x 5 reference currents = 700 uA; same L and finger as the diode for a ratio that holds;
 * Vdsat ~0.13 V at Vds ~0.25 V (headroom, F2)
 xmt cs nbias vss vss sg13_lv_nmos w=640u l=1u ng=320
+* estimated wire load of the tail node: the quad's sources to the tail array, ~30 um of
+* Metal2 at ~0.12 fF/um (docs/design.md, floor plan)
+cwcs cs vss 3.6f
 .ends gm_pair
