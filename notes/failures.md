@@ -154,3 +154,32 @@ Symptom: kick_mv = 1232 at tt, no mismatch.
 Cause: the source nodes were named sp and sn, and the decision loop's meas results had the
 same names: v(sp) then read the last sampled outp, not the node.
 Fix: source nodes renamed srcp and srcn, meas results smp and smn; kick_mv = 12.7 at tt.
+
+## trim_dac: the step at slow was a fifth larger than the LSB (first attempt)
+Symptom: at the slow corner the largest step was 0.55 to 0.60 mV at code 31 against a mean
+LSB of 0.49 mV (signoff sim dac, schematic).
+Cause: the bits' weights were off by up to 1.8 % (bit 0 +1.8 %, bit 3 -1.2 % at slow -20 C,
+least-squares weights): switches at 2 to 8 uA per um, gates at vdd, left each bit's units at
+another drain voltage, and the 2u/2u unit carries ~3.5 % more per 100 mV of drain.
+Fix: the switches are the units' cascodes, gates at vcas, one 1u/1u finger a unit in every
+bit; bit errors fell under 0.25 % at the nine points (attempt two).
+
+## trim_dac: a unit string of nref fingers sat in its knee at Vds 0.2 V
+Symptom: with the units' drains at 0.2 V the output current moved 1.2 % as the TIA input
+went from 0.35 to 0.65 V at 85 C (scratch, DAC alone, kit models).
+Cause: a unit with its gate on nref runs at MNR's inversion level, whatever its length: its
+saturation knee is ~0.2 V at 85 C, and the switch (in weak inversion) passes ~4 % of its
+drain swing to the unit's drain.
+Fix: R of the cascode bias from 7 to 9 rppd units: drains at ~0.25 V, 0.1 to 0.5 % over the
+input range at every corner, and still 0.1 V across the switch at a 0.35 V input.
+
+## trim_dac: an exact copy of I0 spreads the LSB by 27 % over the nine points
+Symptom: attempt two (no DAC mirror, bit errors under 0.25 %) stepped 0.483 to 0.590 mV
+over the nine points: span met, step missed everywhere but fast -20 C.
+Cause: the step is 2 Iu / gm_pair; with Iu a fixed fraction of I0 = V0/R0 it follows V0/k
+and the pair's gm in the stage, which move 0.357 to 0.452 mV for I0/13 (ideal copy,
+scratch): k 0.998 to 1.122 and V0 with it over process, the pair's gm falling at fast 85 C.
+The first attempt spread less (0.465 to 0.502 mV) only because its mirrors' drains followed
+vdd and V(nref), which the corners tie to the process.
+Fix: none inside the DAC, whose one input is nref: the trim current has to follow the
+pair's gm (design notes, section 6.1).
