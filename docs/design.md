@@ -112,6 +112,79 @@ wide; k moves +-5 % and V0 +-5 % over process, so the corners are expected to mi
 against 31: with long 2u/2u units (sigma ~1 %) the step's sigma is ~8 % of an LSB, so the
 mismatch row (0.5 mV, ten seeds) is not expected to hold with a 2 % nominal margin.
 
+### 6.1 Trim: attempts two and three
+
+What sets the step over PVT. Step = 2 Iu / gm_pair. With Iu an exact copy of I0 (a
+behavioural source, Iu = I0/13, fed by a copy of MNR whose drain is held at V(nref); scratch,
+the dac bench's codes 0, 31, 32 and 63) the LSB runs from 0.357 mV (fast, -20 C) to 0.452 mV
+(slow, -20 C): 1.27 to 1, where the two rows together allow 1.05 to 1 (0.476 to 0.5 mV). At
+27 C it is process: slow +11.5 %, fast -5.7 % against tt; 1/k alone gives +8.7 and -3.3 %
+(section 2) and V0 moves the same way. At fast 85 C the pair's gm in the stage falls (gain
+8.2 V/V) and the LSB is 14 % above fast -20 C. A DAC whose one input is nref can only scale
+I0, so trim_step is out of reach for any such DAC; the first attempt spread less (0.465 to
+0.502 mV) only because its mirrors' drain voltages followed vdd and V(nref), which the three
+corners tie to the process (a slow part at 1.32 V would reverse it).
+
+What sets it over mismatch (slow, -20 C, ten seeds, scratch, the ideal copy with no mismatch
+of its own): the LSB's scale moves 0.424 to 0.479 mV (sigma 3.8 %) from outside the DAC, the
+constant-gm core (k and Iref, ~2.5 %) and MNR (4u/2u, ~2 %). trim_step_mismatch leaves 5 %
+above a nominal 0.476 mV, so even an ideal DAC would pass all ten seeds about half the time.
+Inside the DAC a binary array's mid-code step carries sqrt(63) sigma_u; a unit of the first
+attempt (2u/2u at gm/Id ~25) had sigma_u ~4.5 % (bit 0's weight error over ten seeds at tt).
+
+Attempt two (sim dac, schematic): units are strings of MNR's own 2u/2u finger, nine levels of
+4u/2u, gates on nref (no mirror of the DAC's own); the switches are the units' cascodes at one
+density (1u/1u a unit, gates at vcas ~0.6 V), units' drains ~0.25 V (9 rppd units under a
+replica switch); Iu ~I0/9.7 set for span at fast -20 C. Gate area 4.7e3 um^2 (units 4536,
+switches 126; the first attempt 330). Standing current 63 Iu = 67.4 uA at tt 27 C with the
+TIA inputs at 0.5 V (scratch, DAC alone), +9.6 % on the first attempt's.
+
+| corner | T (C) | step (mV) | code | span (mV) | LSB (mV) | largest bit error |
+|---|---|---|---|---|---|---|
+| tt | -20 | 0.523 | 60 | 16.45 | 0.522 | -0.05 % (bit 1) |
+| tt | 27 | 0.528 | 31 | 16.59 | 0.527 | -0.05 % |
+| tt | 85 | 0.554 | 34 | 17.41 | 0.553 | -0.08 % |
+| slow | -20 | 0.590 | 31 | 18.54 | 0.589 | -0.08 % |
+| slow | 27 | 0.578 | 33 | 18.15 | 0.576 | -0.10 % |
+| slow | 85 | 0.578 | 27 | 18.05 | 0.573 | -0.21 % (bit 0) |
+| fast | -20 | 0.484 | 28 | 15.21 | 0.483 | -0.05 % |
+| fast | 27 | 0.506 | 29 | 15.91 | 0.505 | -0.06 % |
+| fast | 85 | 0.568 | 31 | 17.85 | 0.567 | -0.07 % |
+
+Ten seeds at slow -20 C: step 0.579 to 0.644 mV, LSB 0.547 to 0.620 mV, step/LSB 1.010 to
+1.076 (codes 23 to 40), bit errors within -1.46 to +0.94 % (bit 0 sigma 0.6 %: sigma_u ~0.6 %).
+Still missed: the step is the LSB at every point (bit errors under 0.25 %), and the LSB follows
+I0/gm_pair (1.22 to 1 here: the unit strings take ~3.5 % of the 1.27 out); the seeds add the
+reference's scale (-7 to +5 %) and up to 7.6 % of binary DNL.
+
+Attempt three: the same units, switches and bias, segmented 4 + 2: b5..b2 drive fifteen
+segments of four units through a thermometer decoder (static CMOS at vdd, 19 um^2 of gate),
+b1 and b0 stay binary, so a code step moves at most 4 units against 3 (sigma ~2.6 sigma_u, not
+7.9). Gate area 4.7e3 um^2; standing current as attempt two. The dac bench was not run on it:
+with the decoder each operating point took ~1 min on the shared machine, over an hour a point.
+Its figures are scratch runs of the DAC alone (cgm_bias and trim_dac, TIA inputs held at
+0.5 V, all 64 codes, step in LSB of the DAC's own current): at the nine points its LSB current
+equals attempt two's within 0.01 % (0.958 to 1.217 uA) and its largest step is 1.0000 LSB,
+so the bench's nine-point figures of attempt two stand for it (step = LSB, 0.484 to 0.590 mV).
+Ten seeds at slow, -20 C (same deck): largest step 1.013 to 1.039 LSB (codes 3 to 39), where attempt two
+gave 1.013 to 1.066 LSB in the same deck: the worst excess falls from 6.6 to 3.9 %, the rest
+is the largest of 63 steps, each with its own draw. With the reference's scale (-7 to +5 % over the bench's seeds) the seeds'
+step would be ~0.56 to 0.64 mV (estimate, not a bench figure). Still missed, for the reason
+above: the LSB at slow is 0.589 mV once the span holds at fast -20 C.
+
+Reachable? trim_span: yes, met at all nine points in both attempts (least 15.2 mV, fast
+-20 C). trim_step: not with a trim current taken from I0 = V0/R0; best figure 0.590 mV
+(slow, -20 C; attempt two on the bench, attempt three the same by the DAC-alone runs), set by
+I0/gm_pair. trim_step_mismatch: not while the nominal
+step at slow is ~0.59 mV; best figure 0.644 mV (attempt two on the
+bench, seed 9). What would bring both within reach: a trim
+current that follows the pair's gm, Iu = gm(replica of a pair unit at Iref) x Vs with Vs a
+voltage fixed by resistor ratios: k, Iref and the core's mismatch then cancel against the
+pair, and the step holds as Vs does; Vs must then hold +-2 % over the nine points, which V0
+(+-4.7 % over process, sg13_lv devices only) does not yet. That needs a change of the
+reference's trim output (not of this DAC), and a larger MNR (its 4u/2u gives ~2 % of LSB
+sigma).
+
 ## 7. Offset budget (F5, F9)
 
 Raw offset: pair 40u/0.3u halves (sigma_Vt ~1.3 mV each from the kit's mismatch model), the
