@@ -137,7 +137,8 @@ Attempt two (sim dac, schematic): units are strings of MNR's own 2u/2u finger, n
 density (1u/1u a unit, gates at vcas ~0.6 V), units' drains ~0.25 V (9 rppd units under a
 replica switch); Iu ~I0/9.7 set for span at fast -20 C. Gate area 4.7e3 um^2 (units 4536,
 switches 126; the first attempt 330). Standing current 63 Iu = 67.4 uA at tt 27 C with the
-TIA inputs at 0.5 V (scratch, DAC alone), +9.6 % on the first attempt's.
+TIA inputs at 0.5 V (scratch, DAC alone): ~+10 % on the first attempt's (estimated from
+the two LSBs at tt 27 C, 0.527 and 0.481 mV, on the same pair; not measured directly).
 
 | corner | T (C) | step (mV) | code | span (mV) | LSB (mV) | largest bit error |
 |---|---|---|---|---|---|---|
