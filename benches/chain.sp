@@ -13,10 +13,10 @@ chain: three identical stages cascaded DC-coupled (and a fourth as the load), .a
 * bench sources and is set by a binary search on operating points, stage after stage (as
 * the stages' own searches do in sequence, design review F5): a chain without trim sees
 * the DAC's odd half unit (0.24 mV) amplified 1000 times.
-* KLU and three gmin steps: each operating point of the four-stage netlist converges about
-* four times faster than with the sparse solver's default stepping, to the same solution
+* KLU and ten gmin steps: each operating point of the four-stage netlist converges two to
+* four times faster than with the default solver and stepping, to the same solution
 * (tt 27 C chain, scratch run: outputs equal to 0.1 mV)
-.options klu gminsteps=3
+.options klu gminsteps=10
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}
@@ -31,7 +31,8 @@ xs2 vdd o1p o1n o2p o2n vcm2 coded_stage
 xs3 vdd o2p o2n o3p o3n vcm3 coded_stage
 xs4 vdd o3p o3n o4p o4n vcm4 coded_stage
 .control
-set stages = ( 1 2 3 4 )
+* the fourth stage is the load: its own output is not measured
+set stages = ( 1 2 3 )
 .endc
 .include $ROOT/benches/trim_search.inc
 .control

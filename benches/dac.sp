@@ -6,10 +6,10 @@ dac: trim reach and step, all 64 codes, input-referred through the stage's gain
 * It writes dac_codes.txt; tools/dac.py prints step_mv (largest |trim(c+1) - trim(c)|),
 * span_mv (reach on each side of the DAC's own zero, the mean of codes 31 and 32: the
 * smaller of trim(63) - zero and zero - trim(0)) and lsb_mv (the mean step).
-* KLU and three gmin steps: each operating point of the four-stage netlist converges about
-* four times faster than with the sparse solver's default stepping, to the same solution
+* KLU and ten gmin steps: each operating point of the four-stage netlist converges two to
+* four times faster than with the default solver and stepping, to the same solution
 * (tt 27 C chain, scratch run: outputs equal to 0.1 mV)
-.options klu gminsteps=3
+.options klu gminsteps=10
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

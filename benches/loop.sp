@@ -10,10 +10,10 @@ loop: each transimpedance loop broken (Middlebrook double injection), Cf in plac
 *   T = (Tv Ti - 1)/(Tv + Ti + 2)  (loop gain; positive at low frequency)
 * Figures, each side: pm_deg (180 + phase of T where |T| = 1), peak_db (the side's
 * closed-loop gain maximum above its 10 MHz value).
-* KLU and three gmin steps: each operating point of the four-stage netlist converges about
-* four times faster than with the sparse solver's default stepping, to the same solution
+* KLU and ten gmin steps: each operating point of the four-stage netlist converges two to
+* four times faster than with the default solver and stepping, to the same solution
 * (tt 27 C chain, scratch run: outputs equal to 0.1 mV)
-.options klu gminsteps=3
+.options klu gminsteps=10
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}
