@@ -55,3 +55,19 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 	  ngspice -b $(CURDIR)/tests/cases/sar_smoke.sp -o sar_smoke.log
 	grep '^sar_smoke' $(SMOKE)/sar_smoke.log
 	grep -q '^sar_smoke.result = 1' $(SMOKE)/sar_smoke.log
+
+# ---- records outside CI (results are written into docs/design.md by hand, with their run) ----
+#   make crossings    each block's shortest bench once at the crossings of records/crossings.toml
+#   make chain-seeds  the three-stage chain with ten mismatch seeds at slow (records/chain_seeds.toml)
+.PHONY: crossings chain-seeds
+CROSS_BENCHES = chain bw loop cmloop hd3 noise dac comp startup
+crossings: sar
+	@rc=0; for ct in slow_cold_hi:-20 fast_hot_lo:85 slow_bcs:-20 fast_wcs:85; do \
+	  c=$${ct%%:*}; t=$${ct#*:}; \
+	  signoff sim records/crossings.toml $(CROSS_BENCHES) --corner $$c --at temp=$$t \
+	    --samples 5 --out build/crossings/$$c | tee build/crossings.$$c.log || rc=1; \
+	done; exit $$rc
+
+chain-seeds: sar
+	signoff sim records/chain_seeds.toml chain --corner slow --samples 10 --out build/chain-seeds \
+	  | tee build/chain-seeds.log
