@@ -5,6 +5,9 @@
 #   make sar        compile rtl/sar_cal.sv (with the kit's clock-gate model) for ngspice's d_cosim
 #   make sar-smoke  Icarus reset check, then the d_cosim smoke deck in plain ngspice
 #   make gmid       the kit gm/Id sweep of the unit fingers at the nine points (docs/design.md)
+#   make layout     the drawn signal core: Magic runs layout/amp_core.tcl, then the rppd mend
+#                   writes build/layout/amp_core.gds (signoff/amp_core.toml judges it)
+#   make layout-png docs/amp_core_layout.png from that GDS (KLayout)
 
 PDK_ROOT ?= /opt/pdk
 # This IP is on IHP SG13G2, whatever PDK the shell names.
@@ -14,7 +17,7 @@ KIT_V     = $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
 IVERILOG  = iverilog -g2012
 SAR_RTL   = rtl/sar_cal.sv
 
-.PHONY: tt test signoff sar sar-smoke gmid
+.PHONY: tt test signoff sar sar-smoke gmid layout layout-png
 
 PYTHON ?= python3
 
@@ -24,7 +27,7 @@ tt: sar
 test: sar-smoke
 	$(PYTHON) -m pytest -q tests
 
-signoff: sar
+signoff: sar layout
 	@rc=0; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  signoff run $$c || rc=1; \
@@ -32,6 +35,26 @@ signoff: sar
 
 gmid:
 	$(PYTHON) tools/gmid.py
+
+# The kit's Magic in batch, then the klayout module ($PYTHON_EXE has it) for the rppd mend.
+MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+LAYOUT    = build/layout
+
+layout: $(LAYOUT)/amp_core.gds
+
+$(LAYOUT)/amp_core.gds: layout/amp_core.tcl layout/rppd_mend.py
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/amp_core_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/amp_core.tcl > $(LAYOUT)/magic.log 2>&1 < /dev/null
+	@if grep -q '^Error\|not placed' $(LAYOUT)/magic.log || [ ! -s $(LAYOUT)/amp_core_magic.gds ]; then \
+	  grep -m 5 '^Error\|not placed' $(LAYOUT)/magic.log; echo "layout: Magic failed, see $(LAYOUT)/magic.log"; exit 1; fi
+	$(KLAYOUT_PY) layout/rppd_mend.py $(LAYOUT)/amp_core_magic.gds $@
+
+layout-png: docs/amp_core_layout.png
+
+docs/amp_core_layout.png: $(LAYOUT)/amp_core.gds layout/layout_png.py
+	$(KLAYOUT_PY) layout/layout_png.py $< $@
 
 sar: build/sar/sar_cal.vvp
 

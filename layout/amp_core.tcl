@@ -1,0 +1,350 @@
+# amp_core: the twinpair signal core (gm_pair and both TIAs) drawn from the kit's device
+# generators in Magic. `make layout` runs it and writes build/layout/amp_core_magic.gds; the rppd
+# mend (layout/rppd_mend.py) then writes build/layout/amp_core.gds.
+#
+# Floor plan, left to right, every block centred on one horizontal axis (y = 0):
+#   tail | input pair | TIA nMOS with Rf and Cf | pMOS array (bleeds near the axis, loads outside)
+# The p side (inp, dp, fbp, outp) lies above the axis, the n side below: each block's lower half
+# is its upper half mirrored with the sides exchanged, so p and n nets are mirror twins. Devices
+# are rows of generator units; a row's source/drain tracks (Metal3) run on its side of the axis,
+# its gate tracks (Metal3) and tap strip on the far side. Blocks end in banks of Metal4 risers;
+# Metal5 straps join the blocks. dp and out never share a channel (their coupling is Miller
+# capacitance across Cf); supply tracks and risers stand between signal ones.
+
+# ---- sizes: resize here (um; every MOS finger is the reference unit's 2 um) ---------------------
+set W 2
+# input pair xm1/xm2 (gm_pair): ABBA over BAAB, 4 units a device of nf fingers
+set pair {l 0.3 nf 5}                    ;# 4 x 5 fingers = 40u/0.3u a device
+# tail xmt (gm_pair): `rows` rows a half, one unit of nf fingers each
+set tail {l 1 nf 40 rows 4}              ;# 2 x 4 x 40 fingers = 640u/1u
+# TIA nMOS, one row a side, each device between dummies:
+#   name l nf even-columns odd-columns gate (TIA nets: in out; shared: vss nref)
+set tia_n {
+    {xmn 0.2 12 vss out in}
+    {xms 2   10 vss in  nref}
+}
+# TIA pMOS of both sides, common centroid: name fingers-a-side l drain gate rows-a-half,
+# listed from the axis outward; each group's rows interdigitate its p and n units
+set tia_p {
+    {xmb 160 1 in  pbias 2}
+    {xml 176 1 out pbias 2}
+}
+set p_unit 8                             ;# fingers a unit; fingers a side divide by 2 p_unit
+# Rf: strings of Rb's rppd unit (bar 0) between out and fb; Cf: MIM, top plate on out
+set rf {w 1 l 10 strings 3 series 4}
+set cf {w 3.6 l 3.6}
+set dummy_nf 2                           ;# fingers of each end dummy (gate, source, drain on the tie)
+set sidenets {out {outp outn} in {dp dn} vin {inp inn} fb {fbp fbn}}
+
+# ---- primitives (um on a 5 nm grid; S = +1 above the axis, -1 mirrored below) -----------------
+set S 1
+set N 0
+proc g {v} { expr {round($v * 200.0) / 200.0} }
+proc rect {layer x1 y1 x2 y2} {
+    set a [expr {$::S * $y1}]; set b [expr {$::S * $y2}]
+    box values [g [expr {min($x1, $x2)}]] [g [expr {min($a, $b)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($a, $b)}]]
+    paint $layer
+}
+proc sq {layer x y h} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+# vias from metal a up to metal b: 0.19 um cuts on 0.4 um pads (Metal2-4 minimum area)
+proc stack {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {
+        if {$m < 5} { sq m$m $x $y 0.2; sq via$m $x $y 0.1; sq m[expr {$m + 1}] $x $y 0.2 } \
+        else { sq via5 $x $y 0.31; sq m6 $x $y 0.82 }
+    }
+}
+# a generator cell with its box's lower left at local (x, y); mirrored when S < 0
+proc place {type x y args} {
+    set name d[incr ::N]
+    box values [g $x] [g [expr {$::S * $y}]] [g $x] [g [expr {$::S * $y}]]
+    magic::gencell sg13g2::$type $name {*}$args
+    if {[instance list celldef $name] eq ""} { error "$type at ($x, $y) was not placed" }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set w [expr {$x2 - $x1}]; set h [expr {$y2 - $y1}]
+    if {$::S < 0} { upsidedown; move to [g $x] [g [expr {-$y - $h}]] } else { move to [g $x] [g $y] }
+    return [list $w $h]
+}
+# a net from a token: a TIA net with + (p side) or - (n side), exchanged when swap is 1
+proc net {token swap} {
+    if {[regexp {^(\w+)([+-])$} $token -> L s]} {
+        return [lindex [dict get $::sidenets $L] [expr {($s eq "+") == !$swap ? 0 : 1}]]
+    }
+    return $token
+}
+proc token {L side} { expr {[dict exists $::sidenets $L] ? ($side eq "p" ? "$L+" : "$L-") : $L} }
+proc mosw {type l nf} { expr {$nf * ($l + 0.38) + ([string match *pmos $type] ? 0.92 : 0.3)} }
+
+# ---- one row of MOS units --------------------------------------------------------------------
+# units: {type l nf even odd gate} as nets, gate "" for a dummy; tracks and gtracks: nets, from
+# the units outward. Returns {top right}; records tracks {net y xmin xmax layer} in TR.
+proc row {x0 yb units tracks gtracks tp} {
+    global S W
+    set isp [string match *pmos [lindex $units 0 0]]
+    set y0 [expr {$yb + 0.8 + $tp * ([llength $tracks] - 1)}]   ;# the units' box bottom
+    set ya [expr {$y0 + ($isp ? 0.31 : 0.18)}]                   ;# diffusion bottom
+    set yv [expr {$ya + $W + 0.45}]                               ;# gate via1
+    set yt [expr {$yv + 0.6 * [llength $gtracks] + 0.8}]          ;# tap strip
+    set span {}
+    set x $x0
+    foreach u $units {
+        lassign $u type l nf even odd gate
+        # drain and source vias at the channel end only (a full Metal2 strip adds capacitance)
+        if {$gate eq ""} { set v 0 } else { set v +20 }
+        lassign [place $type $x $y0 w $W l $l nf $nf guard 0 topc 1 botc 0 viasrc $v viadrn $v \
+                     viagate 0 conn_gates 1 gate_ring 0 doports 0] w h
+        if {abs($w - [mosw $type $l $nf]) > 0.01} { error "$type l=$l nf=$nf is $w um wide" }
+        set p [expr {$l + 0.38}]
+        set c0 [expr {$x + ($w - $nf * $p) / 2.0}]
+        if {$gate eq ""} {
+            rect m1 [expr {$c0 - 0.15}] [expr {$ya + 0.07}] [expr {$c0 + $nf * $p + 0.15}] $yt
+        } else {
+            for {set k 0} {$k <= $nf} {incr k} {
+                set n [expr {$k % 2 ? $odd : $even}]
+                set yc [expr {$y0 - 0.45 - $tp * [lsearch -exact $tracks $n]}]
+                set xc [expr {$c0 + $k * $p}]
+                rect m2 [expr {$xc - 0.1}] [expr {$yc - 0.15}] [expr {$xc + 0.1}] [expr {$ya + 0.35}]
+                sq via2 $xc $yc 0.1
+                dict lappend span $n $xc
+            }
+            set xc [expr {$x + $w / 2.0}]
+            set yc [expr {$yv + 0.6 * (1 + [lsearch -exact $gtracks $gate])}]
+            rect m1 [expr {$xc - 0.15}] [expr {$ya + $W + 0.14}] [expr {$xc + 0.15}] [expr {$yv + 0.15}]
+            sq via1 $xc $yv 0.1
+            rect m2 [expr {$xc - 0.15}] [expr {$yv - 0.15}] [expr {$xc + 0.15}] [expr {$yc + 0.15}]
+            sq via2 $xc $yc 0.1
+            dict lappend span g$gate $xc
+        }
+        set x [expr {$x + $w + 0.6}]
+    }
+    set x [expr {$x - 0.6}]
+    # tap strip: nSD tie in the array's n-well, pSD tie to the substrate elsewhere
+    if {$isp} { set d nsd; set c nsc; set sup vdd } else { set d psd; set c psc; set sup vss }
+    rect $d $x0 [expr {$yt - 0.15}] $x [expr {$yt + 0.15}]
+    rect $c [expr {$x0 + 0.07}] [expr {$yt - 0.08}] [expr {$x - 0.07}] [expr {$yt + 0.08}]
+    set k 0
+    foreach n $tracks {
+        set xs [lsort -real [dict get $span $n]]
+        lappend ::TR [list $n [expr {$S * ($y0 - 0.45 - $tp * $k)}] [lindex $xs 0] [lindex $xs end] m3]
+        incr k
+    }
+    set k 0
+    foreach n $gtracks {
+        incr k
+        set xs [lsort -real [dict get $span g$n]]
+        lappend ::TR [list $n [expr {$S * ($yv + 0.6 * $k)}] [lindex $xs 0] [lindex $xs end] m3]
+    }
+    lappend ::TR [list $sup [expr {$S * $yt}] $x0 $x m1]
+    return [list [expr {$yt + 0.5}] $x]
+}
+
+# ---- a block: rows of the upper half, each mirrored below with the sides exchanged -------------
+# A row: {units tracks gtracks}; a unit {type l nf even odd gate side} with TIA nets by local name
+# and side p, n or - (shared); tracks and gtracks as tokens (in+ vdd in-). Rows are centred on
+# one column. Banks: slots of nets, from the rows outward; a track ends at its net's risers, or
+# at its last column where its net has no riser on that side. Returns {right top}.
+proc block {x rows left right tp} {
+    global S TR
+    set TR {}
+    set wmax 0
+    foreach r $rows {
+        set wr -0.6
+        foreach u [lindex $r 0] { set wr [expr {$wr + [mosw {*}[lrange $u 0 2]] + 0.6}] }
+        lappend widths $wr
+        set wmax [expr {max($wmax, $wr)}]
+    }
+    set xl [expr {$x + [llength $left] + 0.5}]
+    set xm [expr {$xl + $wmax / 2.0}]
+    set yb 1.0
+    foreach r $rows wr $widths {
+        lassign $r units tracks gtracks
+        set used {}
+        foreach u $units {
+            lassign $u type l nf even odd gate side
+            if {$gate ne ""} { lappend used [token $even $side] [token $odd $side] [token $gate $side] }
+        }
+        set tr [lmap t $tracks { if {$t in $used} { set t } else continue }]
+        set gt [lmap t $gtracks { if {$t in $used} { set t } else continue }]
+        foreach S {1 -1} swap {0 1} {
+            set us [lmap u $units {
+                lassign $u type l nf even odd gate side
+                list $type $l $nf [net [token $even $side] $swap] [net [token $odd $side] $swap] \
+                    [expr {$gate eq "" ? "" : [net [token $gate $side] $swap]}]
+            }]
+            lassign [row [expr {$xm - $wr / 2.0}] $yb $us [lmap t $tr {net $t $swap}] [lmap t $gt {net $t $swap}] $tp] top
+        }
+        set yb $top
+    }
+    set S 1
+    set xr [expr {$xm + $wmax / 2.0}]
+    set at {}
+    set k 0
+    foreach slot $left { foreach n $slot { dict lappend at $n [expr {$xl - 0.8 - $k}] }; incr k }
+    set k 0
+    foreach slot $right { foreach n $slot { dict lappend at $n [expr {$xr + 0.8 + $k}] }; incr k }
+    foreach t $TR {
+        lassign $t n y x1 x2 layer
+        set xs [expr {[dict exists $at $n] ? [dict get $at $n] : {}}]
+        if {$layer eq "m3"} {
+            set xs [lrange [lsort -real $xs] 0 end]
+            set l [expr {[llength $xs] && [lindex $xs 0] < $x1 ? [lindex $xs 0] : $x1}]
+            set r [expr {[llength $xs] && [lindex $xs end] > $x2 ? [lindex $xs end] : $x2}]
+            if {![llength $xs]} { error "$n has no riser" }
+            rect m3 [expr {$l - 0.25}] [expr {$y - 0.15}] [expr {$r + 0.25}] [expr {$y + 0.15}]
+            foreach xx $xs { if {$xx < $x1 || $xx > $x2} { stack $xx $y 3 4; riser $n $xx $y } }
+        } else {
+            rect m1 [expr {$xl - 0.8 - [llength $left]}] [expr {$y - 0.13}] [expr {$xr + 0.8 + [llength $right]}] [expr {$y + 0.13}]
+            foreach xx $xs { stack $xx $y 1 4; riser $n $xx $y }
+        }
+    }
+    return [list [expr {$xr + [llength $right] + 0.5}] $yb [expr {$xm - $wmax / 2.0}] $xr]
+}
+# Metal4 risers, drawn last: {net x} -> {ymin ymax}
+proc riser {n x y} {
+    set k [list $n [g $x]]
+    set r [list $y $y]
+    if {[dict exists $::RS $k]} { lassign [dict get $::RS $k] a b; set r [list [expr {min($a, $y)}] [expr {max($b, $y)}]] }
+    dict set ::RS $k $r
+}
+# a Metal5 strap joining every riser of a net at y
+proc strap {n y} {
+    set xs {}
+    dict for {k r} $::RS { if {[lindex $k 0] eq $n} { lappend xs [lindex $k 1] } }
+    foreach x $xs { riser $n $x $y; sq via4 $x $y 0.1 }
+    set xs [lsort -real $xs]
+    rect m5 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.25}]
+}
+
+# ---- Rf (strings of rppd units) and Cf above a TIA row: out on Metal2 to xout, fb on Metal3 -----
+proc rfcf {x y xout side} {
+    global S rf cf
+    set out [net out+ $side]; set fb [net fb+ $side]
+    lassign [dict values $rf] w l strings ser
+    set nb [expr {$strings * $ser}]
+    lassign [place rppd $x $y w $w l $l bar 0 nx $nb res_diff_spacing 0.6 end_spacing 0.6] bw bh
+    set pitch [expr {$w + 0.48}]
+    if {abs($bw - ($nb * $pitch + 1.8)) > 0.01 || abs($bh - ($l + 3.14)) > 0.01} {
+        error "rppd generator geometry changed: $bw x $bh"
+    }
+    # terminals: the generator's Metal2 pads, 1.33 um inside the box's ends
+    set ylo [expr {$y + 1.33}]; set yhi [expr {$ylo + $l + 0.48}]
+    set yfb [expr {$ser % 2 ? $ylo : $yhi}]
+    set yout [expr {$y + $bh + 0.6}]
+    for {set k 0} {$k < $nb} {incr k} {
+        set xc [expr {$x + 1.14 + $w / 2.0 + $k * $pitch}]
+        set j [expr {$k % $ser}]
+        if {$j < $ser - 1} {
+            set yy [expr {$j % 2 ? $yhi : $ylo}]
+            rect m2 $xc [expr {$yy - 0.185}] [expr {$xc + $pitch}] [expr {$yy + 0.185}]
+        }
+        if {$j == 0} { rect m2 [expr {$xc - 0.15}] $yhi [expr {$xc + 0.15}] [expr {$yout + 0.15}] }
+        if {$j == $ser - 1} { sq via2 $xc $yfb 0.1; lappend fbx $xc }
+    }
+    # Cf right of the ring: bottom plate (Metal5) on fb, top plate (TopMetal1) on out
+    set cw [dict get $cf w]
+    set xc [expr {$x + $bw + 1.5}]
+    lassign [place cap_cmim $xc [expr {$yfb - $cw / 2.0 - 0.6}] w $cw l [dict get $cf l]] cwid chgt
+    set xs [expr {$xc + $cwid + 1.5}]
+    rect m3 [expr {[lindex $fbx 0] - 0.25}] [expr {$yfb - 0.15}] [expr {$xc + 0.5}] [expr {$yfb + 0.15}]
+    stack [expr {$xc + 0.3}] $yfb 3 5
+    rect m2 [expr {$x + 1.14}] [expr {$yout - 0.15}] [expr {max($xs, $xout) + 0.25}] [expr {$yout + 0.15}]
+    stack $xs $yout 2 6
+    rect m6 [expr {$xc + $cwid / 2.0}] [expr {$yout - 0.82}] [expr {$xs + 0.82}] [expr {$yout + 0.82}]
+    stack $xout $yout 2 4
+    riser $out $xout [expr {$S * $yout}]
+    # fb: a Metal4 stub for its label
+    stack [lindex $fbx 0] $yfb 3 4
+    riser $fb [lindex $fbx 0] [expr {$S * $yfb}]
+    # the ring's ties: its Metal1 down to the TIA row's tap strip
+    rect m1 [expr {$x + 0.38}] [expr {$y - 1.0}] [expr {$x + 0.64}] [expr {$y + 1}]
+    return [expr {$xs + 1}]
+}
+
+# ---- the core ------------------------------------------------------------------------------
+drc off
+cellname create amp_core
+load amp_core
+set RS {}
+
+# tail: rows of one unit between dummies
+set tl [dict get $tail l]
+set d [list sg13_lv_nmos $tl $dummy_nf vss vss "" -]
+set r [list [list $d [list sg13_lv_nmos $tl [dict get $tail nf] vss cs nbias -] $d] {vss cs} {nbias}]
+lassign [block 0 [lrepeat [dict get $tail rows] $r] {vss nbias} {vss cs} 0.6] x1
+
+# input pair: ABBA above the axis, BAAB below (the mirror exchanges A and B)
+set pl [dict get $pair l]
+set d [list sg13_lv_nmos $pl $dummy_nf vss vss "" -]
+set A [list sg13_lv_nmos $pl [dict get $pair nf] in cs vin p]
+set B [list sg13_lv_nmos $pl [dict get $pair nf] in cs vin n]
+set r [list [list $d $A $B $B $A $d] {in+ cs in-} {vin+ vin-}]
+lassign [block [expr {$x1 + 1}] [list $r] {vss cs inp inn} {vss dp dn} 1.3] x1 ytap
+
+# TIA: its nMOS row a side (out nearest the units, in towards the axis), Rf and Cf above it
+set r {}
+foreach dev $tia_n {
+    lassign $dev name l nf even odd gate
+    set d [list sg13_lv_nmos $l $dummy_nf vss vss "" -]
+    lappend r $d [list sg13_lv_nmos $l $nf $even $odd $gate p] $d
+}
+set xt [expr {$x1 + 1}]
+lassign [block $xt [list [list $r {out+ vss in+} {in+ nref}]] {vss nref {dp dn}} {vss {outp outn}} 1.3] x1 ytop - xr
+foreach S {1 -1} side {0 1} { rfcf [expr {$xt + 4}] [expr {$ytop + 0.4}] [expr {$xr + 1.8}] $side }
+set S 1
+
+# pMOS array: each group in its own rows, its units in one quadrant, interleaved p/n; the quadrant
+# is mirrored about the centre column and about the axis (sides exchanged), so both sides of a
+# group share one centroid and dp/dn, outp/outn are mirror twins
+set rows {}
+foreach grp $tia_p {
+    lassign $grp name fingers l drain gate nrows
+    if {$fingers % (2 * $p_unit)} { error "$name: $fingers fingers a side do not divide by 2 x $p_unit" }
+    set n [expr {$fingers / (2 * $p_unit)}]
+    set c [expr {($n + $nrows - 1) / $nrows}]
+    set d [list sg13_lv_pmos $l $dummy_nf vdd vdd "" -]
+    for {set i 0} {$i < $nrows} {incr i} {
+        set lh {}; set rh {}
+        for {set j 0} {$j < $c} {incr j} {
+            set sd [expr {($i + $j) % 2 ? "n" : "p"}]
+            if {$i * $c + $j < $n} {
+                set lu [list sg13_lv_pmos $l $p_unit vdd $drain $gate $sd]
+                set ru [list sg13_lv_pmos $l $p_unit vdd $drain $gate [string map {p n n p} $sd]]
+            } else {
+                set lu [list sg13_lv_pmos $l $p_unit vdd vdd "" -]; set ru $lu
+            }
+            set lh [linsert $lh 0 $lu]; lappend rh $ru
+        }
+        lappend rows [list [concat [list $d] $lh $rh [list $d]] [list $drain+ vdd $drain-] $gate]
+    }
+}
+set xa [expr {$x1 + 1}]
+lassign [block $xa $rows {vdd dp vdd dn vdd pbias vdd outp vdd outn vdd} {vdd pbias} 1.3] x1 ya xl xr
+rect nwell [expr {$xl - 0.6}] [expr {-$ya - 0.1}] [expr {$xr + 0.6}] [expr {$ya + 0.1}]
+
+# straps between the blocks: dp/dn over the middle tracks of the three-track channels (vss, cs,
+# vdd), vss over the tap strips of pair and TIA, cs on the axis, outp/outn where the risers meet
+proc joint {n} {
+    set lo -1e9; set hi 1e9
+    dict for {k r} $::RS {
+        if {[lindex $k 0] eq $n} { set lo [expr {max($lo, [lindex $r 0])}]; set hi [expr {min($hi, [lindex $r 1])}] }
+    }
+    expr {($lo + $hi) / 2.0}
+}
+set ymid [expr {1.0 + 0.35 + 1.3}]
+set ytap [expr {$ytap - 0.5}]
+set youtp [g [joint outp]]
+foreach {n y} [list cs 0 vss $ytap vss -$ytap dp $ymid dn -$ymid outp $youtp outn -$youtp] { strap $n $y }
+dict for {k r} $RS {
+    lassign $k n x; lassign $r y1 y2
+    rect m4 [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y2 + 0.25}]
+}
+
+# port labels on metal in the top cell
+proc port_label {n layer x y} { box values [g $x] [g $y] [g $x] [g $y]; label $n c $layer }
+foreach n {vdd pbias nbias nref inp inn fbp fbn dp dn outp outn} {
+    dict for {k r} $RS { if {[lindex $k 0] eq $n} { port_label $n m4 [lindex $k 1] [expr {[lindex $r 0] - 0.2}]; break } }
+}
+dict for {k r} $RS { if {[lindex $k 0] eq "vss"} { port_label vss m5 [expr {[lindex $k 1] + 0.5}] $ytap; break } }
+
+gds write build/layout/amp_core_magic.gds
+quit -noprompt

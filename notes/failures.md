@@ -154,3 +154,53 @@ Symptom: kick_mv = 1232 at tt, no mismatch.
 Cause: the source nodes were named sp and sn, and the decision loop's meas results had the
 same names: v(sp) then read the last sampled outp, not the node.
 Fix: source nodes renamed srcp and srcn, meas results smp and smn; kick_mv = 12.7 at tt.
+
+## amp_core layout: mirrored devices missing
+Symptom: Magic printed "Can't place a cell on an exact copy of itself" for every device of the
+lower half; the lower rows were empty.
+Cause: a generator call at the same point as an identical device is refused; the lower half was
+first placed at the upper half's point and then flipped and moved.
+Fix: each device is first placed at its own mirrored point; the script stops on a device that
+was not placed, and `make layout` fails on Magic's errors.
+
+## amp_core layout: LVS shorted outp to outn and inn to nbias
+Symptom: LVS "the ports outp and outn are shorted; the ports inn and nbias are shorted"; DRC M4.b
+and V4.b between two blocks.
+Cause: a block's riser bank was not counted in its width, so the next block's bank fell on it.
+Fix: each block starts its rows one micron of bank per riser slot in, and ends the same way.
+
+## amp_core layout: DRC on via pads and on the rppd terminals
+Symptom: M2.d, M3.d, M4.d (minimum area 0.144 um2) at standalone via pads; M1.b and V1.b at the
+rppd terminals.
+Cause: 0.3 um pads have 0.09 um2; the rppd generator already puts Via1 and a Metal2 pad on each
+terminal, so the script's own Metal1 pad and Via1 made notches and cuts too close.
+Fix: 0.4 um pads; the Rf straps join the generator's Metal2 pads, with Via2 straight on them.
+
+## amp_core layout: Rf straps half a bar off (rppd 24 in the layout, 2 in the schematic)
+Symptom: LVS found every rppd unit alone; DRC M2.b and V2.c1 beside the rppd pads.
+Cause: `$w / 2` with w = 1 is integer division in Tcl (0), so every strap and via sat 0.5 um left
+of its terminal.
+Fix: every halving is `/ 2.0`.
+
+## amp_core layout: dp carried 515 fF of wiring, 190 fF of it to outp
+Symptom: the first clean extraction gave dp 515 fF and dn 515 fF of wiring, 190 fF between dp and
+outp (Cf is 20 fF: that coupling is Miller capacitance across the TIA, ten times Cf).
+Cause: every pMOS row held loads and bleeds of both sides, so the channel under each row ran dp
+beside outp (0.3 um apart) along the whole 190 um array, in six rows; the two halves' channels
+also faced each other 0.7 um apart on the axis (dp beside dn).
+Fix: loads and bleeds in rows of their own (bleeds next to the axis), a vdd track between the two
+signal tracks of a channel at 1 um spacing, vdd risers between the signal risers, 2.4 um between
+the halves on the axis, drain and source vias at the channel end of each column only, and Rf, Cf
+beside the TIA nMOS so outp does not cross the array: dp 126 fF, dp to outp 1.1 fF (signoff run
+of signoff/amp_core.toml, extracted).
+
+## amp_core layout: drain columns left open by a via anchor
+Symptom: DRC M2.d at 1180 places and LVS with 1193 nets, after the vias were cut to the column end.
+Cause: the coverage "+20" was built with `expr`, which turned it into 20: the generator then put
+the via in the middle of the column, away from the script's Metal2 extension.
+Fix: the coverage is the literal string +20 (anchored at the diffusion's channel end).
+
+## amp_core layout: Metal1 notch at the rppd ring's tie
+Symptom: DRC M1.b at (103.45, +-8.345).
+Cause: the Metal1 tie from the Rf ring stopped 0.07 um above the TIA row's tap strip.
+Fix: the tie reaches down into the tap strip.
