@@ -36,12 +36,14 @@ set cf {w 3.6 l 3.6}
 set dummy_nf 2                           ;# fingers of each end dummy (gate, source, drain on the tie)
 set sidenets {out {outp outn} in {dp dn} vin {inp inn} fb {fbp fbn}}
 
-# ---- primitives (um on a 5 nm grid; S = +1 above the axis, -1 mirrored below) -----------------
-set S 1
+# ---- primitives (um on a 5 nm grid) ------------------------------------------------------------
+# Local y maps to S (YO + F y): S = +1 above the axis, -1 mirrored below; F = -1 turns a row over.
+set S 1; set F 1; set YO 0
 set N 0
 proc g {v} { expr {round($v * 200.0) / 200.0} }
+proc gy {y} { expr {$::S * ($::YO + $::F * $y)} }
 proc rect {layer x1 y1 x2 y2} {
-    set a [expr {$::S * $y1}]; set b [expr {$::S * $y2}]
+    set a [gy $y1]; set b [gy $y2]
     box values [g [expr {min($x1, $x2)}]] [g [expr {min($a, $b)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($a, $b)}]]
     paint $layer
 }
@@ -53,16 +55,16 @@ proc stack {x y a b} {
         else { sq via5 $x $y 0.31; sq m6 $x $y 0.82 }
     }
 }
-# a generator cell with its box's lower left at local (x, y); mirrored when S < 0
+# a generator cell with its box's lower left at local (x, y), turned over where S F < 0
 proc place {type x y args} {
     set name d[incr ::N]
-    box values [g $x] [g [expr {$::S * $y}]] [g $x] [g [expr {$::S * $y}]]
+    box values [g $x] [g [gy $y]] [g $x] [g [gy $y]]
     magic::gencell sg13g2::$type $name {*}$args
     if {[instance list celldef $name] eq ""} { error "$type at ($x, $y) was not placed" }
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set w [expr {$x2 - $x1}]; set h [expr {$y2 - $y1}]
-    if {$::S < 0} { upsidedown; move to [g $x] [g [expr {-$y - $h}]] } else { move to [g $x] [g $y] }
+    if {$::S * $::F < 0} { upsidedown; move to [g $x] [g [gy [expr {$y + $h}]]] } else { move to [g $x] [g [gy $y]] }
     return [list $w $h]
 }
 # a net from a token: a TIA net with + (p side) or - (n side), exchanged when swap is 1
@@ -74,6 +76,8 @@ proc net {token swap} {
 }
 proc token {L side} { expr {[dict exists $::sidenets $L] ? ($side eq "p" ? "$L+" : "$L-") : $L} }
 proc mosw {type l nf} { expr {$nf * ($l + 0.38) + ([string match *pmos $type] ? 0.92 : 0.3)} }
+# a row's height: its channel, units, gate tracks and tap strip (as `row` draws them)
+proc rowh {ntr ngt isp tp} { expr {0.8 + $tp * ($ntr - 1) + ($isp ? 0.31 : 0.18) + $::W + 0.45 + 0.6 * $ngt + 1.3} }
 
 # ---- one row of MOS units --------------------------------------------------------------------
 # units: {type l nf even odd gate} as nets, gate "" for a dummy; tracks and gtracks: nets, from
@@ -125,26 +129,28 @@ proc row {x0 yb units tracks gtracks tp} {
     set k 0
     foreach n $tracks {
         set xs [lsort -real [dict get $span $n]]
-        lappend ::TR [list $n [expr {$S * ($y0 - 0.45 - $tp * $k)}] [lindex $xs 0] [lindex $xs end] m3]
+        lappend ::TR [list $n [gy [expr {$y0 - 0.45 - $tp * $k}]] [lindex $xs 0] [lindex $xs end] m3]
         incr k
     }
     set k 0
     foreach n $gtracks {
         incr k
         set xs [lsort -real [dict get $span g$n]]
-        lappend ::TR [list $n [expr {$S * ($yv + 0.6 * $k)}] [lindex $xs 0] [lindex $xs end] m3]
+        lappend ::TR [list $n [gy [expr {$yv + 0.6 * $k}]] [lindex $xs 0] [lindex $xs end] m3]
     }
-    lappend ::TR [list $sup [expr {$S * $yt}] $x0 $x m1]
+    lappend ::TR [list $sup [gy $yt] $x0 $x m1]
     return [list [expr {$yt + 0.5}] $x]
 }
 
 # ---- a block: rows of the upper half, each mirrored below with the sides exchanged -------------
-# A row: {units tracks gtracks}; a unit {type l nf even odd gate side} with TIA nets by local name
-# and side p, n or - (shared); tracks and gtracks as tokens (in+ vdd in-). Rows are centred on
-# one column. Banks: slots of nets, from the rows outward; a track ends at its net's risers, or
-# at its last column where its net has no riser on that side. Returns {right top}.
+# A row: {units tracks gtracks flip}, listed from the axis outward; a unit {type l nf even odd gate
+# side} with TIA nets by local name and side p, n or - (shared); tracks and gtracks as tokens
+# (in+ vdd in-), from the units outward. A row with flip 1 is turned over (channel away from the
+# axis) and shares its channel with the next row. Rows are centred on one column. Banks: slots of
+# nets, from the rows outward; a track ends at its net's risers, or at its last column where its
+# net has no riser on that side. Returns {right top left-of-rows right-of-rows}.
 proc block {x rows left right tp} {
-    global S TR
+    global S F YO TR
     set TR {}
     set wmax 0
     foreach r $rows {
@@ -155,9 +161,10 @@ proc block {x rows left right tp} {
     }
     set xl [expr {$x + [llength $left] + 0.5}]
     set xm [expr {$xl + $wmax / 2.0}]
-    set yb 1.0
+    set yb [expr {[lindex $rows 0 3] ? 0.15 : 1.0}]
+    set prev {}
     foreach r $rows wr $widths {
-        lassign $r units tracks gtracks
+        lassign $r units tracks gtracks flip
         set used {}
         foreach u $units {
             lassign $u type l nf even odd gate side
@@ -165,18 +172,30 @@ proc block {x rows left right tp} {
         }
         set tr [lmap t $tracks { if {$t in $used} { set t } else continue }]
         set gt [lmap t $gtracks { if {$t in $used} { set t } else continue }]
+        set h [rowh [llength $tr] [llength $gt] [string match *pmos [lindex $units 0 0]] $tp]
+        set x0 [expr {$xm - $wr / 2.0}]
+        if {$flip} {
+            set F -1; set YO [expr {$yb + $h}]; set y 0; set tr [lreverse $tr]
+        } else {
+            if {[lindex $prev 0] == 1 && [lreverse [lindex $prev 1]] eq $tr} {
+                set yb [expr {$yb - 0.7 - $tp * ([llength $tr] - 1)}]
+            }
+            set F 1; set YO 0; set y $yb
+        }
         foreach S {1 -1} swap {0 1} {
             set us [lmap u $units {
                 lassign $u type l nf even odd gate side
                 list $type $l $nf [net [token $even $side] $swap] [net [token $odd $side] $swap] \
                     [expr {$gate eq "" ? "" : [net [token $gate $side] $swap]}]
             }]
-            lassign [row [expr {$xm - $wr / 2.0}] $yb $us [lmap t $tr {net $t $swap}] [lmap t $gt {net $t $swap}] $tp] top
+            row $x0 $y $us [lmap t $tr {net $t $swap}] [lmap t $gt {net $t $swap}] $tp
         }
-        set yb $top
+        set prev [list $flip $tr]
+        set yb [expr {$yb + $h}]
     }
+    set F 1; set YO 0
     set S 1
-    set xr [expr {$xm + $wmax / 2.0}]
+    set xr [expr {$xm + $wmax / 2.0 + 1.2}]
     set at {}
     set k 0
     foreach slot $left { foreach n $slot { dict lappend at $n [expr {$xl - 0.8 - $k}] }; incr k }
@@ -186,10 +205,10 @@ proc block {x rows left right tp} {
         lassign $t n y x1 x2 layer
         set xs [expr {[dict exists $at $n] ? [dict get $at $n] : {}}]
         if {$layer eq "m3"} {
-            set xs [lrange [lsort -real $xs] 0 end]
+            # a net with no riser (one inside a row) joins its own columns only
+            set xs [lsort -real $xs]
             set l [expr {[llength $xs] && [lindex $xs 0] < $x1 ? [lindex $xs 0] : $x1}]
             set r [expr {[llength $xs] && [lindex $xs end] > $x2 ? [lindex $xs end] : $x2}]
-            if {![llength $xs]} { error "$n has no riser" }
             rect m3 [expr {$l - 0.25}] [expr {$y - 0.15}] [expr {$r + 0.25}] [expr {$y + 0.15}]
             foreach xx $xs { if {$xx < $x1 || $xx > $x2} { stack $xx $y 3 4; riser $n $xx $y } }
         } else {
@@ -251,10 +270,10 @@ proc rfcf {x y xout side} {
     stack $xs $yout 2 6
     rect m6 [expr {$xc + $cwid / 2.0}] [expr {$yout - 0.82}] [expr {$xs + 0.82}] [expr {$yout + 0.82}]
     stack $xout $yout 2 4
-    riser $out $xout [expr {$S * $yout}]
+    riser $out $xout [gy $yout]
     # fb: a Metal4 stub for its label
     stack [lindex $fbx 0] $yfb 3 4
-    riser $fb [lindex $fbx 0] [expr {$S * $yfb}]
+    riser $fb [lindex $fbx 0] [gy $yfb]
     # the ring's ties: its Metal1 down to the TIA row's tap strip
     rect m1 [expr {$x + 0.38}] [expr {$y - 1.0}] [expr {$x + 0.64}] [expr {$y + 1}]
     return [expr {$xs + 1}]
@@ -269,15 +288,19 @@ set RS {}
 # tail: rows of one unit between dummies
 set tl [dict get $tail l]
 set d [list sg13_lv_nmos $tl $dummy_nf vss vss "" -]
-set r [list [list $d [list sg13_lv_nmos $tl [dict get $tail nf] vss cs nbias -] $d] {vss cs} {nbias}]
-lassign [block 0 [lrepeat [dict get $tail rows] $r] {vss nbias} {vss cs} 0.6] x1
+set u [list $d [list sg13_lv_nmos $tl [dict get $tail nf] vss cs nbias -] $d]
+set rows {}
+for {set i 0} {$i < [dict get $tail rows]} {incr i} {
+    lappend rows [list $u {cs vss} {nbias} [expr {$i % 2 == 0 && $i + 1 < [dict get $tail rows]}]]
+}
+lassign [block 0 $rows {vss nbias} {vss cs} 0.6] x1
 
 # input pair: ABBA above the axis, BAAB below (the mirror exchanges A and B)
 set pl [dict get $pair l]
 set d [list sg13_lv_nmos $pl $dummy_nf vss vss "" -]
 set A [list sg13_lv_nmos $pl [dict get $pair nf] in cs vin p]
 set B [list sg13_lv_nmos $pl [dict get $pair nf] in cs vin n]
-set r [list [list $d $A $B $B $A $d] {in+ cs in-} {vin+ vin-}]
+set r [list [list $d $A $B $B $A $d] {in+ cs in-} {vin+ vin-} 0]
 lassign [block [expr {$x1 + 1}] [list $r] {vss cs inp inn} {vss dp dn} 1.3] x1 ytap
 
 # TIA: its nMOS row a side (out nearest the units, in towards the axis), Rf and Cf above it
@@ -288,13 +311,15 @@ foreach dev $tia_n {
     lappend r $d [list sg13_lv_nmos $l $nf $even $odd $gate p] $d
 }
 set xt [expr {$x1 + 1}]
-lassign [block $xt [list [list $r {out+ vss in+} {in+ nref}]] {vss nref {dp dn}} {vss {outp outn}} 1.3] x1 ytop - xr
+lassign [block $xt [list [list $r {out+ vss in+} {in+ nref} 0]] {vss nref {dp dn}} {vss {outp outn}} 1.3] x1 ytop - xr
 foreach S {1 -1} side {0 1} { rfcf [expr {$xt + 4}] [expr {$ytop + 0.4}] [expr {$xr + 1.8}] $side }
 set S 1
 
-# pMOS array: each group in its own rows, its units in one quadrant, interleaved p/n; the quadrant
-# is mirrored about the centre column and about the axis (sides exchanged), so both sides of a
-# group share one centroid and dp/dn, outp/outn are mirror twins
+# pMOS array: each group in its own rows, its units in one quadrant, p and n alternating along a
+# row; the quadrant is mirrored about the centre column and about the axis (sides exchanged), so
+# both sides of a group share one centroid and dp/dn, outp/outn are mirror twins. A group's rows
+# go in pairs about one shared channel, so each dp (dn, outp, outn) track serves two rows; units
+# above one another are of one side, so their drain columns meet across the channel.
 set rows {}
 foreach grp $tia_p {
     lassign $grp name fingers l drain gate nrows
@@ -305,7 +330,7 @@ foreach grp $tia_p {
     for {set i 0} {$i < $nrows} {incr i} {
         set lh {}; set rh {}
         for {set j 0} {$j < $c} {incr j} {
-            set sd [expr {($i + $j) % 2 ? "n" : "p"}]
+            set sd [expr {$j % 2 ? "n" : "p"}]
             if {$i * $c + $j < $n} {
                 set lu [list sg13_lv_pmos $l $p_unit vdd $drain $gate $sd]
                 set ru [list sg13_lv_pmos $l $p_unit vdd $drain $gate [string map {p n n p} $sd]]
@@ -314,7 +339,8 @@ foreach grp $tia_p {
             }
             set lh [linsert $lh 0 $lu]; lappend rh $ru
         }
-        lappend rows [list [concat [list $d] $lh $rh [list $d]] [list $drain+ vdd $drain-] $gate]
+        lappend rows [list [concat [list $d] $lh $rh [list $d]] [list $drain+ vdd $drain-] $gate \
+                          [expr {$i % 2 == 0 && $i + 1 < $nrows}]]
     }
 }
 set xa [expr {$x1 + 1}]

@@ -204,3 +204,13 @@ Fix: the coverage is the literal string +20 (anchored at the diffusion's channel
 Symptom: DRC M1.b at (103.45, +-8.345).
 Cause: the Metal1 tie from the Rf ring stopped 0.07 um above the TIA row's tap strip.
 Fix: the tie reaches down into the tap strip.
+
+## amp_core layout: dp shorted to dn where two rows share a channel
+Symptom: LVS "the ports outp and outn are shorted; the ports dp and dn are shorted" after each
+group's rows were paired about one channel (to halve the dp and dn tracks).
+Cause: the two rows' units sit above one another with p and n alternating in both directions, so
+a lower-row column reaching the far track (dp) ran over an upper-row column reaching the other far
+track (dn) at the same x.
+Fix: p and n alternate along a row only; units above one another are of one side, so the columns
+that meet across the channel are of one net. dp wiring 126 to 103 fF, dp to dn 8 to 5.5 fF
+(extracted, signoff/amp_core.toml).
