@@ -6,10 +6,11 @@
 #   tail | input pair | TIA nMOS with Rf and Cf | pMOS array (bleeds near the axis, loads outside)
 # The p side (inp, dp, fbp, outp) lies above the axis, the n side below: each block's lower half
 # is its upper half mirrored with the sides exchanged, so p and n nets are mirror twins. Devices
-# are rows of generator units; a row's source/drain tracks (Metal3) run on its side of the axis,
-# its gate tracks (Metal3) and tap strip on the far side. Blocks end in banks of Metal4 risers;
-# Metal5 straps join the blocks. dp and out never share a channel (their coupling is Miller
-# capacitance across Cf); supply tracks and risers stand between signal ones.
+# are rows of generator units; each row has a channel of source/drain tracks (Metal3) on one side,
+# its gate tracks (Metal3) and tap strip on the other; a group's rows pair up about one channel.
+# Blocks end in banks of Metal4 risers; Metal5 straps join the blocks. dp and out never share a
+# channel (their coupling is Miller capacitance across Cf); supply tracks and risers stand
+# between signal ones.
 
 # ---- sizes: resize here (um; every MOS finger is the reference unit's 2 um) ---------------------
 set W 2
@@ -17,8 +18,9 @@ set W 2
 set pair {l 0.3 nf 5}                    ;# 4 x 5 fingers = 40u/0.3u a device
 # tail xmt (gm_pair): `rows` rows a half, one unit of nf fingers each
 set tail {l 1 nf 40 rows 4}              ;# 2 x 4 x 40 fingers = 640u/1u
-# TIA nMOS, one row a side, each device between dummies:
-#   name l nf even-columns odd-columns gate (TIA nets: in out; shared: vss nref)
+# TIA nMOS, one row a side, each device between dummies: name l nf even-columns odd-columns gate.
+# TIA nets: in, out and any node of sidenets (a new one inside the TIA, e.g. a cascode's source,
+# needs its pair of names there); other nets are shared (vss, biases: a new bias becomes a port)
 set tia_n {
     {xmn 0.2 12 vss out in}
     {xms 2   10 vss in  nref}
@@ -304,14 +306,16 @@ set r [list [list $d $A $B $B $A $d] {in+ cs in-} {vin+ vin-} 0]
 lassign [block [expr {$x1 + 1}] [list $r] {vss cs inp inn} {vss dp dn} 1.3] x1 ytap
 
 # TIA: its nMOS row a side (out nearest the units, in towards the axis), Rf and Cf above it
-set r {}
+set r {}; set tr {out+}; set gt {in+}; set biases {}
 foreach dev $tia_n {
     lassign $dev name l nf even odd gate
     set d [list sg13_lv_nmos $l $dummy_nf vss vss "" -]
     lappend r $d [list sg13_lv_nmos $l $nf $even $odd $gate p] $d
+    foreach t [list [token $even p] [token $odd p]] { if {$t ni [list {*}$tr vss in+]} { lappend tr $t } }
+    if {[token $gate p] ni $gt} { lappend gt [token $gate p]; if {$gate eq [token $gate p]} { lappend biases $gate } }
 }
 set xt [expr {$x1 + 1}]
-lassign [block $xt [list [list $r {out+ vss in+} {in+ nref} 0]] {vss nref {dp dn}} {vss {outp outn}} 1.3] x1 ytop - xr
+lassign [block $xt [list [list $r [concat $tr vss in+] $gt 0]] [list vss {*}$biases {dp dn}] {vss {outp outn}} 1.3] x1 ytop _ xr
 foreach S {1 -1} side {0 1} { rfcf [expr {$xt + 4}] [expr {$ytop + 0.4}] [expr {$xr + 1.8}] $side }
 set S 1
 
@@ -347,8 +351,9 @@ set xa [expr {$x1 + 1}]
 lassign [block $xa $rows {vdd dp vdd dn vdd pbias vdd outp vdd outn vdd} {vdd pbias} 1.3] x1 ya xl xr
 rect nwell [expr {$xl - 0.6}] [expr {-$ya - 0.1}] [expr {$xr + 0.6}] [expr {$ya + 0.1}]
 
-# straps between the blocks: dp/dn over the middle tracks of the three-track channels (vss, cs,
-# vdd), vss over the tap strips of pair and TIA, cs on the axis, outp/outn where the risers meet
+# straps between the blocks: dp/dn over the TIA row's vss track (the middle one of the pair's and
+# the TIA's channels), vss over the tap strips of pair and TIA, cs on the axis, outp/outn where
+# the risers meet
 proc joint {n} {
     set lo -1e9; set hi 1e9
     dict for {k r} $::RS {
@@ -367,7 +372,7 @@ dict for {k r} $RS {
 
 # port labels on metal in the top cell
 proc port_label {n layer x y} { box values [g $x] [g $y] [g $x] [g $y]; label $n c $layer }
-foreach n {vdd pbias nbias nref inp inn fbp fbn dp dn outp outn} {
+foreach n [list vdd pbias nbias {*}$biases inp inn fbp fbn dp dn outp outn] {
     dict for {k r} $RS { if {[lindex $k 0] eq $n} { port_label $n m4 [lindex $k 1] [expr {[lindex $r 0] - 0.2}]; break } }
 }
 dict for {k r} $RS { if {[lindex $k 0] eq "vss"} { port_label vss m5 [expr {[lindex $k 1] + 0.5}] $ytap; break } }
