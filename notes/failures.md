@@ -214,3 +214,13 @@ track (dn) at the same x.
 Fix: p and n alternate along a row only; units above one another are of one side, so the columns
 that meet across the channel are of one net. dp wiring 126 to 103 fF, dp to dn 8 to 5.5 fF
 (extracted, signoff/amp_core.toml).
+
+## amp.toml with the drawn core: bw did not finish in 30 minutes
+Symptom: `signoff sim` of a scratch configuration (signoff/amp.toml with amp_core listed by its
+layout) stopped bw at tt 27 C after 30 minutes, 18 of its 21 operating points done, the last ones
+through failed gmin stepping ("Pivot ... not found") and source stepping.
+Cause: the extracted core holds every finger as a device (1182 a stage against 37 in the
+schematic), three stages a bench, and the trim search solves 21 operating points.
+Fix (not yet in amp.toml): with `patience = 8` the same run finished in 32 minutes: 197.8 MHz
+against 220.4 MHz on the schematic (tt 27 C). The benches with the trim search need more minutes
+once the core is extracted.
