@@ -3,9 +3,9 @@ noise: input-referred noise density at 10 MHz, .noise, differential drive
 * differentially by one floating source through 50 ohm a side (the source's resistors are
 * noiseless: the figure is the amplifier's own noise), input common mode from its vcm,
 * 1 pF and the next stage on each output.
-* Figures: vn_nv (input-referred at 10 MHz, nV/rtHz), rppd_pct (share of the output noise
-* power at 10 MHz from the two feedback resistors' 24 rppd units, printed to show that they make
-* noise; schematic device names).
+* Figure: vn_nv (input-referred at 10 MHz, nV/rtHz). The feedback resistors' share of the
+* output noise (that rppd makes noise at all) was printed once from device names on the
+* schematic and is recorded in docs/design.md; the drawn core's extraction renames devices.
 .options sparse
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
@@ -35,14 +35,5 @@ if abs(f10 - 10e6) > 1
 end
 let vnn = inoise_spectrum[1] * 1e9
 echo "vn_nv = $&vnn"
-* the feedback resistors: 12 rppd units a side (three strings of four)
-let rsq = 0
-foreach sd p n
-  foreach u 1a 1b 1c 1d 2a 2b 2c 2d 3a 3b 3c 3d
-    let rsq = rsq + onoise_n.x1.xcore.xtia{$sd}.xrf{$u}.nr1[1]^2
-  end
-end
-let sh = 100 * rsq / onoise_spectrum[1]^2
-echo "rppd_pct = $&sh"
 .endc
 .end

@@ -1,0 +1,96 @@
+margins: DC margins of the chained stages, from the devices' operating points
+* Three stages cascaded DC-coupled and a fourth as the load, as in the chain bench, but each
+* stage assembled from its leaf cells (amp's blocks with the core as gm_pair and two tia, as
+* amp_core assembles them), so that the devices' operating points can be read by name. These
+* are DC figures: the drawn core's extraction adds capacitance only (no resistance, the same
+* devices), so its operating point is this one; the chain bench judges the gain on the drawn
+* core. Wire-load capacitors are left out for the same reason.
+* Figures, for each of stages 1 to 3: margin_mv (least Vds - Vdsat at peak swing of tail,
+* pair, bleeds and load; the load's Vds is taken 0.1 V lower, the output's peak a side; design
+* review F2) and loop_t (the p side TIA's low-frequency loop gain T, estimated from the
+* operating point); window_mv (the smaller margin of a pair's input common mode inside its
+* window [Vgs_pair + Vdsat_tail, Vgs_tia + Vth_pair]; F3), for the pairs of stages 1 to 4.
+* The first stage's inputs sit at its own vcm through 50 ohm a side; trim codes by the shared
+* search, stage after stage; comparator clocks parked low.
+* KLU and ten gmin steps, as the chain bench (faster operating points, the same solution)
+.options klu gminsteps=10
+.subckt amp_leaf vdd vss inp inn outp outn vcm b0 b1 b2 b3 b4 b5 lo
+xbias vdd vss nbias pbias nref cgm_bias
+xpair vdd vss inp inn dp dn nbias gm_pair
+xtiap vdd vss dp dp outp pbias pcm nref tia
+xtian vdd vss dn dn outn pbias pcm nref tia
+xcmfb vdd vss outp outn vcm pcm nbias cmfb
+xdac vdd vss dp dn b0 b1 b2 b3 b4 b5 nref trim_dac
+xcmp vdd vss outp outn lo dec decb strongarm
+xrep vdd vss vcm vcm nbias pbias nref vcm_replica
+.ends amp_leaf
+* trim pins through kit buffers from bench sources vc0..vc5 (the shared search alters them)
+.subckt coded_leaf vdd inp inn outp outn vcm
+xa vdd 0 inp inn outp outn vcm b0 b1 b2 b3 b4 b5 lo amp_leaf
+xlo lo vdd 0 sg13g2_tielo
+xb0 b0 c0 vdd 0 sg13g2_buf_1
+xb1 b1 c1 vdd 0 sg13g2_buf_1
+xb2 b2 c2 vdd 0 sg13g2_buf_1
+xb3 b3 c3 vdd 0 sg13g2_buf_1
+xb4 b4 c4 vdd 0 sg13g2_buf_1
+xb5 b5 c5 vdd 0 sg13g2_buf_1
+vc0 c0 0 dc 0
+vc1 c1 0 dc 0
+vc2 c2 0 dc 0
+vc3 c3 0 dc 0
+vc4 c4 0 dc 0
+vc5 c5 0 dc {vdd}
+.ends coded_leaf
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+vsp sp vcm1 dc 0
+vsn sn vcm1 dc 0
+rsp sp i1p 50
+rsn sn i1n 50
+xs1 vdd i1p i1n o1p o1n vcm1 coded_leaf
+xs2 vdd o1p o1n o2p o2n vcm2 coded_leaf
+xs3 vdd o2p o2n o3p o3n vcm3 coded_leaf
+xs4 vdd o3p o3n o4p o4n vcm4 coded_leaf
+.control
+* the fourth stage is the load: its own output is not measured
+set stages = ( 1 2 3 )
+.endc
+.include $ROOT/benches/trim_search.inc
+.control
+foreach k 1 2 3
+  let mt = @n.xs{$k}.xa.xpair.xmt.nsg13_lv_nmos[vds] - @n.xs{$k}.xa.xpair.xmt.nsg13_lv_nmos[vdss]
+  let m1 = @n.xs{$k}.xa.xpair.xm1.nsg13_lv_nmos[vds] - @n.xs{$k}.xa.xpair.xm1.nsg13_lv_nmos[vdss]
+  let m2 = @n.xs{$k}.xa.xpair.xm2.nsg13_lv_nmos[vds] - @n.xs{$k}.xa.xpair.xm2.nsg13_lv_nmos[vdss]
+  let b1 = abs(@n.xs{$k}.xa.xtiap.xmb.nsg13_lv_pmos[vds]) - @n.xs{$k}.xa.xtiap.xmb.nsg13_lv_pmos[vdss]
+  let b2 = abs(@n.xs{$k}.xa.xtian.xmb.nsg13_lv_pmos[vds]) - @n.xs{$k}.xa.xtian.xmb.nsg13_lv_pmos[vdss]
+  let c1 = abs(@n.xs{$k}.xa.xtiap.xmc.nsg13_lv_pmos[vds]) - @n.xs{$k}.xa.xtiap.xmc.nsg13_lv_pmos[vdss]
+  let c2 = abs(@n.xs{$k}.xa.xtian.xmc.nsg13_lv_pmos[vds]) - @n.xs{$k}.xa.xtian.xmc.nsg13_lv_pmos[vdss]
+  let l1 = abs(@n.xs{$k}.xa.xtiap.xml.nsg13_lv_pmos[vds]) - 0.1 - @n.xs{$k}.xa.xtiap.xml.nsg13_lv_pmos[vdss]
+  let l2 = abs(@n.xs{$k}.xa.xtian.xml.nsg13_lv_pmos[vds]) - 0.1 - @n.xs{$k}.xa.xtian.xml.nsg13_lv_pmos[vdss]
+  compose mv values mt m1 m2 b1 b2 c1 c2 l1 l2
+  let marg = 1000 * vecmin(mv)
+  echo "margin_mv = $&marg"
+* loop gain of the p side's TIA: T = gm R_in / ((Rf + R_in) G_out + 1), G_in = gds of pair
+* half, bleeds and set sink (the DAC's switches left out), G_out = gds of device and load +
+* 1/Rcm (the common-mode sense, 8 units = 6 Rf); Rf = S / I_Rf, I_Rf = load less device
+  let stp = v(o{$k}p) - v(xs{$k}.xa.dp)
+  let irf = abs(@n.xs{$k}.xa.xtiap.xml.nsg13_lv_pmos[ids]) - @n.xs{$k}.xa.xtiap.xmn.nsg13_lv_nmos[ids]
+  let rf = stp / irf
+  let gin = @n.xs{$k}.xa.xpair.xm1.nsg13_lv_nmos[gds] + @n.xs{$k}.xa.xtiap.xmb.nsg13_lv_pmos[gds] + @n.xs{$k}.xa.xtiap.xmc.nsg13_lv_pmos[gds] + @n.xs{$k}.xa.xtiap.xms.nsg13_lv_nmos[gds]
+  let gout = @n.xs{$k}.xa.xtiap.xmn.nsg13_lv_nmos[gds] + @n.xs{$k}.xa.xtiap.xml.nsg13_lv_pmos[gds] + 1 / (6 * rf)
+  let gmt = @n.xs{$k}.xa.xtiap.xmn.nsg13_lv_nmos[gm]
+  let tt = gmt / gin / ((rf + 1 / gin) * gout + 1)
+  echo "loop_t = $&tt"
+end
+* each pair's input window: stage 1's around vcm (the replica), stage k+1's around stage k's
+* output common mode
+foreach k 1 2 3 4
+  let lo = @n.xs{$k}.xa.xpair.xmt.nsg13_lv_nmos[vds] - @n.xs{$k}.xa.xpair.xmt.nsg13_lv_nmos[vdss]
+  let hi1 = @n.xs{$k}.xa.xpair.xm1.nsg13_lv_nmos[vds] + @n.xs{$k}.xa.xpair.xm1.nsg13_lv_nmos[vth] - @n.xs{$k}.xa.xpair.xm1.nsg13_lv_nmos[vgs]
+  let hi2 = @n.xs{$k}.xa.xpair.xm2.nsg13_lv_nmos[vds] + @n.xs{$k}.xa.xpair.xm2.nsg13_lv_nmos[vth] - @n.xs{$k}.xa.xpair.xm2.nsg13_lv_nmos[vgs]
+  compose wv values lo hi1 hi2
+  let win = 1000 * vecmin(wv)
+  echo "window_mv = $&win"
+end
+.endc
+.end
