@@ -67,40 +67,68 @@ row is judged on the chain and not on this formula.
 Open (first attempt): Iref and k follow the supply (Iref 64 / 70 / 75 uA at 1.08 / 1.2 / 1.32 V,
 tt 27 C), from drain-induced barrier lowering of M2; a cascode on M2 is the planned fix.
 
-## 3. Headroom stack (F2)
+## 3. Headroom stack and the next pair's window (F2, F3; design review R2)
 
-At tt, 1.2 V, 27 C (sim chain): tail Vds ~0.24 V against Vdsat 0.13 V (nbias unit 64u/1u at
-Iref); pair Vds = Vgs_tia - Vs ~0.26 V against 0.16 V; pMOS load |Vds| = 1.2 - 0.72 = 0.48 V,
-less the 0.1 V peak swing, against ~0.18 V; bleed |Vds| ~0.74 V. The least margin printed by
-the chain bench is 62 to 83 mV. At ss, 1.08 V, 85 C the constant-gm overdrives grow and the
-supply drops 120 mV: the stack needs tail 0.15 + pair 0.18 + TIA Vgs 0.45 + step 0.25 +
-swing 0.1 + load 0.20 = 1.33 V for the output branch path through the next pair, which does
-not fit 1.08 V with 50 mV margins. The slow and fast corners are therefore expected to miss
-headroom in this first cut; the chain bench prints margin_mv at every point.
+The first cut missed gain at fast 85 C because the output common-mode step S left the next
+pair's window. Its stage 2 at seven of the nine points (scratch deck "probe", the chain with
+device read-outs, first-cut cells, schematic):
+
+| point | Vgs pair | Vdsat pair | Vdsat tail | Vgs TIA | S | Vdsat load |
+|---|---|---|---|---|---|---|
+| tt 27 C | 0.488 | 0.167 | 0.132 | 0.486 | 0.261 | 0.171 |
+| tt 85 C | 0.489 | 0.203 | 0.160 | 0.473 | 0.298 | 0.203 |
+| tt -20 C | 0.492 | 0.143 | 0.112 | 0.498 | 0.240 | 0.146 |
+| slow -20 C | 0.516 | 0.128 | 0.106 | 0.532 | 0.200 | 0.135 |
+| slow 85 C | 0.506 | 0.183 | 0.153 | 0.507 | 0.241 | 0.191 |
+| fast 85 C | 0.478 | 0.224 | 0.166 | 0.440 | 0.346 | 0.214 |
+| fast -20 C | 0.467 | 0.156 | 0.116 | 0.462 | 0.286 | 0.156 |
+
+(volts). Let X be the next pair's tail Vds (its input common mode less Vgs_pair) and
+D = Vgs_tia - Vgs_pair. With 50 mV each:
+- tail: X >= Vdsat_tail + 50 mV (0.216 V at fast 85 C, the highest);
+- TIA load at the output's peak: X <= vdd - Vgs_pair - 0.1 V - Vdsat_load - 50 mV (0.233 V at
+  slow 85 C, the lowest);
+- pair: D >= X + Vdsat_pair + 50 mV - Vgs_pair.
+So X has one value that fits all nine points, ~0.22 V, within about +-10 mV, and S = X - D
+follows from D. The first cut's S was a difference of mirrored currents (pair half less
+bleed, plus set and DAC currents): the pair half carried 5 Iref -12 % at slow -20 C (its tail
+at Vds 0.23 V against its diode's 0.4 V) and +4 % at fast 85 C, which moved S from 0.20 to
+0.35 V. No mirror fix holds X within +-10 mV over that.
+
+The fix keeps every limit and removes the cause:
+- vcm_replica makes X0 = V0/2 (I0 through 8 of Rb's units, flat over temperature as V0 is)
+  and forces one tail unit's drain to it, with a replica pair unit on top at a tail unit's
+  current; vcm = X0 + Vgs(pair unit, source at X0, drain near Vgs_tia). A two-stage amplifier
+  (pMOS pair at X0, nMOS common source, Miller compensation) closes that loop.
+- cmfb holds each stage's output common mode at its own vcm: sense through 8 rppd units a
+  side, nMOS pair (4u/2u) with a pMOS mirror, its output pcm drives a trimmed part of each
+  bleed (16 of 168 fingers). So every pair's input sits at vcm and its tail at X0, at every
+  corner; the trimmed bleed carries 22 to 46 uA over the nine points (scratch deck "probe").
+  The error amplifier first drove nMOS set sinks: its drains then sat 0.33 V apart and the
+  0.5 um pair read that as 18 mV of offset (drain-induced barrier lowering; fast -20 C);
+  on the bleed both its drains sit a pbias-density Vsg below vdd and the offset fell to 2 mV.
+- the TIA device is 16u/0.15u (8 fingers): D = +50 to +100 mV at every point (Vgs_tia 0.515 V
+  at 450 uA at ff 85 C, 0.56 V at 300 uA at tt 27 C: scratch sweep of candidate devices).
+The two loops are broken in the cmloop bench (the project's row cm_phase_margin).
 
 ## 4. TIA: Rf, Cf, Cin and the loop (F1)
 
-Gain A = gm_pair (Rf - 1/gm_tia) T/(1+T). With gm_pair ~3.6 mS in place and T ~6.5 (sim loop,
-t0_p), Rf = 3.4 kOhm (rppd 2u x 26u) gives 20.1 to 20.2 dB a stage (sim chain). The TIA device
-is 24u/0.2u at ~240 to 300 uA, gm ~2.9 mS; its A0 with the pMOS load is below the planned 10,
-so the loop gain T is ~6.5 at low frequency and the gain depends on it (open, see 8).
-Cin: pair drain (~40 fF), bleed 320u/1u (~150 fF with its overlap), TIA gate (~50 fF), set
-sink and DAC switches (~20 fF): about 0.26 pF, above the 0.22 pF budget because the bleed uses
-the reference's exact pMOS unit (so that bleed = half the tail holds as the mirror does, F3).
-Cf = 20 fF MIM (3.6u x 3.6u) across Rf. Result at tt (sim loop): phase margin 72 to 73 deg a
-side, no closed-loop peaking (< 0.01 dB), loop crossover ~150 MHz; bandwidth 236 MHz a stage
-driven by a stage and loaded by 1 pF and a stage (sim bw). Q at fast 85 C is not yet run.
+Gain A = gm_pair (Rf - 1/gm_tia) T/(1+T). Rf is 12 of Rb's rppd unit (three strings of four,
+8/3 Rb, ~3.5 kOhm), so Rf/Rb is a count of units and the units' end resistance is the same
+share of both (design review R7). The TIA device (16u/0.15u, ~300 uA at tt) has gm ~3.3 mS;
+the low-frequency loop gain T is ~4.2 at tt (margins bench, estimated from the operating
+point; the loop bench's Middlebrook t0_p 4.14 agrees), lower than the first cut's ~6.5: the
+short L that lifts Vgs_tia (section 3) lowers its output resistance. Cf = 20 fF MIM. The loop
+bench injects both sides at once in antiphase, so that the common-mode loop is not excited.
+Cin: pair drain, bleeds (168 fingers of 2u/1u), TIA gate, set sink, DAC switches and the
+core's wiring (the drawn core's extraction: see section 10).
 
-## 5. Output common mode and the next pair's window (F3)
+## 5. Output common mode: the loop and its replica
 
-Vout,cm = Vgs_tia + I_Rf Rf, with I_Rf = Iset + Idac/2 + (I_pair half - I_bleed). Iset = 5
-nref units (~52 uA), Idac/2 = 31.5 Iu ~30 uA, and the bleed (5 pbias units) equals the pair
-half (5 nbias units) to the mirrors' accuracy. Chain result at tt (sim chain): output CM 0.72 to
-0.73 V each stage, window margins 104 to 112 mV. Iset = V0/R0 x ratio, so Iset Rf = V0 x Rf/R0
-holds as V0 does: V0 within 0.5 % from -20 to 85 C at tt, +-4.7 % over ss/ff (scratch, the
-reference's nref generator). The input common mode slope of the stage is ~0.55 V/V (tail CLM),
-so a first stage biased 0.16 V away from the chain's point settles back within three stages.
-The replica (vcm_replica, half scale, no signal) gives the first stage's input bias at 0.73 V.
+vcm and the output common mode are 0.70 to 0.74 V over the nine points, equal within 2 mV
+(scratch deck "probe"); see the results table of section 10 for the signed-off figures.
+The chain prints each stage's output CM and the step S = Vout - Vin of its TIA; the margins
+bench prints the least Vds - Vdsat (headroom row) and the window margins (cm_window row).
 
 ## 6. Trim unit current and its reference (F4)
 
@@ -186,6 +214,16 @@ pair, and the step holds as Vs does; Vs must then hold +-2 % over the nine point
 reference's trim output (not of this DAC), and a larger MNR (its 4u/2u gives ~2 % of LSB
 sigma).
 
+What the stage carries: the first attempt's binary array (one 2u/2u unit finger, 13-finger
+diode behind a pMOS mirror from nref), with every switch pair at one current density (0.5u of
+switch a unit, design review R5), which brought each bit's weight error within -1.2 to +0.1 %
+at slow -20 C and within 0.25 % at tt and fast -20 C (sim dac, new core, schematic). Its span
+holds at fast -20 C (15.23 mV) without a new step-down. Attempt three's segmented array was
+not kept: its steps match better, but its scale, which is what misses, is the same, and its
+263 more devices a stage made every transient of the stage 3.4 times slower (400 ns of the
+func deck: 58 s against 17 s, scratch run, tt), which the whole-circuit runs in CI cannot
+carry (func ~35 min a corner, cal ten times that).
+
 ## 7. Offset budget (F5, F9)
 
 Raw offset: pair 40u/0.3u halves (sigma_Vt ~1.3 mV each from the kit's mismatch model), the
@@ -202,8 +240,42 @@ running (budget 3 mA, limit 6 mA).
 
 ## 9. Ports that differ from the first plan
 
-- tia has a port fb (the feedback network's end), tied to in by amp_core, so that the loop
-  bench can break the loop between them; it also takes nref for its set-current sink.
-- amp_core takes nref and exposes dp, dn (the TIA inputs) for the trim DAC.
+- tia has a port fb (the feedback network's end); amp_core brings both out as fbp, fbn, and
+  amp straps them to dp, dn, so the loop bench breaks the loop in the drawn core (design
+  review R8). tia takes nref for its set sink and pcm for its trimmed bleed.
+- amp_core: vdd vss inp inn outp outn dp dn fbp fbn nbias pbias pcm nref; dp, dn (the TIA
+  inputs) for the trim DAC.
+- cmfb (new): vdd vss outp outn vref pcm nbias, the output common-mode loop.
+- vcm_replica: vdd vss vcm fbr nbias pbias nref; fbr is the replica pair unit's gate, strapped
+  to vcm in amp, so the cmloop bench breaks the replica's loop there.
 - cgm_bias has a third output, nref: the gate of a sink whose current is V0/R0.
-- amp has an output vcm, the replica's output common mode, to bias the first stage's inputs.
+- amp has an output vcm, the input common mode the pair wants, which also sets every stage's
+  output common mode through cmfb; bias the first stage's inputs from it.
+
+## 10. Floor plan and wire loads (design review R1)
+
+One stage, as the estimates assume (the core as drawn; the rest placed, not drawn):
+
+```
+            north: strongarm (~15 x 15 um), on outp/outn
+   +----------+ +--------------------------------------------+ +------------+
+   | cgm_bias | | amp_core (drawn, ~330 x 52 um): tail | pair | | cmfb       |
+   | ~40 x 40 | | | TIA nMOS, Rf, Cf | pMOS bleeds and loads   | | ~25 x 25   |
+   |  (west)  | | p side above the axis, n side below          | | vcm_replica|
+   +----------+ +--------------------------------------------+ | ~30 x 30   |
+            south: trim_dac (~30 x 40 um), on dp/dn               +------------+
+```
+
+Routed nets and their estimated wire capacitance (Metal2/Metal3 at ~0.12 fF/um: Magic's
+SG13G2 extraction table gives ~0.075 fF/um to substrate for a 0.3 um Metal2 wire, and
+neighbours and crossings add the rest), each in the level that joins the blocks:
+- in amp: dp, dn to the DAC ~40 um (4.8 fF each); outp, outn to the comparator, the
+  common-mode sense and the output pin ~90 um (10.8 fF each); nbias ~100 um (12 fF); pbias
+  ~100 um (12 fF); nref ~120 um (14.4 fF); pcm ~40 um (4.8 fF); vcm ~50 um (6 fF); cmp_clk,
+  dec and b0..b5 ~40 um each (4.8 fF);
+- in the linear benches: the stage-to-stage wire ~50 um a side (6 fF);
+- in amp_core and gm_pair (schematic only; the drawn core's extraction replaces them): dp,
+  dn, outp, outn, the bias gates across the arrays and the tail node, from a first estimate
+  of 30 to 60 um a net. The drawn core carries ~103 fF of wiring on each of dp and dn
+  (its first clean draw; signoff's extraction), so the schematic's estimate was low by about
+  ten times: the signed-off gain, bandwidth, HD3 and noise rows run on the extracted core.
