@@ -57,15 +57,91 @@ gm/Id = 8 has Vdsat ~0.22 V. The kit's lv nMOS shows a reverse short-channel eff
 ## 2. Constant-gm reference and the factor k
 
 Beta multiplier, K = 4, M1 = one unit 8u/0.3u (4 fingers), Rb = 1.30 kOhm (two rppd 1u x 10u in
-parallel). Scratch runs on cells/cgm_bias.spice: Iref = 69.8 uA at tt 27 C (60.6 at -20 C, 82.7
-at 85 C); k = gm1 Rb = 1.085 (1.091 at -20 C, 1.069 at 85 C; 1.055 at ss, 1.109 at ff; 0.998 at
-the slow corner, 1.122 at the fast corner). Each pair half is five units at Iref each, so
-gm_pair = 5 k / Rb = 4.2 mS nominal; in the stage the pair sits 0.2 V above ground with its
-tail and reads 3.6 mS (scratch): body effect and the tail's Vds move k, which is why the gain
-row is judged on the chain and not on this formula.
+parallel). k = gm1 Rb, with Rb = v(sb) / (the XM2 units' summed current), as the chain bench reads
+it; Iref is M1's current. Each pair half is five units at Iref each, so gm_pair = 5 k / Rb =
+4.2 mS nominal; in the stage the pair sits 0.2 V above ground with its tail and reads 3.6 mS
+(scratch): body effect and the tail's Vds move k, which is why the gain row is judged on the
+chain and not on this formula.
 
-Open (first attempt): Iref and k follow the supply (Iref 64 / 70 / 75 uA at 1.08 / 1.2 / 1.32 V,
-tt 27 C), from drain-induced barrier lowering of M2; a cascode on M2 is the planned fix.
+**Supply (design review R4).** In the first cut M2's drain sat at vdd - Vsg(M3): its Vds followed
+the supply while M1's (a diode) did not, and the 0.3 um unit's barrier lowering moved Vgs2, so
+Iref and k followed the supply (table below, "before"); M4's Vsd (vdd - vn against M3's Vsg) added
+about a fifth of it. The cell now cascodes every device whose drain would follow vdd:
+
+- M1 is a cascoded diode (MC1, 384u/0.5u, drain at vn) and M2 has its cascode MC2 (128u/2u, drain
+  at vpc). Their levels d1 ~0.20 V and d2 ~0.43 V come from a diode of each cascode's density on
+  a string of Rb's rppd unit (8 and 14 units) fed by a copy of the core current, so d1, d2 and
+  Iref Rb scale alike with temperature and the rppd corner.
+- Holding Vds2 equal to Vds1 is not enough: at 1.2 V the first cut had Vds2 - Vds1 = +0.15 V, and
+  M2's barrier lowering (est. ~9 mV of Vth) was a tenth of Iref Rb. With equal Vds (ideal cascodes,
+  scratch) Iref fell to 59.7 uA and k to 1.00, and with M1 and Iref fixed k moves with Rb alone.
+  The cell keeps Vds2 - Vds1 ~0.13 V and sets the pMOS mirror to M4:M3 = 132:128 (1.031): both
+  are fixed ratios and levels, independent of the supply.
+- M3 stays a plain diode, 4x the unit width (Vsg3 ~0.40 V, vpc 0.62 V at ss, 1.08 V, -20 C, which
+  leaves room for MC2); M4, M5 (nbias) and the nref feeds MP9 and MPP are cascoded at vcp, which
+  two stacked pMOS diodes set so that their Vsd sits ~0.1 V under Vsg3 at any supply. A cascoded
+  diode for M3 does not fit at ff, 1.32 V, 85 C (Vsg3 0.35 V).
+- pbias: the replica of the M2 branch would need its cascode under pbias, one Vsg of the 64u/1u
+  unit below vdd, which leaves no room at ss, 1.08 V, 85 C. The pbias diode is fed instead by a
+  copy of the nbias unit whose Vds a cascode holds at nbias (its gate from a diode of the
+  cascode's density stacked on an nbias unit at Iref/8). pbias now carries M1's current, as
+  nbias does (the replica gave M2's, 2.5 % less): each bleed is half the tail again (F3).
+- Start-up: vpc and vcp are pulled low while su is high; a 1.3 pF MIM on vn keeps a fast ramp from
+  lifting vn (through MCP4's drain junction in the n-well) and releasing the injector early, and
+  a 40 fF MIM from vdd to su lifts su with a fast ramp.
+
+Scratch operating points (plain ngspice, this tree's cells/cgm_bias.spice alone, its ports open
+except vdd; kit models: mos_tt with typical passives, mos_ss with wcs passives as the slow corner,
+mos_ff with bcs passives as the fast corner; schematic). "Before" is commit 53ab622's cell.
+
+| corner | vdd (V) | Iref before (uA) | Iref after (uA) | k before | k after |
+|---|---|---|---|---|---|
+| tt, 27 C | 1.08 | 64.2 | 69.7 | 1.047 | 1.082 |
+| tt, 27 C | 1.20 | 69.8 | 70.3 | 1.105 | 1.089 |
+| tt, 27 C | 1.32 | 74.8 | 70.8 | 1.156 | 1.095 |
+| ss, 27 C | 1.08 | 52.7 | 60.9 | 1.006 | 1.084 |
+| ss, 27 C | 1.20 | 57.9 | 61.5 | 1.069 | 1.091 |
+| ss, 27 C | 1.32 | 62.5 | 61.9 | 1.124 | 1.097 |
+| ff, 27 C | 1.08 | 77.6 | 79.5 | 1.082 | 1.075 |
+| ff, 27 C | 1.20 | 83.6 | 80.2 | 1.135 | 1.082 |
+| ff, 27 C | 1.32 | 89.0 | 80.8 | 1.180 | 1.087 |
+
+From 1.08 to 1.32 V against the 1.2 V value: Iref -0.90 / +0.75 % and k -0.65 / +0.54 % at tt
+(before: -8.0 / +7.2 % and -5.3 / +4.6 %); ss -0.94 / +0.78 % and -0.67 / +0.56 % (before -9.0 /
++8.1 % and -5.9 / +5.1 %); ff -0.87 / +0.73 % and -0.62 / +0.52 % (before -7.1 / +6.5 % and -4.6 /
++4.1 %). At tt, 1.2 V: nbias carries 70.3 uA, pbias 70.3 uA (before 70.3 and 68.5: the M2
+replica gave M2's current). Before, with Rb taken as v(sb) over M1's current, k read 1.085 (now
+1.071). The cell draws 346 uA at tt (308 uA before).
+Over the nine points Iref runs from 52.5 uA (slow, -20 C) to 96.2 uA (fast, 85 C); before, 45.1
+to 104.5 uA: at 1.08 V the first cut's Iref sagged with M2's Vds, at 1.32 V it rose.
+
+nref, same runs (I0 = the XMNR diode's current, V0 = I0 R0 with R0 read as v(a) over MPF's
+current):
+
+| corner, vdd | T (C) | I0 before (uA) | I0 after (uA) | V0 before (mV) | V0 after (mV) |
+|---|---|---|---|---|---|
+| tt, 1.20 V | -20 | 10.42 | 10.49 | 437.4 | 426.6 |
+| tt, 1.20 V | 27 | 10.31 | 10.36 | 435.4 | 423.8 |
+| tt, 1.20 V | 85 | 10.26 | 10.30 | 437.5 | 425.5 |
+| ss, 1.08 V | -20 | 9.60 | 10.27 | 442.5 | 458.3 |
+| ss, 1.08 V | 27 | 9.43 | 10.11 | 436.9 | 453.9 |
+| ss, 1.08 V | 85 | 9.28 | 10.00 | 434.2 | 453.2 |
+| ff, 1.32 V | -20 | 11.34 | 10.76 | 429.8 | 395.1 |
+| ff, 1.32 V | 27 | 11.32 | 10.67 | 431.1 | 394.1 |
+| ff, 1.32 V | 85 | 11.41 | 10.68 | 438.9 | 398.1 |
+
+R0 is now 15.5 units (15 in series, the last two in parallel; before 16): with the nref feeds
+cascoded they no longer read ~4 % high (their Vsd was ~0.8 V against M3's 0.5 V), and I0 fell to
+10.17 uA, which took the trim span at tt to 14.95 mV (signoff sim dac, tt, 27 C; 53ab622's cell
+15.15 mV). The half unit brings I0 back to 10.36 uA. V0 at tt holds within +0.7 / +0.4 % of its
+27 C value over -20 to 85 C (before +0.5 / +0.5 %). Over process V0 now follows the rppd corner
+(its PTAT part is I2 Rb, and Iref no longer rises with the supply at fast), so I0 moves less:
+10.1 to 10.7 uA at 27 C (before 9.4 to 11.3 uA).
+
+Least margins Vds - Vdsat (PSP's vdss) over the nine points and the table's supplies, start-up
+devices aside (scratch): MC1 25 mV (ff, 1.32 V, 85 C), M1 27 mV (ss, 1.08 V, -20 C), the vcp sink
+30 mV (ss, 1.08 V, -20 C), MC2 40 mV (ss, 1.08 V, 85 C); every other device 48 mV or more.
+The start-up branch's on-state current is 0.12 % of Iref at ff, 85 C, 1.08 V (0.12 % before).
 
 ## 3. Headroom stack (F2)
 

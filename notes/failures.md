@@ -76,14 +76,20 @@ Each entry: what was seen, why, and what changed. Figures are from ngspice runs 
   are below 1 % there. With MSI cut: tt 10 ns ramp 1697 ns (fails), slow: no figure at either
   ramp; fast and tt 10 us still start from leakage and the ramp.
 
-## cgm_bias: Iref and k follow the supply (open)
+## cgm_bias: Iref and k follow the supply
 - Symptom: at tt, 27 C, Iref = 64.2 / 69.8 / 74.8 uA and k = 1.035 / 1.085 / 1.129 at 1.08 /
   1.2 / 1.32 V; Iref = 45.1 uA at slow (ss, 1.08 V, -20 C) and 104.5 uA at fast (ff, 1.32 V,
   85 C). On the 10 us ramp the settle time is set by the supply's last 10 % (730 to 800 ns).
 - Cause: M2's drain sits at vdd - Vsg(M3), so its Vds follows the supply while M1's (a diode)
-  does not; the 0.3 um unit's barrier lowering moves Vgs2 and so Iref Rb.
-- Fix: not made in this cut. Candidate: an nMOS cascode on M2 biased from ground (about 0.75 V),
-  which 1.08 V at ss, -20 C leaves only ~50 mV of margin for; to be closed with the corners.
+  does not; the 0.3 um unit's barrier lowering moves Vgs2 and so Iref Rb. M4's channel-length
+  modulation adds about a fifth of it (Vsd4 = vdd - vn against M3's Vsg).
+- Fix: M1 and M2 cascoded at fixed levels (d1 ~0.20 V, d2 ~0.43 V, each an rppd string fed by a
+  copy of the core current), M4 and every pMOS copy cascoded at Vsd = Vsg3 - ~0.1 V, pbias fed by
+  a cascoded copy of the nbias unit. Iref 69.7 / 70.3 / 70.8 uA, k 1.082 / 1.089 / 1.095 at 1.08 /
+  1.2 / 1.32 V (tt, 27 C, scratch); Iref 52.5 uA at slow, 96.2 uA at fast (scratch, cell alone).
+  k here is gm1 Rb with Rb = v(sb) / (M2's current); the figures above the fix took M1's current,
+  which gives 1.085 where this definition gives 1.105.
+
 ## strongarm: 16 mV of hysteresis from the SR latch's state-dependent load
 Symptom: comp bench at tt without mismatch: up-ramp threshold +8.1 mV, down-ramp threshold
 -7.5 mV (hyst_mv = 15.6); the decision followed the held state.
@@ -154,3 +160,49 @@ Symptom: kick_mv = 1232 at tt, no mismatch.
 Cause: the source nodes were named sp and sn, and the decision loop's meas results had the
 same names: v(sp) then read the last sampled outp, not the node.
 Fix: source nodes renamed srcp and srcn, meas results smp and smn; kick_mv = 12.7 at tt.
+
+## cgm_bias: equal Vds for M1 and M2 took a tenth of Iref and k
+- Symptom: with M2's Vds held equal to M1's (ideal cascodes, scratch, tt, 27 C), Iref = 59.7 uA
+  and k = 1.00; shrinking Rb to get 70 uA back left k at 0.98.
+- Cause: at 1.2 V, Vds2 - Vds1 was +0.15 V, and M2's barrier lowering (est. ~9 mV of Vth) was a
+  tenth of Iref Rb. With the same M1 and Iref, k moves with Rb alone, so Rb cannot restore both.
+- Fix: Vds2 - Vds1 held at ~0.13 V (separate cascode levels) and the pMOS mirror at 132:128;
+  Iref 70.3 uA, k 1.089 at tt, 27 C.
+
+## cgm_bias: first cascode attempts had no room at the corners
+- Symptom (scratch operating points): one cascode level for M1 and M2 with a resistor under M1's
+  cascode left that cascode in triode and gave a second operating point at 220 uA (tt, 1.2 V);
+  the pbias replica of the cascoded M2 branch had its cascode 13 mV in triode at ss, 1.08 V, 85 C;
+  M3 as a cascoded diode left its cascode 114 mV in triode at ff, 1.32 V, 85 C.
+- Cause: vn (0.41 V at ff, 85 C) must hold Vds1 and the cascode's Vds; pbias sits one Vsg of the
+  64u/1u unit below vdd (0.56 V at ss, 1.08 V); at ff, 85 C, Vsg3 is 0.35 V, short of two Vdsat.
+- Fix: separate levels d1 and d2; pbias from a copy of the nbias unit whose Vds a cascode holds
+  at nbias; M3 a plain diode, 4x wider (vpc 0.62 V at ss, 1.08 V, -20 C), and the copies
+  cascoded at Vsd = Vsg3 - ~0.1 V. Least margins (Vds - Vdsat, scratch): 25 mV (MC1, ff, 1.32 V,
+  85 C), 27 mV (M1, ss, 1.08 V, -20 C).
+
+## cgm_bias: the cascoded core started late on the fast ramp
+- Symptom: startup bench, slow corner, 10 ns ramp: 1243 ns (limit 1000).
+- Cause: the ramp lifted vn to 0.33 V through MCP4's drain junction (in the n-well at vdd), so MSN
+  released the injector before the core ran, and vn then leaked down for ~150 ns with M1's
+  cascode still off; su rose through the 0.15 uA pull-up alone.
+- Fix: CVN (1.3 pF MIM, vn to vss), CKSU (40 fF MIM, vdd to su) and MSI 2u/0.3u: 530 / 559 /
+  615 ns at slow / tt / fast (signoff sim startup, 10 ns ramp).
+
+## startup bench: the transient's initial point came from ngspice's fallback
+- Symptom: signoff noted an operating point from the transient fallback at the slow corner, while
+  the log showed gmin stepping converging: that was the on-state .op; the transient's own
+  initial point (0 V supply) failed Newton, gmin and source stepping and left vn at -1.6 mV.
+- Cause: at a 0 V supply and -20 C every device is off and the junctions leak ~1e-20 A, so the
+  high-impedance nodes have no usable DC path (the .nodeset is not the cause: without it the
+  same happened).
+- Fix: `.options rshunt=1e12` in the bench (1 pA at 1 V on every node): the point converges
+  without the fallback at every corner (at most by gmin stepping; vn 0.14 uV at slow).
+
+
+## cgm_bias: the trim span at tt fell under 15 mV with the cascoded reference
+- Symptom: dac bench at tt, 27 C: span 14.95 mV, LSB 0.475 mV (53ab622's cell: 15.15 mV,
+  0.481 mV; signoff sim dac).
+- Cause: I0 fell from 10.31 to 10.17 uA: the first cut's uncascoded nref feeds MP9 and MPP sat at
+  Vsd ~0.8 V against M3's 0.5 V and read ~4 % high; cascoded, they read their ratios.
+- Fix: R0 = 15.5 units (the last two in parallel): I0 = 10.36 uA at tt, 27 C (scratch).
