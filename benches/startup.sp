@@ -9,9 +9,11 @@
 * settle_ns: from the supply at 90 % (at the cell's vdd pin) until the current stays within 2 %
 * of its on-state value, for Iref (tail mirror) and I0 (step-sink mirror); the larger is printed.
 * The run ends 4 us after the ramp and the current must be in the band at the end, so a core
-* that never starts, or starts late, cannot pass.
+* that never starts, or starts late, cannot pass. A reference that holds with the supply can be in
+* the band before the supply reaches 90 % on the slow ramp: its figure is then 0 ns.
 * branch_pct: the start-up pull-up's on-state current (the drop across RSU, one Rb unit = 2 Rb)
-* as a share of the core's Rb current, 100 (v(sp4) - v(su)) / (2 v(sb)); MSI's leakage (nA) is not in it.
+* as a share of the core's Rb current, 100 (v(sp4) - v(su)) / (2 v(sb)); the injectors' leakage (nA)
+* is not in it.
 * Currents are read through bench-side mirror devices and 0 V-referenced bench sources only.
 * Junction areas of the bench devices are left at 0: the kit computes them from w and ng.
 *
@@ -21,7 +23,7 @@
 *   nbias: the pair's tail, 10 nbias units (700 uA), drains held at 0.25 V: Iref = I(Vtl)/10
 *   pbias: two TIA sides x (pMOS load ~5 + bleed ~5 units), 20 pbias units at Vsd = 0.3 V
 *   nref : two output-CM step sinks of 10 nref units (~100 uA each): I0 = I(Vst)/20;
-*          the trim DAC as 63 devices of 2u/10u (~1 uA each, 1/10 of the nref unit's W/L)
+*          the trim DAC as 63 fingers of 2u/10u (~1 uA each, 1/10 of the nref unit's W/L)
 
 .param rsrc=2
 .param tdel=20n
@@ -37,133 +39,31 @@ Rtdl tdl 0 1k
 
 Xdut vddi 0 nbias pbias nref cgm_bias
 
-* nbias load: pair tail, 10 units
-XT1  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT2  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT3  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT4  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT5  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT6  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT7  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT8  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT9  tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
-XT10 tl nbias 0    0    sg13_lv_nmos w=64u l=1u ng=32
+* Each load is one device of the loads' summed width (ng = the finger count), as the pair's tail is.
+* nbias load: pair tail, 10 units of 64u/1u
+XT  tl nbias 0    0    sg13_lv_nmos w=640u l=1u ng=320
 Vtl tl 0 0.25
-* pbias load: TIA loads and bleeds, 20 units
-XPL1  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL2  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL3  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL4  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL5  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL6  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL7  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL8  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL9  pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL10 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL11 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL12 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL13 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL14 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL15 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL16 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL17 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL18 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL19 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
-XPL20 pl pbias vddi vddi sg13_lv_pmos w=64u l=1u ng=32
+* pbias load: TIA loads and bleeds, 20 units of 64u/1u
+XPL pl pbias vddi vddi sg13_lv_pmos w=1280u l=1u ng=640
 Vpl vddi pl 0.3
-* nref load: step sinks (2 x 10 units)
-XS1  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS2  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS3  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS4  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS5  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS6  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS7  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS8  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS9  st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS10 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS11 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS12 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS13 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS14 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS15 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS16 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS17 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS18 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS19 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
-XS20 st nref 0 0 sg13_lv_nmos w=4u l=2u ng=2
+* nref load: step sinks, 2 x 10 units of 4u/2u
+XS  st nref 0 0 sg13_lv_nmos w=80u l=2u ng=40
 Vst st 0 0.3
-* nref load: trim DAC, 63 units of ~1 uA
-XD1  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD2  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD3  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD4  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD5  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD6  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD7  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD8  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD9  dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD10 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD11 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD12 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD13 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD14 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD15 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD16 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD17 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD18 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD19 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD20 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD21 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD22 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD23 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD24 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD25 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD26 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD27 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD28 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD29 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD30 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD31 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD32 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD33 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD34 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD35 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD36 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD37 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD38 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD39 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD40 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD41 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD42 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD43 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD44 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD45 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD46 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD47 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD48 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD49 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD50 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD51 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD52 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD53 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD54 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD55 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD56 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD57 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD58 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD59 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD60 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD61 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD62 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
-XD63 dc nref 0 0 sg13_lv_nmos w=2u l=10u ng=1
+* nref load: trim DAC, 63 units of 2u/10u (~1 uA each)
+XD  dc nref 0 0 sg13_lv_nmos w=126u l=10u ng=63
 Vdc dc 0 0.3
 
-* on-state guess for the .op (the .op alone uses it)
-.nodeset v(xdut.vn)=0.45 v(xdut.vpc)=0.7 v(xdut.sb)=0.09 v(nbias)=0.31 v(pbias)=0.7
+* on-state guess for the .op (tt, 1.2 V); ngspice applies it to the transient's initial point too,
+* where it is only a first guess: that point is solved again from it at a 0 V supply
+.nodeset v(xdut.vn)=0.46 v(xdut.vpc)=0.8 v(xdut.sb)=0.09 v(nbias)=0.31 v(pbias)=0.7
+.nodeset v(xdut.d1)=0.2 v(xdut.d2)=0.43 v(xdut.vcas1)=0.47 v(xdut.vcas2)=0.76 v(xdut.vcp)=0.36
 .nodeset v(xdut.d)=0.36 v(xdut.a)=0.25 v(xdut.e)=0.67 v(nref)=0.4 v(xdut.su)=0
 
-.options method=gear reltol=1e-4
+* rshunt: 1 TOhm from every node to ground (1 pA at 1 V). At a 0 V supply and -20 C (slow corner)
+* every device is off and the junctions leak ~1e-20 A, so the high-impedance nodes have no usable
+* DC path: Newton, gmin and source stepping all failed on the initial point, ngspice took it from its
+* transient fallback, and that left vn at -1.6 mV. With the shunts the point is solved directly.
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 * ---- on-state operating point ----
