@@ -10,7 +10,11 @@ PDK_ROOT ?= /opt/pdk
 # This IP is on IHP SG13G2, whatever PDK the shell names.
 PDK      := ihp-sg13g2
 STDCELL_V = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-KIT_V     = $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
+# The kit cells the logic instantiates (rtl/sar_cal.sv: its clock gate). Only these, with the
+# primitives they use, are compiled: the whole library makes iverilog print several hundred
+# "sorry: ifnone ..." lines for timing paths of cells the design never uses.
+KIT_CELLS = sg13g2_lgcp_1
+KIT_V     = build/sar/kit_cells.v
 IVERILOG  = iverilog -g2012
 SAR_RTL   = rtl/sar_cal.sv
 
@@ -35,14 +39,17 @@ gmid:
 
 sar: build/sar/sar_cal.vvp
 
-# The kit's cell models make iverilog print "sorry: ifnone ..." for timing paths it skips.
-build/sar/sar_cal.vvp: $(SAR_RTL)
+$(KIT_V): tools/kit_cells.py
+	mkdir -p $(@D)
+	$(PYTHON) tools/kit_cells.py $@ $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v $(KIT_CELLS)
+
+build/sar/sar_cal.vvp: $(SAR_RTL) $(KIT_V)
 	mkdir -p $(@D)
 	$(IVERILOG) -s sar_cal -o $@ $(SAR_RTL) $(KIT_V)
 
-build/sar/sar_reset_tb.vvp: tests/cases/sar_reset_tb.sv $(SAR_RTL)
+build/sar/sar_reset_tb.vvp: tests/cases/sar_reset_tb.sv $(SAR_RTL) $(KIT_V)
 	mkdir -p $(@D)
-	$(IVERILOG) -s sar_reset_tb -o $@ $^ $(KIT_V)
+	$(IVERILOG) -s sar_reset_tb -o $@ $^
 
 SMOKE = build/sar-smoke
 sar-smoke: sar build/sar/sar_reset_tb.vvp
