@@ -6,7 +6,9 @@
 #   make sar-smoke  Icarus reset check, then the d_cosim smoke deck in plain ngspice
 #   make gmid       the kit gm/Id sweep of the unit fingers at the nine points (docs/design.md)
 #   make layout     the drawn signal core: Magic runs layout/amp_core.tcl, then the rppd mend
-#                   writes build/layout/amp_core.gds (signoff/amp_core.toml judges it)
+#                   writes build/layout/amp_core.gds (signoff/amp_core.toml judges it); also the
+#                   core's schematic without wire estimates for LVS (build/layout/lvs/) and the
+#                   merged extraction that is simulated (build/layout/amp_core.spice)
 #   make layout-png docs/amp_core_layout.png from that GDS (KLayout)
 
 PDK_ROOT ?= /opt/pdk
@@ -41,7 +43,27 @@ MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 LAYOUT    = build/layout
 
-layout: $(LAYOUT)/amp_core.gds
+# The core's schematic as LVS compares it: cells/amp_core.spice, gm_pair.spice and tia.spice
+# without their estimated wire loads (the cw* capacitors, which the extraction replaces and no
+# layout can match). signoff/amp_core.toml names these copies as the core's schematic.
+CORE_CELLS = amp_core gm_pair tia
+CORE_LVS   = $(CORE_CELLS:%=$(LAYOUT)/lvs/%.spice)
+
+layout: $(LAYOUT)/amp_core.gds $(CORE_LVS) $(LAYOUT)/amp_core.spice
+
+# The extraction that is simulated (signoff/amp_core.toml names it as the core's `extracted`):
+# Magic's flat extraction, C only, one device a finger, with the fingers merged into one device
+# each (w the sum, ng the count, junction areas the sums) and the schematic's port order.
+$(LAYOUT)/amp_core.spice: $(LAYOUT)/amp_core.gds layout/extract.tcl layout/merge_ext.py cells/amp_core.spice
+	rm -rf $(LAYOUT)/ext && mkdir -p $(LAYOUT)/ext
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(LAYOUT)/ext/magic.log 2>&1 < /dev/null
+	@if grep -q '^Error' $(LAYOUT)/ext/magic.log || [ ! -s $(LAYOUT)/ext/amp_core.spice ]; then \
+	  grep -m 5 '^Error' $(LAYOUT)/ext/magic.log; echo "layout: extraction failed, see $(LAYOUT)/ext/magic.log"; exit 1; fi
+	$(PYTHON) layout/merge_ext.py $(LAYOUT)/ext/amp_core.spice cells/amp_core.spice $@
+
+$(LAYOUT)/lvs/%.spice: cells/%.spice
+	mkdir -p $(@D)
+	sed '/^[cC][wW][^ ]* /d' $< > $@
 
 $(LAYOUT)/amp_core.gds: layout/amp_core.tcl layout/rppd_mend.py
 	mkdir -p $(LAYOUT)

@@ -22,16 +22,17 @@ set tail {l 1 nf 40 rows 4}              ;# 2 x 4 x 40 fingers = 640u/1u
 # TIA nets: in, out and any node of sidenets (a new one inside the TIA, e.g. a cascode's source,
 # needs its pair of names there); other nets are shared (vss, biases: a new bias becomes a port)
 set tia_n {
-    {xmn 0.2 12 vss out in}
-    {xms 2   10 vss in  nref}
+    {xmn 0.15 8 vss out in}
+    {xms 2    8 vss in  nref}
 }
-# TIA pMOS of both sides, common centroid: name fingers-a-side l drain gate rows-a-half,
-# listed from the axis outward; each group's rows interdigitate its p and n units
+# TIA pMOS of both sides, common centroid, in groups listed from the axis outward: rows a half,
+# fingers a unit, devices {name fingers-a-side l drain gate}. A group's rows interdigitate the p
+# and n units of all its devices; the first device takes the units next to the centre column.
+# Fingers a side divide by 2 x fingers a unit.
 set tia_p {
-    {xmb 160 1 in  pbias 2}
-    {xml 176 1 out pbias 2}
+    {2 4 {{xmc 16 1 in pcm} {xmb 152 1 in pbias}}}
+    {2 8 {{xml 176 1 out pbias}}}
 }
-set p_unit 8                             ;# fingers a unit; fingers a side divide by 2 p_unit
 # Rf: strings of Rb's rppd unit (bar 0) between out and fb; Cf: MIM, top plate on out
 set rf {w 1 l 10 strings 3 series 4}
 set cf {w 3.6 l 3.6}
@@ -326,29 +327,37 @@ set S 1
 # above one another are of one side, so their drain columns meet across the channel.
 set rows {}
 foreach grp $tia_p {
-    lassign $grp name fingers l drain gate nrows
-    if {$fingers % (2 * $p_unit)} { error "$name: $fingers fingers a side do not divide by 2 x $p_unit" }
-    set n [expr {$fingers / (2 * $p_unit)}]
-    set c [expr {($n + $nrows - 1) / $nrows}]
+    lassign $grp nrows unit devs
+    # slots of a quadrant, filled column by column from the centre: device k takes n_k of them
+    set fill {}; set gates {}
+    foreach dev $devs {
+        lassign $dev name fingers l drain gate
+        if {$fingers % (2 * $unit)} { error "$name: $fingers fingers a side do not divide by 2 x $unit" }
+        lappend fill {*}[lrepeat [expr {$fingers / (2 * $unit)}] [list $l $drain $gate]]
+        if {$gate ni $gates} { lappend gates $gate }
+    }
+    set c [expr {([llength $fill] + $nrows - 1) / $nrows}]
     set d [list sg13_lv_pmos $l $dummy_nf vdd vdd "" -]
     for {set i 0} {$i < $nrows} {incr i} {
         set lh {}; set rh {}
         for {set j 0} {$j < $c} {incr j} {
             set sd [expr {$j % 2 ? "n" : "p"}]
-            if {$i * $c + $j < $n} {
-                set lu [list sg13_lv_pmos $l $p_unit vdd $drain $gate $sd]
-                set ru [list sg13_lv_pmos $l $p_unit vdd $drain $gate [string map {p n n p} $sd]]
+            set k [expr {$j * $nrows + $i}]
+            if {$k < [llength $fill]} {
+                lassign [lindex $fill $k] l drain gate
+                set lu [list sg13_lv_pmos $l $unit vdd $drain $gate $sd]
+                set ru [list sg13_lv_pmos $l $unit vdd $drain $gate [string map {p n n p} $sd]]
             } else {
-                set lu [list sg13_lv_pmos $l $p_unit vdd vdd "" -]; set ru $lu
+                set lu [list sg13_lv_pmos $l $unit vdd vdd "" -]; set ru $lu
             }
             set lh [linsert $lh 0 $lu]; lappend rh $ru
         }
-        lappend rows [list [concat [list $d] $lh $rh [list $d]] [list $drain+ vdd $drain-] $gate \
+        lappend rows [list [concat [list $d] $lh $rh [list $d]] [list $drain+ vdd $drain-] $gates \
                           [expr {$i % 2 == 0 && $i + 1 < $nrows}]]
     }
 }
 set xa [expr {$x1 + 1}]
-lassign [block $xa $rows {vdd dp vdd dn vdd pbias vdd outp vdd outn vdd} {vdd pbias} 1.3] x1 ya xl xr
+lassign [block $xa $rows {vdd dp vdd dn vdd pbias vdd outp vdd outn vdd} {vdd pbias pcm} 1.3] x1 ya xl xr
 rect nwell [expr {$xl - 0.6}] [expr {-$ya - 0.1}] [expr {$xr + 0.6}] [expr {$ya + 0.1}]
 
 # straps between the blocks: dp/dn over the TIA row's vss track (the middle one of the pair's and
@@ -372,7 +381,7 @@ dict for {k r} $RS {
 
 # port labels on metal in the top cell
 proc port_label {n layer x y} { box values [g $x] [g $y] [g $x] [g $y]; label $n c $layer }
-foreach n [list vdd pbias nbias {*}$biases inp inn fbp fbn dp dn outp outn] {
+foreach n [list vdd pbias pcm nbias {*}$biases inp inn fbp fbn dp dn outp outn] {
     dict for {k r} $RS { if {[lindex $k 0] eq $n} { port_label $n m4 [lindex $k 1] [expr {[lindex $r 0] - 0.2}]; break } }
 }
 dict for {k r} $RS { if {[lindex $k 0] eq "vss"} { port_label vss m5 [expr {[lindex $k 1] + 0.5}] $ytap; break } }
