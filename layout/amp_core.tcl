@@ -1,6 +1,7 @@
 # amp_core: the twinpair signal core (gm_pair and both TIAs) drawn from the kit's device
 # generators in Magic. `make layout` runs it and writes build/layout/amp_core_magic.gds; the rppd
-# mend (layout/rppd_mend.py) then writes build/layout/amp_core.gds.
+# mend (layout/rppd_mend.py) then writes build/layout/amp_core.gds, and layout/extract.tcl with
+# layout/merge_ext.py the merged extraction that is simulated.
 #
 # Floor plan, left to right, every block centred on one horizontal axis (y = 0):
 #   tail | input pair | TIA nMOS with Rf and Cf | pMOS array (bleeds near the axis, loads outside)
@@ -8,6 +9,7 @@
 # is its upper half mirrored with the sides exchanged, so p and n nets are mirror twins. Devices
 # are rows of generator units; each row has a channel of source/drain tracks (Metal3) on one side,
 # its gate tracks (Metal3) and tap strip on the other; a group's rows pair up about one channel.
+# The bleed rows (on dp, dn) have no channel: one side a row, its drain track runs over its units.
 # Blocks end in banks of Metal4 risers; Metal5 straps join the blocks. dp and out never share a
 # channel (their coupling is Miller capacitance across Cf); supply tracks and risers stand
 # between signal ones.
@@ -25,14 +27,16 @@ set tia_n {
     {xmn 0.15 8 vss out in}
     {xms 2    8 vss in  nref}
 }
-# TIA pMOS of both sides, common centroid, in groups listed from the axis outward: rows a half,
-# fingers a unit, devices {name fingers-a-side l drain gate}. A group's rows interdigitate the p
-# and n units of all its devices; the first device takes the units next to the centre column.
-# Fingers a side divide by 2 x fingers a unit.
-set tia_p {
-    {2 4 {{xmc 16 1 in pcm} {xmb 152 1 in pbias}}}
-    {2 8 {{xml 176 1 out pbias}}}
-}
+# TIA pMOS of both sides in one array, both sides on one centroid. Bleeds (drains on dp, dn):
+# rows of one side each, sides listed from the axis (mirrored below with the sides exchanged, so
+# p n n p above is n p p n below); each row holds the devices {name fingers gate} along it, all
+# on the row's drain track, every one with an even number of fingers (sources at both ends). All
+# rows alike, so xmc sits at xmb's centroid for both sides. 4 rows a side: xmb 4 x (18 + 20) =
+# 152, xmc 4 x 4 = 16 fingers.
+set bleed {l 1 sides {p n n p} devs {{xmb 18 pbias} {xmc 4 pcm} {xmb 20 pbias}}}
+# loads (drains on outp, outn), outside the bleeds: nrows a half, units of both sides alternating
+# along a row; fingers a side divide by 2 x fingers a unit
+set load {name xml l 1 gate pbias fingers 176 unit 8 nrows 4}
 # Rf: strings of Rb's rppd unit (bar 0) between out and fb; Cf: MIM, top plate on out
 set rf {w 1 l 10 strings 3 series 4}
 set cf {w 3.6 l 3.6}
@@ -80,15 +84,21 @@ proc net {token swap} {
 proc token {L side} { expr {[dict exists $::sidenets $L] ? ($side eq "p" ? "$L+" : "$L-") : $L} }
 proc mosw {type l nf} { expr {$nf * ($l + 0.38) + ([string match *pmos $type] ? 0.92 : 0.3)} }
 # a row's height: its channel, units, gate tracks and tap strip (as `row` draws them)
-proc rowh {ntr ngt isp tp} { expr {0.8 + $tp * ($ntr - 1) + ($isp ? 0.31 : 0.18) + $::W + 0.45 + 0.6 * $ngt + 1.3} }
+proc rowh {ntr ngt isp tp} {
+    expr {($ntr ? 0.8 + $tp * ($ntr - 1) : 0.5) + ($isp ? 0.31 : 0.18) + $::W + 0.45 + 0.6 * $ngt + 1.3}
+}
 
 # ---- one row of MOS units --------------------------------------------------------------------
 # units: {type l nf even odd gate} as nets, gate "" for a dummy; tracks and gtracks: nets, from
 # the units outward. Returns {top right}; records tracks {net y xmin xmax layer} in TR.
+# A row with no tracks has no channel: the odd columns' net runs on Metal3 over the lower part of
+# the units, the even columns' net on Metal2 over the upper part, each column on its own via stack
+# (contacts over the middle 60 % of a finger: less Metal1 beside the gates).
 proc row {x0 yb units tracks gtracks tp} {
     global S W
     set isp [string match *pmos [lindex $units 0 0]]
-    set y0 [expr {$yb + 0.8 + $tp * ([llength $tracks] - 1)}]   ;# the units' box bottom
+    set over [expr {[llength $tracks] == 0}]
+    set y0 [expr {$yb + ($over ? 0.5 : 0.8 + $tp * ([llength $tracks] - 1))}]   ;# the units' box bottom
     set ya [expr {$y0 + ($isp ? 0.31 : 0.18)}]                   ;# diffusion bottom
     set yv [expr {$ya + $W + 0.45}]                               ;# gate via1
     set yt [expr {$yv + 0.6 * [llength $gtracks] + 0.8}]          ;# tap strip
@@ -96,22 +106,30 @@ proc row {x0 yb units tracks gtracks tp} {
     set x $x0
     foreach u $units {
         lassign $u type l nf even odd gate
-        # drain and source vias at the channel end only (a full Metal2 strip adds capacitance)
-        if {$gate eq ""} { set v 0 } else { set v +20 }
+        # drain and source vias at the channel end only (a full Metal2 strip adds capacitance);
+        # in a row without a channel, the script's own vias where its tracks run
+        if {$gate eq "" || $over} { set v 0 } else { set v +20 }
+        set cov [expr {$gate ne "" && $over ? 60 : 100}]
         lassign [place $type $x $y0 w $W l $l nf $nf guard 0 topc 1 botc 0 viasrc $v viadrn $v \
-                     viagate 0 conn_gates 1 gate_ring 0 doports 0] w h
+                     viagate 0 conn_gates 1 gate_ring 0 doports 0 diffcov $cov] w h
         if {abs($w - [mosw $type $l $nf]) > 0.01} { error "$type l=$l nf=$nf is $w um wide" }
         set p [expr {$l + 0.38}]
         set c0 [expr {$x + ($w - $nf * $p) / 2.0}]
         if {$gate eq ""} {
             rect m1 [expr {$c0 - 0.15}] [expr {$ya + 0.07}] [expr {$c0 + $nf * $p + 0.15}] $yt
         } else {
+            set oddn $odd; set evenn $even
             for {set k 0} {$k <= $nf} {incr k} {
                 set n [expr {$k % 2 ? $odd : $even}]
-                set yc [expr {$y0 - 0.45 - $tp * [lsearch -exact $tracks $n]}]
                 set xc [expr {$c0 + $k * $p}]
-                rect m2 [expr {$xc - 0.1}] [expr {$yc - 0.15}] [expr {$xc + 0.1}] [expr {$ya + 0.35}]
-                sq via2 $xc $yc 0.1
+                if {$over} {
+                    sq via1 $xc [expr {$ya + ($k % 2 ? 0.6 : 1.4)}] 0.1
+                    if {$k % 2} { stack $xc [expr {$ya + 0.6}] 2 3 }
+                } else {
+                    set yc [expr {$y0 - 0.45 - $tp * [lsearch -exact $tracks $n]}]
+                    rect m2 [expr {$xc - 0.1}] [expr {$yc - 0.15}] [expr {$xc + 0.1}] [expr {$ya + 0.35}]
+                    sq via2 $xc $yc 0.1
+                }
                 dict lappend span $n $xc
             }
             set xc [expr {$x + $w / 2.0}]
@@ -141,6 +159,12 @@ proc row {x0 yb units tracks gtracks tp} {
         set xs [lsort -real [dict get $span g$n]]
         lappend ::TR [list $n [gy [expr {$yv + 0.6 * $k}]] [lindex $xs 0] [lindex $xs end] m3]
     }
+    if {$over} {
+        foreach {n dy layer} [list $oddn 0.6 m3 $evenn 1.4 m2] {
+            set xs [lsort -real [dict get $span $n]]
+            lappend ::TR [list $n [gy [expr {$ya + $dy}]] [lindex $xs 0] [lindex $xs end] $layer]
+        }
+    }
     lappend ::TR [list $sup [gy $yt] $x0 $x m1]
     return [list [expr {$yt + 0.5}] $x]
 }
@@ -149,7 +173,8 @@ proc row {x0 yb units tracks gtracks tp} {
 # A row: {units tracks gtracks flip}, listed from the axis outward; a unit {type l nf even odd gate
 # side} with TIA nets by local name and side p, n or - (shared); tracks and gtracks as tokens
 # (in+ vdd in-), from the units outward. A row with flip 1 is turned over (channel away from the
-# axis) and shares its channel with the next row. Rows are centred on one column. Banks: slots of
+# axis) and shares its channel with the next row. Rows are centred on one column, but a row with
+# no tracks (its nets run over its units) starts at the left bank. Banks: slots of
 # nets, from the rows outward; a track ends at its net's risers, or at its last column where its
 # net has no riser on that side. Returns {right top left-of-rows right-of-rows}.
 proc block {x rows left right tp} {
@@ -176,7 +201,7 @@ proc block {x rows left right tp} {
         set tr [lmap t $tracks { if {$t in $used} { set t } else continue }]
         set gt [lmap t $gtracks { if {$t in $used} { set t } else continue }]
         set h [rowh [llength $tr] [llength $gt] [string match *pmos [lindex $units 0 0]] $tp]
-        set x0 [expr {$xm - $wr / 2.0}]
+        set x0 [expr {$xm - ([llength $tracks] ? $wr : $wmax) / 2.0}]
         if {$flip} {
             set F -1; set YO [expr {$yb + $h}]; set y 0; set tr [lreverse $tr]
         } else {
@@ -215,8 +240,11 @@ proc block {x rows left right tp} {
             rect m3 [expr {$l - 0.25}] [expr {$y - 0.15}] [expr {$r + 0.25}] [expr {$y + 0.15}]
             foreach xx $xs { if {$xx < $x1 || $xx > $x2} { stack $xx $y 3 4; riser $n $xx $y } }
         } else {
-            rect m1 [expr {$xl - 0.8 - [llength $left]}] [expr {$y - 0.13}] [expr {$xr + 0.8 + [llength $right]}] [expr {$y + 0.13}]
-            foreach xx $xs { stack $xx $y 1 4; riser $n $xx $y }
+            # a tap strip (Metal1) or a line over the units (Metal2): across the banks
+            set m [string index $layer 1]
+            set h [expr {$m == 1 ? 0.13 : 0.15}]
+            rect $layer [expr {$xl - 0.8 - [llength $left]}] [expr {$y - $h}] [expr {$xr + 0.8 + [llength $right]}] [expr {$y + $h}]
+            foreach xx $xs { stack $xx $y $m 4; riser $n $xx $y }
         }
     }
     return [list [expr {$xr + [llength $right] + 0.5}] $yb [expr {$xm - $wmax / 2.0}] $xr]
@@ -316,48 +344,53 @@ foreach dev $tia_n {
     if {[token $gate p] ni $gt} { lappend gt [token $gate p]; if {$gate eq [token $gate p]} { lappend biases $gate } }
 }
 set xt [expr {$x1 + 1}]
-lassign [block $xt [list [list $r [concat $tr vss in+] $gt 0]] [list vss {*}$biases {dp dn}] {vss {outp outn}} 1.3] x1 ytop _ xr
+lassign [block $xt [list [list $r [concat $tr vss in+] $gt 0]] [list vss {*}$biases] {vss {outp outn}} 1.3] x1 ytop _ xr
+# dp (dn) has no riser in the banks here: each of its tracks rises in its own middle, under the
+# dp strap that passes over this block on its way to the pMOS array
+foreach t $TR {
+    lassign $t n y xa xb layer
+    if {$n in {dp dn} && $layer eq "m3"} { set xx [g [expr {($xa + $xb) / 2.0}]]; stack $xx $y 3 4; riser $n $xx $y }
+}
 foreach S {1 -1} side {0 1} { rfcf [expr {$xt + 4}] [expr {$ytop + 0.4}] [expr {$xr + 1.8}] $side }
 set S 1
 
-# pMOS array: each group in its own rows, its units in one quadrant, p and n alternating along a
-# row; the quadrant is mirrored about the centre column and about the axis (sides exchanged), so
-# both sides of a group share one centroid and dp/dn, outp/outn are mirror twins. A group's rows
-# go in pairs about one shared channel, so each dp (dn, outp, outn) track serves two rows; units
-# above one another are of one side, so their drain columns meet across the channel.
+# pMOS array: bleed rows next to the axis, load rows outside them. The bleed rows have no
+# channel: each carries its own side's drain track over its units, so dp (dn) is four short
+# tracks, with no drain column crossing another net's track. The load rows keep their units of
+# both sides alternating: each group of a row is mirrored about the centre column and about the
+# axis (sides exchanged), so outp/outn are mirror twins on one centroid; their rows pair up about
+# one shared channel, units above one another of one side (their drain columns meet across it).
+set bl [dict get $bleed l]
+set d [list sg13_lv_pmos $bl $dummy_nf vdd vdd "" -]
+set gates {}
+foreach dv [dict get $bleed devs] { if {[lindex $dv 2] ni $gates} { lappend gates [lindex $dv 2] } }
 set rows {}
-foreach grp $tia_p {
-    lassign $grp nrows unit devs
-    # slots of a quadrant, filled column by column from the centre: device k takes n_k of them
-    set fill {}; set gates {}
-    foreach dev $devs {
-        lassign $dev name fingers l drain gate
-        if {$fingers % (2 * $unit)} { error "$name: $fingers fingers a side do not divide by 2 x $unit" }
-        lappend fill {*}[lrepeat [expr {$fingers / (2 * $unit)}] [list $l $drain $gate]]
-        if {$gate ni $gates} { lappend gates $gate }
-    }
-    set c [expr {([llength $fill] + $nrows - 1) / $nrows}]
+foreach sd [dict get $bleed sides] {
+    set us [lmap dv [dict get $bleed devs] { lassign $dv name nf gate; list sg13_lv_pmos $bl $nf vdd in $gate $sd }]
+    lappend rows [list [list $d {*}$us $d] {} $gates 0]
+}
+dict with load {
+    if {$fingers % (2 * $unit)} { error "$name: $fingers fingers a side do not divide by 2 x $unit" }
+    set n [expr {$fingers / (2 * $unit)}]
+    set c [expr {($n + $nrows - 1) / $nrows}]
     set d [list sg13_lv_pmos $l $dummy_nf vdd vdd "" -]
     for {set i 0} {$i < $nrows} {incr i} {
         set lh {}; set rh {}
         for {set j 0} {$j < $c} {incr j} {
             set sd [expr {$j % 2 ? "n" : "p"}]
-            set k [expr {$j * $nrows + $i}]
-            if {$k < [llength $fill]} {
-                lassign [lindex $fill $k] l drain gate
-                set lu [list sg13_lv_pmos $l $unit vdd $drain $gate $sd]
-                set ru [list sg13_lv_pmos $l $unit vdd $drain $gate [string map {p n n p} $sd]]
+            if {$j * $nrows + $i < $n} {
+                set lu [list sg13_lv_pmos $l $unit vdd out $gate $sd]
+                set ru [list sg13_lv_pmos $l $unit vdd out $gate [string map {p n n p} $sd]]
             } else {
                 set lu [list sg13_lv_pmos $l $unit vdd vdd "" -]; set ru $lu
             }
             set lh [linsert $lh 0 $lu]; lappend rh $ru
         }
-        lappend rows [list [concat [list $d] $lh $rh [list $d]] [list $drain+ vdd $drain-] $gates \
-                          [expr {$i % 2 == 0 && $i + 1 < $nrows}]]
+        lappend rows [list [concat [list $d] $lh $rh [list $d]] {out+ vdd out-} $gate [expr {$i % 2 == 0 && $i + 1 < $nrows}]]
     }
 }
 set xa [expr {$x1 + 1}]
-lassign [block $xa $rows {vdd dp vdd dn vdd pbias vdd outp vdd outn vdd} {vdd pbias pcm} 1.3] x1 ya xl xr
+lassign [block $xa $rows {dp {} dn {} vdd pbias pcm vdd outp vdd outn vdd} {vdd pbias} 1.3] x1 ya xl xr
 rect nwell [expr {$xl - 0.6}] [expr {-$ya - 0.1}] [expr {$xr + 0.6}] [expr {$ya + 0.1}]
 
 # straps between the blocks: dp/dn over the TIA row's vss track (the middle one of the pair's and

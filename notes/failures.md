@@ -253,3 +253,41 @@ schematic), three stages a bench, and the trim search solves 21 operating points
 Fix (not yet in amp.toml): with `patience = 8` the same run finished in 32 minutes: 197.8 MHz
 against 220.4 MHz on the schematic (tt 27 C). The benches with the trim search need more minutes
 once the core is extracted.
+
+## amp_core LVS: the schematic's wire estimates
+Symptom: after the core's schematic gained its estimated wire loads, `signoff run
+signoff/amp_core.toml` failed LVS: "the schematic holds ideal elements, which can't be drawn:
+xpair/cwcs, cwdp, cwdn, ...".
+Cause: signoff's LVS refuses plain capacitors in the schematic; the cw* cards are estimates that
+the extraction replaces, not devices.
+Fix: `make layout` copies cells/amp_core.spice, gm_pair.spice and tia.spice without their cw*
+cards into build/layout/lvs/, and signoff/amp_core.toml names those copies as the schematic.
+
+## amp_core extraction: Magic's merged devices carry one finger's junctions
+Symptom: `ext2spice merge aggressive` wrote each bleed as one device with M=160 and as=0.68p,
+ad=0.38p: the areas of one end finger, multiplied by 160 in simulation.
+Cause: Magic keeps the first finger's as/ad/ps/pd on a merged device.
+Fix: Magic writes one device a finger and layout/merge_ext.py merges them (w the sum, ng the
+count, the fingers' areas and perimeters summed on their own side): xmn 16u ng=8 as=3.64p
+ad=3.04p, xmb 304u ng=152 ad=57.76p, the kit's own values for those sizes.
+
+## amp_core layout: bleed drain track on vdd
+Symptom: DRC M3.b at the array's bank, and the bleed drains on no net, after the bleed rows got
+their drain track over the units.
+Cause: the row took the nets of its tracks from the loop's last unit, an end dummy (vdd), so
+every drain track ran to a vdd riser; and via1 drawn as a 0.19 um box wrote no cut.
+Fix: the nets are those of the row's devices; via1 boxes are 0.2 um, as in `stack`.
+
+## amp_core layout: dp carried 107 fF of wiring after the resize
+Symptom: with xmc added to the bleed rows the TIA inputs had 107 fF of wiring each (Magic, C
+only), against 30 to 50 fF budgeted in the design review.
+Cause: a scratch extraction with the bleed drains on nets of their own gave 79 fF of it to the
+bleeds: 29 fF in the fingers' own contacts (84 drain strips a side beside the pbias gates), the
+rest in 84 Metal2 columns a side crossing a three-track channel and two 155 um tracks beside a
+vdd track. The pair and the TIA row held 24 fF; the TIA's dp track ran 35 um to its bank.
+Fix: bleed rows of one side each (p n n p above the axis, n p p n below: one centroid), each
+with its drain track on Metal3 over its units and vdd on Metal2 over them (no columns), contacts
+over 60 % of a finger, rows from the left bank, dp and dn risers with a free slot beside them,
+the TIA's dp tracks rising under the dp strap: 69.1 fF (dn 69.6 fF, balance 0.70 %), Magic's
+extraction of signoff/amp_core.toml. A bank with dn two slots beyond dp's vdd slot gave 1.6 %:
+dn's four tracks were 4 um longer each.
