@@ -291,3 +291,13 @@ over 60 % of a finger, rows from the left bank, dp and dn risers with a free slo
 the TIA's dp tracks rising under the dp strap: 69.1 fF (dn 69.6 fF, balance 0.70 %), Magic's
 extraction of signoff/amp_core.toml. A bank with dn two slots beyond dp's vdd slot gave 1.6 %:
 dn's four tracks were 4 um longer each.
+
+## amp.toml with the drawn core: a device a finger
+Symptom: the bw bench on Magic's extraction of the core (1182 devices a stage) took 32 minutes at
+tt 27 C, too long for CI at nine points and several benches.
+Cause: every finger of the extraction is a device of its own.
+Fix: signoff/amp_core.toml signs off on the merged extraction (`extracted`, 44 devices). On the
+resized core, `signoff sim` of a scratch configuration (signoff/amp.toml plus the core's
+[[cell]]), tt 27 C, one core: bw 213.4 MHz in 1 min 18 s merged, 213.5 MHz in 4 min 1 s with a
+device a finger (the resized schematic converges faster than the old one), 236.9 MHz in 1 min 9 s
+on the schematic.
