@@ -3,12 +3,8 @@ bw: -3 dB bandwidth of one stage driven by the stage before it, 1 pF on each out
 * carries 1 pF. Stage 1's inputs sit at its vcm through the source's 50 ohm a side. Trim
 * codes come through kit buffers and are set by the shared search; comparator clocks are
 * parked low. f3db_mhz: where |v(o2)/v(o1)| falls 3 dB below its 10 MHz value.
-* Ten gmin steps: each operating point of these multi-stage netlists needs gmin or source
-* stepping (singular at start: the MOS models' internal noise nodes, the rppd units' inner
-* nodes), and converges about four times faster than with the default steps, to the same
-* solution (scratch runs, tt 27 C chain: outputs equal to 0.1 mV). The KLU solver was faster
-* still but failed operating points at slow -20 C.
-.options gminsteps=10
+* Operating points by ngspice's default (dynamic) gmin stepping: ten spice3 gmin steps were
+* ~1.4x faster but left 4 of the nine points' margins runs without an operating point.
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -10,12 +10,8 @@ chain: three identical stages cascaded DC-coupled (and a fourth as the load), .a
 * bench sources and is set by a binary search on operating points, stage after stage (as
 * the stages' own searches do in sequence, design review F5): a chain without trim sees
 * the DAC's odd half unit (0.24 mV) amplified 1000 times.
-* Ten gmin steps: each operating point of these multi-stage netlists needs gmin or source
-* stepping (singular at start: the MOS models' internal noise nodes, the rppd units' inner
-* nodes), and converges about four times faster than with the default steps, to the same
-* solution (scratch runs, tt 27 C chain: outputs equal to 0.1 mV). The KLU solver was faster
-* still but failed operating points at slow -20 C.
-.options gminsteps=10
+* Operating points by ngspice's default (dynamic) gmin stepping: ten spice3 gmin steps were
+* ~1.4x faster but left 4 of the nine points' margins runs without an operating point.
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

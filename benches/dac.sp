@@ -6,12 +6,8 @@ dac: trim reach and step, all 64 codes, input-referred through the stage's gain
 * It writes dac_codes.txt; tools/dac.py prints step_mv (largest |trim(c+1) - trim(c)|),
 * span_mv (reach on each side of the DAC's own zero, the mean of codes 31 and 32: the
 * smaller of trim(63) - zero and zero - trim(0)) and lsb_mv (the mean step).
-* Ten gmin steps: each operating point of these multi-stage netlists needs gmin or source
-* stepping (singular at start: the MOS models' internal noise nodes, the rppd units' inner
-* nodes), and converges about four times faster than with the default steps, to the same
-* solution (scratch runs, tt 27 C chain: outputs equal to 0.1 mV). The KLU solver was faster
-* still but failed operating points at slow -20 C.
-.options gminsteps=10
+* Operating points by ngspice's default (dynamic) gmin stepping: ten spice3 gmin steps were
+* ~1.4x faster but left 4 of the nine points' margins runs without an operating point.
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

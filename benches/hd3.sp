@@ -5,12 +5,8 @@ hd3: third harmonic at 20 MHz, 0.4 Vpp differential output, 1 pF on each output
 * that the output is 0.4 Vpp differential (design review, lesser remarks). The transient
 * runs 6 periods to settle and writes the last 4 whole periods of v(o2p) - v(o2n) on a
 * uniform grid; tools/hd3.py takes their spectrum (hd3_dbc, out_vpp).
-* Ten gmin steps: each operating point of these multi-stage netlists needs gmin or source
-* stepping (singular at start: the MOS models' internal noise nodes, the rppd units' inner
-* nodes), and converges about four times faster than with the default steps, to the same
-* solution (scratch runs, tt 27 C chain: outputs equal to 0.1 mV). The KLU solver was faster
-* still but failed operating points at slow -20 C.
-.options gminsteps=10
+* Operating points by ngspice's default (dynamic) gmin stepping: ten spice3 gmin steps were
+* ~1.4x faster but left 4 of the nine points' margins runs without an operating point.
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -10,12 +10,8 @@ loop: each transimpedance loop broken (Middlebrook double injection), Cf in plac
 *   T = (Tv Ti - 1)/(Tv + Ti + 2)  (loop gain; positive at low frequency)
 * Figures, each side: pm_deg (180 + phase of T where |T| = 1), peak_db (the side's
 * closed-loop gain maximum above its 10 MHz value).
-* Ten gmin steps: each operating point of these multi-stage netlists needs gmin or source
-* stepping (singular at start: the MOS models' internal noise nodes, the rppd units' inner
-* nodes), and converges about four times faster than with the default steps, to the same
-* solution (scratch runs, tt 27 C chain: outputs equal to 0.1 mV). The KLU solver was faster
-* still but failed operating points at slow -20 C.
-.options gminsteps=10
+* Operating points by ngspice's default (dynamic) gmin stepping: ten spice3 gmin steps were
+* ~1.4x faster but left 4 of the nine points' margins runs without an operating point.
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -8,20 +8,28 @@
 * vcm = X0 + Vgs(pair unit at a tail unit's current, source at X0, drain near the TIA's Vgs):
 *   the same device, current, source and drain voltages as each unit of a real pair whose
 *   input sits at vcm, so the copy holds at every corner (the first cut's plain sink read the
-*   pair's current at another Vds). X0 = I0 x 8 Rb units = V0 x 8/16 (R0 is 16 units): flat
-*   over temperature as V0 is. X0 ~0.22 V is the window's middle for the tail: at least its
-*   Vdsat + 50 mV at fast 85 C (0.17 + 0.05) and at most what leaves the TIA load 50 mV at
-*   slow 85 C (1.08 - Vgs_pair 0.51 - 0.1 swing - Vdsat_load 0.19 - 0.05 = 0.23).
+*   pair's current at another Vds). X0 = (3/7) I0 4 Rb + Iref Rb, ~0.2 V at tt: the tail's Vds must be
+*   at least its Vdsat + 50 mV at fast 85 C (0.17 + 0.05) and at most what leaves the TIA load
+*   50 mV at slow 85 C (1.08 - Vgs_pair 0.51 - 0.1 swing - Vdsat_load 0.20 - 0.05 = 0.22), so
+*   X0 must not be lower at fast than at slow: Iref Rb rises from slow to fast (0.105 to 0.114 V
+*   at 85 C), I0 R0 does not (docs/design.md, section 3).
 * A two-stage amplifier (pMOS input pair at X0, then an nMOS common source) drives vcm until the
 * tail unit's drain xs equals X0; the pair unit follows as a source follower inside that loop.
 * Junction areas: the kit's sg13_lv_* compute as/ad/ps/pd from w and ng (left at 0 here).
 .subckt vcm_replica vdd vss vcm fbr nbias pbias nref
-* ---- X0 = I0 x 8 units ------------------------------------------------------------------
-* one nref unit (4u/2u, the reference's own diode size) carries I0; a 1:1 pMOS mirror at L 2u
-* returns it into 8 of Rb's rppd unit in series (R0/2)
+* ---- X0 = (3/7) I0 x 4 Rb + Iref Rb ---------------------------------------------------------
+* Two currents into 8 of Rb's rppd unit in series (4 Rb): 3/7 of I0 (flat over temperature)
+* and Iref/16 (Iref Rb across the string: the core's level, which rises from slow to fast),
+* so that X0 leaves the tail Vdsat + 50 mV at fast 85 C and the TIA load 50 mV at slow 85 C
+* (docs/design.md, section 3: ~0.21 V at slow 85 C, ~0.22 V at fast 85 C)
+* 3/7 I0: one nref unit (4u/2u, the reference's own diode size) carries I0; a 7:3 pMOS mirror
+* at L 2u returns 3/7 of it
 xni  pi nref vss vss sg13_lv_nmos w=4u l=2u ng=2
-xpi  pi pi   vdd vdd sg13_lv_pmos w=8u l=2u ng=4
-xpo  x0 pi   vdd vdd sg13_lv_pmos w=8u l=2u ng=4
+xpi  pi pi   vdd vdd sg13_lv_pmos w=14u l=2u ng=7
+xpo  x0 pi   vdd vdd sg13_lv_pmos w=6u l=2u ng=3
+* Iref/16: two fingers of the pbias unit (32 fingers at Iref)
+xpr  x0 pbias vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+* the 8 units in series
 xr1  x0  rx1 vss rppd w=1u l=10u b=0
 xr2  rx1 rx2 vss rppd w=1u l=10u b=0
 xr3  rx2 rx3 vss rppd w=1u l=10u b=0
