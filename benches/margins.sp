@@ -12,8 +12,11 @@ margins: DC margins of the chained stages, from the devices' operating points
 * window [Vgs_pair + Vdsat_tail, Vgs_tia + Vth_pair]; F3), for the pairs of stages 1 to 4.
 * The first stage's inputs sit at its own vcm through 50 ohm a side; trim codes by the shared
 * search, stage after stage; comparator clocks parked low.
-* Operating points by ngspice's default (dynamic) gmin stepping: ten spice3 gmin steps were
-* ~1.4x faster but left 4 of the nine points' margins runs without an operating point.
+* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
+* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
+* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
+* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
+.options rshunt=1e12
 .subckt amp_leaf vdd vss inp inn outp outn vcm b0 b1 b2 b3 b4 b5 lo
 xbias vdd vss nbias pbias nref cgm_bias
 xpair vdd vss inp inn dp dn nbias gm_pair

@@ -172,8 +172,14 @@ at Vds 0.23 V against its diode's 0.4 V) and +4 % at fast 85 C, which moved S fr
 0.35 V. No mirror fix holds X within +-10 mV over that.
 
 The fix keeps every limit and removes the cause:
-- vcm_replica makes X0 = V0/2 (I0 through 8 of Rb's units, flat over temperature as V0 is)
-  and forces one tail unit's drain to it, with a replica pair unit on top at a tail unit's
+- vcm_replica makes X0 = (3/7) I0 4 Rb + Iref Rb (3/7 of I0 and Iref/16 into 8 of Rb's
+  units in series) and forces one tail unit's drain to it. Its first form, X0 = V0/2 (I0 alone
+  into the 8 units), was flat over process, while the window's floor (the tail's Vdsat + 50 mV)
+  rises from slow to fast and its ceiling falls: at 85 C the margins were 26 to 40 mV at slow
+  and 71 mV at fast (margins bench). Iref Rb rises from slow to fast (0.105 to 0.114 V at
+  85 C), so the part of X0 that it carries moves X0 with the floor: 57 to 62 mV at the three
+  85 C points after the change (margins bench, schematic leaf cells; section 10 has the
+  whole run). The replica with a replica pair unit on top at a tail unit's
   current; vcm = X0 + Vgs(pair unit, source at X0, drain near Vgs_tia). A two-stage amplifier
   (pMOS pair at X0, nMOS common source, Miller compensation) closes that loop.
 - cmfb holds each stage's output common mode at its own vcm: sense through 8 rppd units a
@@ -352,6 +358,9 @@ neighbours and crossings add the rest), each in the level that joins the blocks:
 - in the linear benches: the stage-to-stage wire ~50 um a side (6 fF);
 - in amp_core and gm_pair (schematic only; the drawn core's extraction replaces them): dp,
   dn, outp, outn, the bias gates across the arrays and the tail node, from a first estimate
-  of 30 to 60 um a net. The drawn core carries ~103 fF of wiring on each of dp and dn
-  (its first clean draw; signoff's extraction), so the schematic's estimate was low by about
-  ten times: the signed-off gain, bandwidth, HD3 and noise rows run on the extracted core.
+  of 30 to 60 um a net. The drawn core carries 69.1 fF of wiring on dp and 69.6 fF on
+  dn (balance 0.70 %; `signoff run signoff/amp_core.toml`, Magic's C-only extraction), against
+  107 fF in its first draw with the bleeds resized: the schematic's estimate was low by several
+  times. Every bench of signoff/amp.toml that holds amp_core simulates the extraction (merged
+  fingers, 44 devices), so gain, bandwidth, HD3, noise and the loop rows are judged on the drawn
+  core.

@@ -353,3 +353,31 @@ resized core, `signoff sim` of a scratch configuration (signoff/amp.toml plus th
 [[cell]]), tt 27 C, one core: bw 213.4 MHz in 1 min 18 s merged, 213.5 MHz in 4 min 1 s with a
 device a finger (the resized schematic converges faster than the old one), 236.9 MHz in 1 min 9 s
 on the schematic.
+
+## cmfb: 18 mV of offset from its set sinks' drains
+Symptom: the output common-mode loop held the outputs 18 mV apart at fast -20 C (its error
+amplifier drove nMOS set sinks at the TIA inputs).
+Cause: the two sinks' drains sat 0.33 V apart, and the 0.5 um devices' drain-induced barrier
+lowering turned that into a differential current.
+Fix: the error amplifier's output pcm drives a trimmed part of each bleed (16 of 168 fingers),
+whose drains both sit a pbias-density Vsg below vdd: 2 mV.
+
+## vcm_replica: X0 flat over process left the hot corners short
+Symptom: margins bench, 85 C: headroom 26 to 40 mV at slow, 71 mV at fast (the row asks 50).
+Cause: X0 = V0/2 (I0 into 8 of Rb's units) does not move with process, while the tail's
+Vdsat + 50 mV (the window's floor) rises from slow to fast and the TIA load's limit (its
+ceiling) falls; at slow the ceiling was under X0.
+Fix: X0 = (3/7) I0 4 Rb + Iref Rb: Iref Rb rises from slow to fast and carries X0 with the
+floor; margins 56.8 / 62.0 / 61.3 mV at slow / tt / fast 85 C (signoff sim margins, schematic).
+
+## benches: ten spice3 gmin steps left operating points unsolved
+Symptom: with the new replica, the margins bench at tt -20 C, slow -20 and 27 C and fast 27 C
+ended without an operating point: gmin stepping and source stepping failed and the transient
+fallback stopped ("timestep too small").
+Cause: `.options gminsteps=10` (taken for speed: about four times faster than the default on
+the old cells) selects spice3's fixed gmin stepping, which fails on most operating points of
+these netlists and leans on source stepping; the new X0 string made source stepping fail too.
+ngspice's KLU solver had failed at slow -20 C before.
+Fix: the default dynamic gmin stepping in every bench: margins at fast 27 C in 1 min 45 s
+against 1 min 2 s, with 2 gmin failures against 20 and no source stepping failure; chain at
+fast -20 and 27 C about 1.4 times slower, the same figures.
