@@ -108,18 +108,22 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 	grep '^sar_smoke' $(SMOKE)/sar_smoke.log
 	grep -q '^sar_smoke.result = 1' $(SMOKE)/sar_smoke.log
 
-# ---- records outside CI (results are written into docs/design.md by hand, with their run) ----
-#   make crossings    each block's shortest bench once at the crossings of records/crossings.toml
+# ---- records outside CI (their figures stand in docs/design.md, each with its run) ----
+#   make crossings    each block's shortest bench once at the crossings of records/crossings.toml,
+#                     and the chain at tt, 27 C at 1.08 and 1.32 V (k and gain with supply)
 #   make chain-seeds  the three-stage chain with ten mismatch seeds at slow (records/chain_seeds.toml)
 .PHONY: crossings chain-seeds
 CROSS_BENCHES = chain bw loop cmloop hd3 noise dac comp startup
-crossings: sar
+crossings: sar layout
 	@rc=0; for ct in slow_cold_hi:-20 fast_hot_lo:85 slow_bcs:-20 fast_wcs:85; do \
 	  c=$${ct%%:*}; t=$${ct#*:}; \
 	  signoff sim records/crossings.toml $(CROSS_BENCHES) --corner $$c --at temp=$$t \
 	    --samples 5 --out build/crossings/$$c | tee build/crossings.$$c.log || rc=1; \
-	done; exit $$rc
+	done; \
+	signoff sim signoff/amp.toml chain --corner tt --at temp=27 --at vdd=1.08,1.32 \
+	  --out build/crossings/supply | tee build/crossings.supply.log || rc=1; \
+	exit $$rc
 
-chain-seeds: sar
+chain-seeds: sar layout
 	signoff sim records/chain_seeds.toml chain --corner slow --samples 10 --out build/chain-seeds \
 	  | tee build/chain-seeds.log
