@@ -27,7 +27,7 @@ SAR_RTL   = rtl/sar_cal.sv
 
 PYTHON ?= python3
 
-tt: sar
+tt: sar layout
 	signoff sim signoff/amp.toml func --corner tt
 
 test: sar-smoke

@@ -12,8 +12,11 @@ During the start-up calibration (under 1 us after reset release) the sensor's dr
 off: nothing in the IP holds its inputs at common mode. Bias the first stage's inputs from
 its vcm output; later stages take their common mode from the stage before.
 
-This is a first cut: the whole stage works at the typical corner on schematic transistors;
-corners, mismatch, layout, the model and the logic flow are open (signoff/pending).
+The whole stage works on schematic transistors with its signal core drawn and extracted: gain,
+bandwidth, HD3, noise, the loops, start-up, calibration and the whole-circuit row meet their
+limits at the three corners and three temperatures. The trim step rows miss (three attempts
+recorded), and the model, the SAR's own bench and flow, the three-stage chain calibrated by its
+own SARs and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -24,61 +27,76 @@ corners, mismatch, layout, the model and the logic flow are open (signoff/pendin
             | Rb rppd,    |---+              +---------+   |    | load, bleed, set |  |
             | start-up,   |   | nref                       |    | sink (nref)      |  |
             | nref = V0/R0|   v                            |    +------------------+  |
-            +-------------+ +-----------+ itp,itn          |                          |
-                  |         | trim_dac  |------------------+   +-----------+          |
-                  |         | 6 bit     |<-- b0..b5 ----------| sar_cal   |<--+      |
-                  v         +-----------+                      | (SV, ICG) |   | dec  |
-            +-------------+                 clk, rst_n ------->|           |   |      |
-            | vcm_replica |--> vcm (first stage's input bias)  +-----------+   |      |
-            +-------------+                          cmp_clk -->+-----------+  |      |
-                                                                | strongarm |--+      |
-                                                                |           |<--------+
-                                                                +-----------+
+            +-------------+ +-----------+ itp,itn          |          ^ pcm           |
+                  |         | trim_dac  |------------------+    +-----------+         |
+                  |         | 6 bit     |<-- b0..b5 --+         | cmfb      |<--------+
+                  v         +-----------+             |         +-----------+         |
+            +-------------+                           |               ^ vcm           |
+            | vcm_replica |--> vcm (first stage's     |   +-----------+               |
+            +-------------+     input bias) ----------|---+                           |
+                                                 +-----------+   dec  +-----------+   |
+                                  clk, rst_n --->| sar_cal   |<-------| strongarm |<--+
+                                                 | (SV, ICG) |------->|           |
+                                                 +-----------+cmp_clk +-----------+
 ```
 
-One block a file in cells/ (hand-written SPICE): cgm_bias, gm_pair, tia, trim_dac, strongarm,
+One block a file in cells/ (hand-written SPICE): cgm_bias, gm_pair, tia, cmfb, trim_dac, strongarm,
 vcm_replica; amp_core (pair and both TIAs, the signal core) and amp (one stage without its
 logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cosim
 (benches/sar_harness.inc) between kit standard cells.
 
 ## Results
 
-Every figure below is from the `signoff run signoff/amp.toml` that `.ci/run` made in a fresh
-clone of this tree (commit 225477e): schematic
-transistors (kit models, sg13_lv, rppd, MIM, standard cells at transistor level, the SAR
-through d_cosim), at the corners of the locked limits: tt (1.2 V), slow (ss, 1.08 V, wcs
-passives), fast (ff, 1.32 V, bcs passives), each at -20, 27 and 85 C where the row says so.
-No figure is from an extracted layout or a model yet.
+Figures of `signoff run signoff/amp.toml` at commit f48bb06 (the run that `.ci/run` repeats):
+every bench that holds the signal core (the pair and both TIAs) simulates the drawn core's
+extraction (Magic, C only, fingers merged; marked "extracted"), the other blocks their
+schematics with estimated wire loads (kit models, sg13_lv, rppd, MIM, standard cells at
+transistor level, the SAR through d_cosim). Corners of the locked limits: tt (1.2 V), slow (ss,
+1.08 V, wcs passives), fast (ff, 1.32 V, bcs passives), each at -20, 27 and 85 C where the row
+says so. No figure is from the model.
 
-| row | bench | limit | tt 27 C | worst (where) | status |
-|---|---|---|---|---|---|
-| gain, each of three chained stages | chain | 18.5 to 21.5 dB | 20.11 to 20.15 dB | 17.03 dB (fast 85 C) | missed at fast 85 C (pending) |
-| -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 229 MHz | 153.6 MHz (fast 85 C) | met |
-| HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -54.7 dBc | -51.3 dBc (fast 85 C) | met (stretch -55 missed) |
-| offset after calibration, ten seeds | cal | +-2 mV | | -0.71 mV (slow, seed 2) | met |
-| noise at 10 MHz | noise | <= 8 nV/rtHz | 4.98 | 6.02 (slow 85 C) | met |
-| phase margin, each TIA loop | loop | >= 60 deg | 72.7 to 73.6 deg | 71.3 deg (tt -20 C) | met |
-| closed-loop peaking | loop | <= 1 dB | 0.005 dB | 0.018 dB (fast 85 C) | met |
-| supply current, one stage with SAR | idd | <= 6 mA | 2.14 mA | (tt only) | met |
-| trim reach | dac | >= 15 mV | 15.17 mV | 14.66 mV (fast -20 C) | missed (pending) |
-| trim step | dac | <= 0.5 mV | 0.490 mV | 0.598 mV (slow -20 C) | missed (pending) |
-| trim step, ten seeds | dac | <= 0.5 mV | | 0.906 mV (slow, seed 4) | missed (pending) |
-| comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.93 mV (slow) | met |
-| whole stage at typical | func | 18.5 to 21.5 dB | 20.11 dB | | met |
-| whole stage at every corner | func | 18.5 to 21.5 dB | 20.11 dB | 18.34 dB (fast) | missed at fast (pending) |
-| start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 689 / 731 ns | 803 ns (slow, 10 us) | met |
-| model, SAR bench, reset test, flow | model, sar_* | | | | not built (pending) |
+| row | bench | limit | tt 27 C | worst (where) | view | status |
+|---|---|---|---|---|---|---|
+| gain, each of three chained stages | chain | 18.5 to 21.5 dB | 20.39 dB | 20.08 / 20.56 dB (slow -20 C / fast -20 C) | extracted | met |
+| -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 221.0 MHz | 203.1 MHz (slow 85 C) | extracted | met (stretch 250 missed) |
+| HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -55.5 dBc | -54.3 dBc (tt -20 C) | extracted | met (stretch -55 missed at 2 points) |
+| noise at 10 MHz | noise | <= 8 nV/rtHz | 5.09 | 5.88 (slow 85 C) | extracted | met |
+| phase margin, each TIA loop | loop | >= 60 deg | 77.0 deg | 74.4 deg (fast -20 C) | extracted | met |
+| closed-loop peaking | loop | <= 1 dB | 0.16 dB | 0.233 dB (fast -20 C) | extracted | met |
+| offset after calibration, ten seeds | cal | +-2 mV | | -0.44 mV (slow, seed 6) | extracted | met |
+| supply current, one stage with SAR | idd | <= 6 mA | 2.09 mA | (tt only) | extracted | met |
+| trim reach | dac | >= 15 mV | 16.30 mV | 15.76 mV (fast 27 C) | extracted | met |
+| trim step | dac | <= 0.5 mV | 0.520 mV | 0.533 mV (tt -20 C) | extracted | missed (pending, three attempts) |
+| trim step, ten seeds | dac | <= 0.5 mV | | 1.005 mV (slow, seed 10; seed 7 no value) | extracted | missed (pending, three attempts) |
+| comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.93 mV (slow) | schematic | met |
+| whole stage at typical | func | 18.5 to 21.5 dB | 20.38 dB | | extracted | met |
+| whole stage at every corner | func | 18.5 to 21.5 dB | 20.38 dB | 20.06 dB (slow) | extracted | met |
+| start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 554 ns | 611 ns (fast, 10 ns) | schematic | met |
+| trim reference start-up | startup | <= 1000 ns | 554 ns | 611 ns (fast, 10 ns) | schematic | met |
+| headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.8 mV (slow 85 C) | schematic | met |
+| CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
+| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.6 deg | 75.3 deg (fast 85 C) | extracted | met |
+| model, SAR bench, reset test, flow | model, sar_* | | | | | not built (pending) |
 
-Other figures of the same run: output common mode 0.71 to 0.77 V; calibration code 23 for the
-func bench's 4 mV source offset at every corner, done 250 ns after reset release, largest line
-after done 0.004 uV input-referred; raw offset before trim (ten seeds, slow) -1.31 to +3.29 mV.
-The project's own budget rows headroom and cm_window (>= 50 mV) miss at the hot corners
-(pending).
+The drawn core alone (`signoff run signoff/amp_core.toml`): DRC 0, LVS match, dp 69.1 fF and dn
+69.6 fF of extracted wiring (0.70 %, the project's row dpdn_balance, limit 3 %), 24,729 um^2.
+Other figures of the same run: output common mode 0.627 to 0.719 V over the nine points; k 1.068
+to 1.095; calibration code 23 for the func bench's 4 mV source offset at every corner, done
+250 ns after reset release, largest line after done 0.002 uV input-referred; raw offset before
+trim (ten seeds, slow) -1.42 to +3.02 mV. The crossings beyond the three corners, the chain's ten
+seeds and k and gain with supply: docs/design.md, section 11.
+
+![The drawn signal core](docs/amp_core_layout.png)
+
+The drawn signal core (layout/amp_core.tcl, `make layout`; image by `make layout-png`): the pair
+ABBA with dummies in the middle, the TIA devices and Rf beside it, both sides' bleeds and loads
+in one centroid above and below the axis.
 
 ## Set-up
 
-Tools the project needs: ngspice 45, Icarus Verilog, GNU make, Python 3 with NumPy and pytest,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command
+Tools the project needs: ngspice 45, Icarus Verilog, GNU make, Magic and KLayout's Python
+module (the drawn core), Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command
 (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
 
@@ -86,8 +104,10 @@ OPEN means that everything that failed stands in signoff/pending.
     make test    # the tests: measurement scripts (pytest) and the SAR smoke test in ngspice
 
 `.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/, then
-`make test`, and prints signoff/pending. `make signoff` runs the sign-off alone; `make gmid`
-prints the kit gm/Id sweep that docs/design.md uses.
+`make test`, and prints signoff/pending (about 40 minutes on 8 cores). `make signoff` runs the
+sign-off alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit
+gm/Id sweep that docs/design.md uses; `make crossings` and `make chain-seeds` make the records
+of docs/design.md, section 11 (outside CI).
 
 ## Where things are
 
