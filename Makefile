@@ -113,12 +113,13 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 #                     and the chain at tt, 27 C at 1.08 and 1.32 V (k and gain with supply)
 #   make chain-seeds  the three-stage chain with ten mismatch seeds at slow (records/chain_seeds.toml)
 .PHONY: crossings chain-seeds
-CROSS_BENCHES = chain bw loop cmloop hd3 noise dac comp startup
+# Nominal devices (--samples 0): one run a bench and crossing; comp then prints one offset, not sigma
+CROSS_BENCHES = chain margins bw loop cmloop hd3 noise dac comp startup
 crossings: sar layout
 	@rc=0; for ct in slow_cold_hi:-20 fast_hot_lo:85 slow_bcs:-20 fast_wcs:85; do \
 	  c=$${ct%%:*}; t=$${ct#*:}; \
 	  signoff sim records/crossings.toml $(CROSS_BENCHES) --corner $$c --at temp=$$t \
-	    --samples 5 --out build/crossings/$$c | tee build/crossings.$$c.log || rc=1; \
+	    --samples 0 --out build/crossings/$$c | tee build/crossings.$$c.log || rc=1; \
 	done; \
 	signoff sim signoff/amp.toml chain --corner tt --at temp=27 --at vdd=1.08,1.32 \
 	  --out build/crossings/supply | tee build/crossings.supply.log || rc=1; \

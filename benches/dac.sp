@@ -42,8 +42,8 @@ c2n o2n 0 1p
 * a fresh record each run
 .control
 shell rm -f dac_codes.txt
-op
-let vv = v(vsup)
+* the supply's level from its source (no operating point needed for it)
+let vv = @vsup[dc]
 set vhi = "$&vv"
 * DC gain at code 32 (code 100000 is where the sources start)
 alter vsp dc = 0.25e-3

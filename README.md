@@ -88,9 +88,11 @@ seeds and k and gain with supply: docs/design.md, section 11.
 
 ![The drawn signal core](docs/amp_core_layout.png)
 
-The drawn signal core (layout/amp_core.tcl, `make layout`; image by `make layout-png`): the pair
-ABBA with dummies in the middle, the TIA devices and Rf beside it, both sides' bleeds and loads
-in one centroid above and below the axis.
+The drawn signal core (layout/amp_core.tcl, `make layout`; image by `make layout-png`), left to
+right on one axis: the tail, the input pair (ABBA over BAAB, with dummies), the TIA devices with
+Rf (Rb's rppd unit) and Cf above and below, and one pMOS array holding both sides' bleeds (near
+the axis) and loads (outside) on one centroid. The p side lies above the axis, the n side below,
+mirrored, so that dp/dn and outp/outn are mirror twins.
 
 ## Set-up
 

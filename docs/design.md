@@ -364,3 +364,96 @@ neighbours and crossings add the rest), each in the level that joins the blocks:
   times. Every bench of signoff/amp.toml that holds amp_core simulates the extraction (merged
   fingers, 44 devices), so gain, bandwidth, HD3, noise and the loop rows are judged on the drawn
   core.
+
+## 11. Corners, supply, crossings and mismatch (design review R2, R4)
+
+### 11.1 The nine points
+
+k, each chained stage's gain, its step S (output CM less input CM of each TIA, step_mv), the
+output CM and the loop gain T: `signoff run signoff/amp.toml` at commit f48bb06, the chain on
+the drawn core's extraction. The chain bench cannot read T on the extraction (its devices are
+renamed), so T is the margins bench's estimate from the operating point of stage 1's p side
+(schematic leaf cells, same run) beside the loop bench's Middlebrook t0_p (extracted core).
+
+| corner | T (C) | k | stage gain (dB) | S (mV) | out CM (V) | T (margins) | t0_p (loop) | headroom (mV) | window (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -20 | 1.094 | 20.33 / 20.33 / 20.33 | 68 to 70 | 0.663 | 4.94 | 4.83 | 77.6 | 77.6 |
+| tt | 27 | 1.089 | 20.39 / 20.39 / 20.39 | 86 to 87 | 0.670 | 4.51 | 4.40 | 69.7 | 69.7 |
+| tt | 85 | 1.074 | 20.30 / 20.30 / 20.30 | 115 | 0.689 | 3.93 | 3.85 | 62.0 | 62.0 |
+| slow | -20 | 1.086 | 20.08 / 20.08 / 20.08 | 65 to 66 | 0.697 | 4.99 | 5.01 | 76.1 | 76.1 |
+| slow | 27 | 1.083 | 20.17 / 20.17 / 20.17 | 80 to 81 | 0.703 | 4.55 | 4.56 | 68.4 | 68.4 |
+| slow | 85 | 1.071 | 20.15 / 20.15 / 20.15 | 106 to 107 | 0.719 | 3.97 | 3.96 | 56.8 | 60.9 |
+| fast | -20 | 1.095 | 20.56 / 20.56 / 20.56 | 72 to 74 | 0.627 | 4.94 | 4.78 | 77.5 | 77.5 |
+| fast | 27 | 1.087 | 20.56 / 20.56 / 20.55 | 91 to 92 | 0.636 | 4.48 | 4.36 | 69.3 | 69.3 |
+| fast | 85 | 1.068 | 20.31 / 20.31 / 20.31 | 122 to 123 | 0.658 | 3.79 | 3.71 | 61.3 | 61.3 |
+
+The gain spans 20.08 to 20.56 dB (the design target 19.0 to 21.0 dB, the limit 18.5 to
+21.5 dB): k moves 1.068 to 1.095 and T 3.7 to 5.0, and A = gm_pair (Rf - 1/gm_tia) T/(1+T)
+carries both. The first cut spanned 17.03 to 20.89 dB (its fast 85 C stage 3).
+
+### 11.2 Supply, and passives against transistors
+
+The chain at tt, 27 C, at the supply's ends (`make crossings`, its supply part: `signoff sim
+signoff/amp.toml chain --corner tt --at temp=27 --at vdd=1.08,1.32`, extracted core), and at
+the two crossings that set the passives' corner against the transistors' (`make crossings`):
+
+| case | vdd (V) | T (C) | k | stage gain (dB) | S (mV) | out CM (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.08 | 27 | 1.082 | 20.26 / 20.26 / 20.26 | 81 to 82 | 0.663 |
+| tt | 1.20 | 27 | 1.089 | 20.39 / 20.39 / 20.39 | 86 to 87 | 0.670 |
+| tt | 1.32 | 27 | 1.095 | 20.50 / 20.50 / 20.50 | 90 to 91 | 0.676 |
+| ss transistors, bcs passives | 1.08 | -20 | 1.065 | 19.97 / 19.97 / 19.97 | 72 to 73 | 0.728 |
+| ff transistors, wcs passives | 1.32 | 85 | 1.093 | 20.49 / 20.50 / 20.50 | 108 to 110 | 0.615 |
+
+From 1.08 to 1.32 V, k moves 1.2 % and the gain 0.24 dB; the first cut's k moved 9 % (1.035 to
+1.129, design review R4). The tt row at 1.20 V is the signoff run's (section 11.1).
+
+### 11.3 Crossings
+
+Each block's shortest bench once at the crossings that the ranges allow beyond the three
+corners (`make crossings`, records/crossings.toml, nominal devices, signal core extracted;
+margins by the same configuration and corners, `signoff sim records/crossings.toml margins`):
+
+| bench | slow, cold, 1.32 V | fast, hot, 1.08 V | ss + bcs, 1.08 V, -20 C | ff + wcs, 1.32 V, 85 C |
+|---|---|---|---|---|
+| chain: stage gain (dB) | 20.33 | 20.06 | 19.97 | 20.50 |
+| bw: -3 dB (MHz) | 204.1 | 234.3 | 249.3 | 198.0 |
+| hd3 (dBc) | -54.7 | -56.0 | -55.4 | -55.0 |
+| noise (nV/rtHz) | 5.04 | 5.32 | 4.66 | 5.67 |
+| loop: PM (deg) / peaking (dB) | 72.5 / 0.29 | 83.8 / 0.03 | 75.6 / 0.19 | 83.1 / 0.02 |
+| cmloop: PM (deg) | 77.4 | 75.3 | 75.6 | 77.1 |
+| dac: span / step (mV) | 18.39 / 0.588 | 15.06 / 0.480 | 16.49 / 0.537 | 14.86 / 0.473 |
+| startup: 10 ns ramp (ns) | 505 | 631 | 466 | 687 |
+| comp: offset (mV) / decision at 1 mV (ns) | -0.05 / 2.25 | -0.05 / 3.22 | -0.05 / 3.38 | -0.05 / 2.46 |
+| margins: headroom / window (mV) | 86.8 / 86.8 | 52.6 / 52.6 | 81.7 / 81.7 | 54.2 / 54.2 |
+
+Every block works at every crossing. Two rows miss there, both trim rows: trim_span at fast
+transistors with high-sheet passives (14.86 mV) and trim_step at the slow crossings (0.537 and
+0.588 mV). Their cause is the trim rows' own (section 6.1): the LSB comes from I0 = V0/R0 and
+moves with V0 and 1/k against gm_pair; they stand in signoff/pending.
+
+### 11.4 The chain with mismatch, ten seeds
+
+`make chain-seeds` (records/chain_seeds.toml: the chain bench with ten fixed seeds at the slow
+corner, 1.08 V, -20 C, the specification's mismatch condition; extracted core, each stage
+trimmed by the bench's search):
+
+| seed | stage 1 (dB) | stage 2 (dB) | stage 3 (dB) | out CM 1 / 2 / 3 (V) |
+|---|---|---|---|---|
+| 1 | 20.64 | 20.16 | 20.14 | 0.725 / 0.703 / 0.697 |
+| 2 | 20.42 | 20.33 | 20.28 | 0.710 / 0.715 / 0.700 |
+| 3 | 19.67 | 20.14 | 19.99 | 0.692 / 0.703 / 0.692 |
+| 4 | 19.85 | 20.02 | 19.98 | 0.686 / 0.698 / 0.681 |
+| 5 | 20.49 | 20.42 | 20.05 | 0.711 / 0.709 / 0.692 |
+| 6 | 19.00 | 20.26 | 20.16 | 0.668 / 0.709 / 0.689 |
+| 7 | 19.84 | 20.30 | 20.16 | 0.690 / 0.701 / 0.701 |
+| 8 | 20.63 | 19.48 | 20.13 | 0.704 / 0.676 / 0.700 |
+| 9 | 20.05 | 19.81 | 20.13 | 0.702 / 0.687 / 0.696 |
+| 10 | 20.26 | 20.36 | 20.51 | 0.712 / 0.710 / 0.714 |
+
+Every stage of every seed lies within 18.5 to 21.5 dB (19.00 to 20.64 dB). A miss of the run:
+seed 5 counts as failed, as one operating point of stage 2's trim search (of 21) did not
+converge; its bit kept the search's trial value and its figures stand as printed, not judged.
+The gain moves more with mismatch (-1.1 to +0.6 dB about the nominal 20.08 dB) than over the
+nine points. Not yet traced: the lowest stage (seed 6, stage 1) also has the lowest output CM
+(0.668 V against ~0.70 V), which points at the mismatch of its CM loop or of its bleeds.

@@ -381,3 +381,11 @@ ngspice's KLU solver had failed at slow -20 C before.
 Fix: the default dynamic gmin stepping in every bench: margins at fast 27 C in 1 min 45 s
 against 1 min 2 s, with 2 gmin failures against 20 and no source stepping failure; chain at
 fast -20 and 27 C about 1.4 times slower, the same figures.
+
+## dac bench: one seed without a value
+Symptom: signoff run, dac at slow, seed 7: no figures; its first operating point failed (dynamic
+and true gmin stepping, source stepping and the transient fallback), every later one converged.
+Cause: that first operating point served only to read the supply's level (v(vsup)) for the
+code sources; with it failed, nothing after had a level to set.
+Fix: the level is read from the source itself (@vsup[dc]), in the dac bench and the shared trim
+search, with no operating point for it.
