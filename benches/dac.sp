@@ -42,8 +42,8 @@ c2n o2n 0 1p
 * a fresh record each run
 .control
 shell rm -f dac_codes.txt
-* the supply's level from its source (no operating point needed for it)
-let vv = @vsup[dc]
+op
+let vv = v(vsup)
 set vhi = "$&vv"
 * DC gain at code 32 (code 100000 is where the sources start)
 alter vsp dc = 0.25e-3

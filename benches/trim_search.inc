@@ -3,8 +3,8 @@
 * vc5 and outputs okp, okn. For each stage in $stages, in order, MSB first: set the bit, and
 * clear it again if the stage's output is still positive (as the SAR does).
 .control
-* the supply's level from its source (no operating point needed for it)
-let vv = @vsup[dc]
+op
+let vv = v(vsup)
 set vhi = "$&vv"
 foreach k $stages
   foreach i 5 4 3 2 1 0

@@ -382,10 +382,16 @@ Fix: the default dynamic gmin stepping in every bench: margins at fast 27 C in 1
 against 1 min 2 s, with 2 gmin failures against 20 and no source stepping failure; chain at
 fast -20 and 27 C about 1.4 times slower, the same figures.
 
-## dac bench: one seed without a value
-Symptom: signoff run, dac at slow, seed 7: no figures; its first operating point failed (dynamic
-and true gmin stepping, source stepping and the transient fallback), every later one converged.
-Cause: that first operating point served only to read the supply's level (v(vsup)) for the
-code sources; with it failed, nothing after had a level to set.
-Fix: the level is read from the source itself (@vsup[dc]), in the dac bench and the shared trim
-search, with no operating point for it.
+## dac and chain benches: a seed without an operating point (open)
+Symptom: signoff run, dac at slow, seed 7: no figures, its first operating point failed (dynamic
+and true gmin stepping, source stepping and the transient fallback); `make chain-seeds`, seed
+5: one of stage 2's 21 trim-search operating points failed the same way. The nine nominal
+points of every bench converge.
+Cause: not traced. The failing point moves with the netlist: with the supply's level read from
+its source instead of a first operating point, seed 7's first point converged and one of its
+64 code points failed. That point converged with spice3's ten gmin steps (every point of seed 7
+did, in a scratch rerun of the signoff run's deck), which had left four of the margins bench's
+nine points unsolved; 500 or 300 Newton iterations (itl1, itl6) did not help.
+Fix: none yet. The benches stay as the signoff run had them; a retry of a failed point with the
+other gmin stepping is the next attempt. trim_step_mismatch is pending, and the chain's seeds
+record the miss.
