@@ -454,7 +454,7 @@ trimmed by the bench's search):
 Every stage of every seed lies within 18.5 to 21.5 dB (19.00 to 20.64 dB). A miss of the run:
 seed 5 counts as failed, as one operating point of stage 2's trim search (of 21) did not
 converge; its bit kept the search's trial value and its figures stand as printed, not judged.
-This record and the last three crossings ran with the trim search reading the supply's level
+This record and part of the crossings' runs used a trim search that read the supply's level
 from its source instead of a first operating point (since reverted); the nominal slow points
 of this run equal the signoff run's to the printed digits.
 The gain moves more with mismatch (-1.1 to +0.6 dB about the nominal 20.08 dB) than over the
