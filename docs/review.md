@@ -23,12 +23,12 @@ corner named. "crossings" and "chain seeds" are `make crossings` and `make chain
 | F8 whole-circuit run passing with broken calibration; reset order | rst_n released 1 us after the supply reaches 90 % on the 10 us ramp; the source carries a deliberate 4 mV offset; gain printed only if done rose and the offset after done is inside +-2 mV (tools/func.py, tested) | func at tt, slow, fast (signoff run) | code 23 at all three (the 4 mV trimmed), offset after done -0.29 to -0.41 mV, gain 20.38 / 20.06 / 20.30 dB at tt / slow / fast: function_tt and function met | the planted logic fault (comparator sense inverted) is not entered yet |
 | F9 offset budget at the comparator's limit | StrongARM with a 16u/1u input pair and a NOR SR latch that holds through precharge, skewed to power up with outp low; metastable decisions counted | comp (20 seeds, slow), cal (ten seeds, slow) (signoff run) | comparator sigma 1.93 mV (limit 8, target 3); 0 metastable decisions in ten seeds: met | |
 | Lesser: HD3 input set per corner | hd3 sets its input from the two stages' gain at 20 MHz in the same run | hd3 (signoff run) | output 0.398 to 0.399 Vpp at every point (signoff run) | |
-| Lesser: noise with real source and bias, rppd share | noise drives through 50 ohm (noiseless, the source's own), real bias, DAC at mid code; prints rppd_pct | noise (signoff run) | 4.43 to 5.88 nV/rtHz (signoff run): met; Rf share 3.27 % at tt (sim noise on the schematic; the extraction renames devices) | | |
+| Lesser: noise with real source and bias, rppd share | noise drives through 50 ohm (noiseless, the source's own), real bias, DAC at mid code; the Rf share was printed once from device names | noise (signoff run) | 4.43 to 5.88 nV/rtHz (signoff run): met; Rf share 3.27 % at tt (sim noise on the schematic; the extraction renames devices) | |
 | Lesser: input CM from a previous stage | bw, hd3, loop drive the stage under test from a stage; the first stage sits at its own vcm | chain, bw, hd3, loop | as above | |
 | Lesser: sensor drive off during calibration | stated in the README; the datasheet is not written | | | datasheet |
 | Lesser: one finger width per unit kind | nMOS 2 um fingers, pMOS 2 um fingers in every mirror and pair; DAC and nref units 2u/2u | read in cells/ | held | |
 | S1 trim reference start-up | nref's generator has its own start-up path in cgm_bias; startup measures I0's settling (i0_ns) and prints the larger; own row trim_ref_startup; cal powers up on the 10 ns ramp with mismatch, func on the 10 us ramp with a 4 mV source offset | startup, cal, func (signoff run) | I0 settles in 524 to 611 ns (row trim_ref_startup); cal and func trimmed correctly: fixed | |
-| S2 first stage's input CM undefined | amp has a vcm output from a half-scale replica half-circuit; every bench biases the first stage from it; own row cm_window includes the first stage's pair at vcm | chain (schematic) | window of stage 1's pair at vcm within the cm_window row: met at the nine points | see R3 |
+| S2 first stage's input CM undefined | amp has a vcm output from a replica of one pair unit on one tail unit (see R3); every bench biases the first stage from it; own row cm_window includes the first stage's pair at vcm | margins (signoff run) | window of stage 1's pair at vcm within the cm_window row: met at the nine points | see R3 |
 | S3 no bias that holds Iset Rf | bleed = half the tail in the reference's own units; Iset from nref (V0/R0) through the tia's sink; the DAC's standing current counted in the step (new ports: nref on tia and amp_core) | chain (signoff run) | output CM 0.627 to 0.719 V over the nine points (signoff run) | |
 | S4 trim step follows rppd | Iu = V0/R0 with R0 the same rppd unit as Rb, so Iu Rb holds and the step moves with V0 and k only | dac (signoff run) | see F4 | k's spread over process remains |
 | R1 no wire loads in the schematics | a floor plan of one stage (docs/design.md, section 10) and an estimated capacitance on every routed net in the level that joins the blocks (amp, the linear benches); the drawn core's estimates dropped for its extraction | every row of the signoff run with them in | bandwidth 203.1 MHz (slow 85 C) to 246.0 MHz, PM >= 74.4 deg, noise <= 5.88 nV/rtHz: met; dp/dn carry 69.1 / 69.6 fF of extracted wiring (core run) | the other blocks are not drawn: their nets keep estimates |
