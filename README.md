@@ -115,8 +115,13 @@ of docs/design.md, section 11 (outside CI).
 
 - cells/: the blocks; benches/: one ngspice deck a bench, named as the locked limits name them;
   tools/: measurement scripts (HD3, trim DAC, whole-stage run, gm/Id sweep) with tests in tests/.
+- layout/: the drawn signal core (amp_core.tcl, Magic on the kit's device generators), the rppd
+  mend, the extraction script and the fingers' merge (merge_ext.py, tested in tests/).
 - signoff/amp.toml: the sign-off configuration (kind models), including signoff/amp.limits.toml,
-  an equal copy of the locked limits. signoff/pending: every row and part not met or not built.
-- docs/design.md: hand calculations and first-cut sizes; docs/review.md: the design review's
+  an equal copy of the locked limits; signoff/amp_core.toml (kind analog) judges the drawn core
+  alone. signoff/pending: every row and part not met or not built.
+- records/: configurations for the records outside CI (crossings, the chain's ten seeds).
+- docs/design.md: hand calculations, sizes and the corner, supply, crossing and seed tables;
+  docs/review.md: the design review's
   findings, the test or run that shows each handled, and its result; notes/failures.md: design
   failures met, with cause and fix.
