@@ -47,7 +47,9 @@ logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cos
 
 ## Results
 
-Figures of `signoff run signoff/amp.toml` at commit f48bb06 (the run that `.ci/run` repeats):
+Figures of the `signoff run signoff/amp.toml` that `.ci/run` made in a fresh clone of commit
+589c294 with an empty HOME (SIGNOFF OPEN, every failure on the pending list; the same figures
+as the earlier run at f48bb06 that docs/design.md and docs/review.md cite):
 every bench that holds the signal core (the pair and both TIAs) simulates the drawn core's
 extraction (Magic, C only, fingers merged; marked "extracted"), the other blocks their
 schematics with estimated wire loads (kit models, sg13_lv, rppd, MIM, standard cells at
@@ -78,7 +80,7 @@ says so. No figure is from the model.
 | CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.6 deg | 75.3 deg (fast 85 C) | extracted | met |
 | model, SAR bench, reset test, flow | model, sar_* | | | | | not built (pending) |
 
-The drawn core alone (`signoff run signoff/amp_core.toml`): DRC 0, LVS match, dp 69.1 fF and dn
+The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC 0, LVS match, dp 69.1 fF and dn
 69.6 fF of extracted wiring (0.70 %, the project's row dpdn_balance, limit 3 %), 24,729 um^2.
 Other figures of the same run: output common mode 0.627 to 0.719 V over the nine points; k 1.068
 to 1.095; calibration code 23 for the func bench's 4 mV source offset at every corner, done
@@ -106,7 +108,7 @@ OPEN means that everything that failed stands in signoff/pending.
     make test    # the tests: measurement scripts (pytest) and the SAR smoke test in ngspice
 
 `.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/, then
-`make test`, and prints signoff/pending (about 40 minutes on 8 cores). `make signoff` runs the
+`make test`, and prints signoff/pending (32 minutes on 8 cores, of which 31 for signoff/amp.toml). `make signoff` runs the
 sign-off alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit
 gm/Id sweep that docs/design.md uses; `make crossings` and `make chain-seeds` make the records
 of docs/design.md, section 11 (outside CI).
