@@ -80,13 +80,13 @@ says so. No figure is from the model.
 | CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.6 deg | 75.3 deg (fast 85 C) | extracted | met |
 | model, SAR bench, reset test, flow | model, sar_* | | | | | not built (pending) |
 
-The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC 0, LVS match, dp 69.1 fF and dn
-69.6 fF of extracted wiring (0.70 %, the project's row dpdn_balance, limit 3 %), 24,729 um^2.
-Other figures of the same run: output common mode 0.627 to 0.719 V over the nine points; k 1.068
-to 1.095; calibration code 23 for the func bench's 4 mV source offset at every corner, done
-250 ns after reset release, largest line after done 0.002 uV input-referred; raw offset before
-trim (ten seeds, slow) -1.42 to +3.02 mV. The crossings beyond the three corners, the chain's ten
-seeds and k and gain with supply: docs/design.md, section 11.
+The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC
+0, LVS match, dp 69.1 fF and dn 69.6 fF of extracted wiring (0.70 %, the project's row
+dpdn_balance, limit 3 %), 24,729 um^2. Other figures of the same run: output common mode 0.627
+to 0.719 V over the nine points; k 1.068 to 1.095; calibration code 23 for the func bench's 4 mV
+source offset at every corner, done 250 ns after reset release, largest line after done 0.002 uV
+input-referred; raw offset before trim (ten seeds, slow) -1.42 to +3.02 mV. The crossings beyond
+the three corners, the chain's ten seeds and k and gain with supply: docs/design.md, section 11.
 
 ![The drawn signal core](docs/amp_core_layout.png)
 
