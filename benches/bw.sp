@@ -3,11 +3,6 @@ bw: -3 dB bandwidth of one stage driven by the stage before it, 1 pF on each out
 * carries 1 pF. Stage 1's inputs sit at its vcm through the source's 50 ohm a side. Trim
 * codes come through kit buffers and are set by the shared search; comparator clocks are
 * parked low. f3db_mhz: where |v(o2)/v(o1)| falls 3 dB below its 10 MHz value.
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
-* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
-* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
-.options rshunt=1e12
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -5,9 +5,6 @@ cal: start-up offset calibration with mismatch, inputs held at common mode
 * ends. tools/func.py prints offset_pre_mv (input-referred, at the reset code, before the
 * search), offset_mv (after done), code, done_ns, metastable (decisions between 0.3 and
 * 0.7 vdd at the SAR's sampling edges, design review F9), spur_uv and gain_db.
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes), as in the linear benches
-.options rshunt=1e12
 .param tramp=10n
 .param vos=0
 .include $ROOT/benches/stage_sar.inc

@@ -10,11 +10,6 @@ chain: three identical stages cascaded DC-coupled (and a fourth as the load), .a
 * bench sources and is set by a binary search on operating points, stage after stage (as
 * the stages' own searches do in sequence, design review F5): a chain without trim sees
 * the DAC's odd half unit (0.24 mV) amplified 1000 times.
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
-* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
-* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
-.options rshunt=1e12
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -11,11 +11,6 @@ cmloop: the stage's two common-mode loops broken (Middlebrook double injection)
 *   T = (Tv Ti - 1)/(Tv + Ti + 2)  (loop gain; positive at low frequency)
 * Figures: pm_deg (180 + phase of T where |T| = 1), printed for the common-mode loop, then for
 * the replica's loop; t0 (|T| at 1 kHz) and fc_mhz (crossover) of each.
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
-* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
-* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
-.options rshunt=1e12
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -16,9 +16,6 @@ comp: StrongARM input offset from a slow differential ramp, up and down; decisio
 * +20 mV over 200 clocks (0.2 mV a clock) and back.
 * Clock: 25 MHz pulse through 100 Ohm into a kit sg13g2_buf_2 on the supply that drives clk.
 * Loads: outp and outn each drive one sg13g2_buf_1 input plus 5 fF of wiring.
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes), as in the linear benches
-.options rshunt=1e12
 
 .param vcm=0.75 rs=300
 .param tper=40n t0=400n nramp=200 vstep=0.2m

@@ -6,11 +6,6 @@ dac: trim reach and step, all 64 codes, input-referred through the stage's gain
 * It writes dac_codes.txt; tools/dac.py prints step_mv (largest |trim(c+1) - trim(c)|),
 * span_mv (reach on each side of the DAC's own zero, the mean of codes 31 and 32: the
 * smaller of trim(63) - zero and zero - trim(0)) and lsb_mv (the mean step).
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
-* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
-* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
-.options rshunt=1e12
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -7,9 +7,6 @@ func: the whole stage from power-up: bias starts, the SAR calibrates, then 10 MH
 * design review F6), metastable (decisions between 0.3 and 0.7 vdd at the SAR's sampling
 * edges, F9), offset_pre_mv (before trim, at the reset code) and gain_db (only if done
 * rose and the offset after done is inside +-2 mV).
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes), as in the linear benches
-.options rshunt=1e12
 .param tramp=10u
 .param vos=4m
 .include $ROOT/benches/stage_sar.inc

@@ -5,11 +5,6 @@ hd3: third harmonic at 20 MHz, 0.4 Vpp differential output, 1 pF on each output
 * that the output is 0.4 Vpp differential (design review, lesser remarks). The transient
 * runs 6 periods to settle and writes the last 4 whole periods of v(o2p) - v(o2n) on a
 * uniform grid; tools/hd3.py takes their spectrum (hd3_dbc, out_vpp).
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
-* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
-* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
-.options rshunt=1e12
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

@@ -3,9 +3,6 @@ idd: mean supply current of one stage with its bias, DAC, comparator and SAR, af
 * mode, the 25 MHz bench clock running throughout. The load stage has a supply of its own
 * and is not counted. idd_ma: mean current from the supply source over 1 us, from 0.2 us
 * after done (the SAR has then gated its own clock and the comparator's, design review F6).
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes), as in the linear benches
-.options rshunt=1e12
 .param tramp=10n
 .param vos=0
 .include $ROOT/benches/stage_sar.inc

@@ -10,11 +10,6 @@ loop: each transimpedance loop broken (Middlebrook double injection), Cf in plac
 *   T = (Tv Ti - 1)/(Tv + Ti + 2)  (loop gain; positive at low frequency)
 * Figures, each side: pm_deg (180 + phase of T where |T| = 1), peak_db (the side's
 * closed-loop gain maximum above its 10 MHz value).
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
-* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
-* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
-.options rshunt=1e12
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}

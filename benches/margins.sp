@@ -1,10 +1,9 @@
 margins: DC margins of the chained stages, from the devices' operating points
 * Three stages cascaded DC-coupled and a fourth as the load, as in the chain bench, but each
-* stage assembled from its leaf cells (amp's blocks with the core as gm_pair and two tia, as
-* amp_core assembles them), so that the devices' operating points can be read by name. These
-* are DC figures: the drawn core's extraction adds capacitance only (no resistance, the same
-* devices), so its operating point is this one; the chain bench judges the gain on the drawn
-* core. Wire-load capacitors are left out for the same reason.
+* stage assembled from its leaf cells (below), so that the devices' operating points can be
+* read by name. These are DC figures: the drawn core's extraction adds capacitance only (no
+* resistance, the same devices), so its operating point is this one; the chain bench judges
+* the gain on the drawn core. The capacitors (loads, wire estimates) do not enter them.
 * Figures, for each of stages 1 to 3: margin_mv (least Vds - Vdsat at peak swing of tail,
 * pair, bleeds and load; the load's Vds is taken 0.1 V lower, the output's peak a side; design
 * review F2) and loop_t (the p side TIA's low-frequency loop gain T, estimated from the
@@ -12,48 +11,30 @@ margins: DC margins of the chained stages, from the devices' operating points
 * window [Vgs_pair + Vdsat_tail, Vgs_tia + Vth_pair]; F3), for the pairs of stages 1 to 4.
 * The first stage's inputs sit at its own vcm through 50 ohm a side; trim codes by the shared
 * search, stage after stage; comparator clocks parked low.
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes): without it one operating point of
-* the chain at tt 85 C took minutes through failed gmin and source stepping; with it, the
-* default dynamic gmin stepping converges (ten spice3 gmin steps left some points unsolved).
-.options rshunt=1e12
-.subckt amp_leaf vdd vss inp inn outp outn vcm b0 b1 b2 b3 b4 b5 lo
+* amp's blocks as amp.spice joins them, with the core as its leaf cells (gm_pair and two tia,
+* as amp_core joins them), under amp's name and ports, so that the linear benches' wrapper
+* (coded_stage: trim pins through kit buffers, comparator clock parked low) serves here too
+.subckt amp vdd vss inp inn outp outn vcm cmp_clk dec b0 b1 b2 b3 b4 b5
 xbias vdd vss nbias pbias nref cgm_bias
 xpair vdd vss inp inn dp dn nbias gm_pair
 xtiap vdd vss dp dp outp pbias pcm nref tia
 xtian vdd vss dn dn outn pbias pcm nref tia
 xcmfb vdd vss outp outn vcm pcm nbias cmfb
 xdac vdd vss dp dn b0 b1 b2 b3 b4 b5 nref trim_dac
-xcmp vdd vss outp outn lo dec decb strongarm
+xcmp vdd vss outp outn cmp_clk dec decb strongarm
 xrep vdd vss vcm vcm nbias pbias nref vcm_replica
-.ends amp_leaf
-* trim pins through kit buffers from bench sources vc0..vc5 (the shared search alters them)
-.subckt coded_leaf vdd inp inn outp outn vcm
-xa vdd 0 inp inn outp outn vcm b0 b1 b2 b3 b4 b5 lo amp_leaf
-xlo lo vdd 0 sg13g2_tielo
-xb0 b0 c0 vdd 0 sg13g2_buf_1
-xb1 b1 c1 vdd 0 sg13g2_buf_1
-xb2 b2 c2 vdd 0 sg13g2_buf_1
-xb3 b3 c3 vdd 0 sg13g2_buf_1
-xb4 b4 c4 vdd 0 sg13g2_buf_1
-xb5 b5 c5 vdd 0 sg13g2_buf_1
-vc0 c0 0 dc 0
-vc1 c1 0 dc 0
-vc2 c2 0 dc 0
-vc3 c3 0 dc 0
-vc4 c4 0 dc 0
-vc5 c5 0 dc {vdd}
-.ends coded_leaf
+.ends amp
+.include $ROOT/benches/coded_stage.inc
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 vsp sp vcm1 dc 0
 vsn sn vcm1 dc 0
 rsp sp i1p 50
 rsn sn i1n 50
-xs1 vdd i1p i1n o1p o1n vcm1 coded_leaf
-xs2 vdd o1p o1n o2p o2n vcm2 coded_leaf
-xs3 vdd o2p o2n o3p o3n vcm3 coded_leaf
-xs4 vdd o3p o3n o4p o4n vcm4 coded_leaf
+xs1 vdd i1p i1n o1p o1n vcm1 coded_stage
+xs2 vdd o1p o1n o2p o2n vcm2 coded_stage
+xs3 vdd o2p o2n o3p o3n vcm3 coded_stage
+xs4 vdd o3p o3n o4p o4n vcm4 coded_stage
 .control
 * the fourth stage is the load: its own output is not measured
 set stages = ( 1 2 3 )

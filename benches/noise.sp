@@ -6,9 +6,6 @@ noise: input-referred noise density at 10 MHz, .noise, differential drive
 * Figure: vn_nv (input-referred at 10 MHz, nV/rtHz). The feedback resistors' share of the
 * output noise (that rppd makes noise at all) was printed once from device names on the
 * schematic and is recorded in docs/design.md; the drawn core's extraction renames devices.
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V), so that the first Jacobian is not
-* singular (the rppd units' and MOS models' inner nodes), as in the linear benches
-.options rshunt=1e12
 .options sparse
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice

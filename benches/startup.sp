@@ -59,11 +59,12 @@ Vdc dc 0 0.3
 .nodeset v(xdut.d1)=0.2 v(xdut.d2)=0.43 v(xdut.vcas1)=0.47 v(xdut.vcas2)=0.76 v(xdut.vcp)=0.36
 .nodeset v(xdut.d)=0.36 v(xdut.a)=0.25 v(xdut.e)=0.67 v(nref)=0.4 v(xdut.su)=0
 
-* rshunt: 1 TOhm from every node to ground (1 pA at 1 V). At a 0 V supply and -20 C (slow corner)
-* every device is off and the junctions leak ~1e-20 A, so the high-impedance nodes have no usable
-* DC path: Newton, gmin and source stepping all failed on the initial point, ngspice took it from its
-* transient fallback, and that left vn at -1.6 mV. With the shunts the point is solved directly.
-.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt (1 TOhm from every node to ground, set for every bench in signoff/amp.toml): at a 0 V
+* supply and -20 C (slow corner) every device is off and the junctions leak ~1e-20 A, so the
+* high-impedance nodes have no usable DC path: without the shunts Newton, gmin and source
+* stepping all failed on the initial point, ngspice took it from its transient fallback, and that
+* left vn at -1.6 mV. With them the point is solved directly.
+.options method=gear reltol=1e-4
 
 .control
 * ---- on-state operating point ----

@@ -1,5 +1,5 @@
 * vcm_replica: the input common mode that a stage's pair wants, as a replica of one pair unit
-* on one tail unit whose drain is held at X0 = V0/2. Its output vcm is the target of every
+* on one tail unit whose drain is held at X0 (below). Its output vcm is the target of every
 * stage's output common-mode loop (cells/cmfb.spice) and the bias of the first stage's inputs,
 * so that every pair's tail sits at Vds = X0 (design review R2, R3).
 * Ports: vdd vss vcm fbr nbias pbias nref
@@ -8,9 +8,9 @@
 * vcm = X0 + Vgs(pair unit at a tail unit's current, source at X0, drain near the TIA's Vgs):
 *   the same device, current, source and drain voltages as each unit of a real pair whose
 *   input sits at vcm, so the copy holds at every corner (the first cut's plain sink read the
-*   pair's current at another Vds). X0 = (3/7) I0 4 Rb + Iref Rb, ~0.2 V at tt: the tail's Vds must be
-*   at least its Vdsat + 50 mV at fast 85 C (0.17 + 0.05) and at most what leaves the TIA load
-*   50 mV at slow 85 C (1.08 - Vgs_pair 0.51 - 0.1 swing - Vdsat_load 0.20 - 0.05 = 0.22), so
+*   pair's current at another Vds). X0 = (3/7) I0 4 Rb + Iref Rb, ~0.2 V at tt: the tail's Vds
+*   must be at least its Vdsat + 50 mV at fast 85 C (0.17 + 0.05) and at most what leaves the
+*   TIA load 50 mV at slow 85 C (1.08 - Vgs_pair 0.51 - 0.1 swing - Vdsat_load 0.20 - 0.05 = 0.22), so
 *   X0 must not be lower at fast than at slow: Iref Rb rises from slow to fast (0.105 to 0.114 V
 *   at 85 C), I0 R0 does not (docs/design.md, section 3).
 * A two-stage amplifier (pMOS input pair at X0, then an nMOS common source) drives vcm until the

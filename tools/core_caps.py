@@ -12,36 +12,21 @@ The relative difference is |a - b| / ((a + b) / 2) in per cent. A netlist withou
 without a capacitor on one of the four nets, or with a value that is not a number is an error.
 """
 import os
-import re
 import sys
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-         "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+# The extraction's own reader (layout/merge_ext.py writes the netlist read here): SPICE numbers
+# with a scale suffix, and cards with continuations joined and comments dropped.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
+from merge_ext import cards, number  # noqa: E402
+
 NETS = ("dp", "dn", "outp", "outn")
 
 
-def value(word):
-    """A SPICE number with an optional scale suffix, in SI units."""
-    m = NUMBER.match(word.strip())
-    if not m:
-        raise ValueError(f"not a number: {word!r}")
-    return float(m.group(1)) * SCALE[(m.group(2) or "").lower()]
-
-
 def capacitors(text, cell="amp_core"):
-    """[(a, b, farads)] of the C cards in .subckt cell (continuation lines joined)."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
+    """[(a, b, farads)] of the C cards in .subckt cell."""
     inside, found, seen = False, [], False
-    for line in lines:
+    for line in cards(text):
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
             inside, seen = True, True
@@ -50,8 +35,7 @@ def capacitors(text, cell="amp_core"):
         elif inside and head.startswith("c"):
             if len(words) < 4:
                 raise ValueError(f"short capacitor card: {line.strip()}")
-            word = words[3].split("=", 1)[-1]
-            farads = value(word)
+            farads = number(words[3].split("=", 1)[-1])
             if farads < 0:
                 raise ValueError(f"negative capacitor: {line.strip()}")
             found.append((words[1].lower(), words[2].lower(), farads))

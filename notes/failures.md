@@ -380,7 +380,10 @@ these netlists and leans on source stepping; the new X0 string made source stepp
 ngspice's KLU solver had failed at slow -20 C before.
 Fix: the default dynamic gmin stepping in every bench: margins at fast 27 C in 1 min 45 s
 against 1 min 2 s, with 2 gmin failures against 20 and no source stepping failure; chain at
-fast -20 and 27 C about 1.4 times slower, the same figures.
+fast -20 and 27 C about 1.4 times slower, the same figures. That alone left the chain at tt
+85 C with 10 of its 21 operating points after 12 minutes (singular matrices at the rppd units'
+inner nodes); with rshunt = 1 TOhm on every node it ran in 139 s (2 gmin failures). rshunt is
+set once, for every bench, in signoff/amp.toml's [spice] options.
 
 ## dac and chain benches: a seed without an operating point (open)
 Symptom: signoff run, dac at slow, seed 7: no figures, its first operating point failed (dynamic
