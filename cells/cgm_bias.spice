@@ -191,4 +191,26 @@ XMSI  vpc  su   vss  vss sg13_lv_nmos w=2u l=0.3u ng=1
 * MSI2: pulls vcp low while su is high, so that the pMOS cascodes conduct from the first instant.
 XMSI2 vcp  su   vss  vss sg13_lv_nmos w=1u l=0.3u ng=1
 
+* Estimated wire loads of the block's own routing (not drawn yet; the block ~40 x 40 um west
+* of the core, docs/design.md, section 10): Metal2/Metal3 at ~0.12 fF/um, to vss. Nets between
+* two abutting devices of a stack (p4, p5, p9, pp, x8, x8b, qb, cb1, cb2, d1) and inside the
+* resistor strings carry none; nbias, pbias and nref are counted in amp, where they leave.
+* vpc: gates of the eight pMOS mirrors, across the pMOS array and back, ~80 um
+cwpc vpc vss 9.6f
+* vcp: the cascodes' gates, its diode and MSI2, ~60 um
+cwcp vcp vss 7.2f
+* vn: M1 and the four M2 gates, MC1's and MCP4's drains, CVN, MSN, ~40 um
+cwvn vn vss 4.8f
+* sb, d2: the four M2 units to Rb and to MC2, ~20 um each
+cwsb sb vss 2.4f
+cwd2 d2 vss 2.4f
+* the cascode levels, ~20 um each
+cwc1 vcas1 vss 2.4f
+cwc2 vcas2 vss 2.4f
+cwcn vcasn vss 2.4f
+* the nref generator's loop and the start-up node, ~15 um each
+cwd  d  vss 1.8f
+cwa  a  vss 1.8f
+cwe  e  vss 1.8f
+cwsu su vss 1.8f
 .ends cgm_bias

@@ -42,4 +42,10 @@ xpb  ed   ed vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 * CC: MIM 18u x 18u (~0.5 pF) from pcm to vdd, the dominant pole with the trimmed bleeds'
 * gates (~0.1 pF); to vdd, so that supply steps move pcm with the bleeds' sources
 xcc  vdd pcm cap_cmim w=18u l=18u
+* Estimated wire loads of the block's own routing (not drawn yet; ~25 x 25 um east of the
+* core, docs/design.md, section 10): ~0.12 fF/um, to vss; the strings' inner nodes abut.
+* cms: the two strings' ends to xea's gate, ~15 um; ed, et: the mirror and the tail, ~10 um
+cwcm cms vss 1.8f
+cwed ed  vss 1.2f
+cwet et  vss 1.2f
 .ends cmfb

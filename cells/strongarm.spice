@@ -84,4 +84,15 @@ XPPF outp outn y2 vdd sg13_lv_pmos w=1u l=1u ng=1
 XCN vdd outn cap_cmim w=2u l=2u
 XCP outp vss cap_cmim w=2u l=2u
 
+* Estimated wire loads of the cell's own routing (not drawn yet; ~15 x 15 um north of the
+* core, docs/design.md, section 10): ~8 um of Metal1/Metal2 a net at ~0.12 fF/um, to vss, the
+* same on both sides so that the offset is not moved; y1, y2 abut their devices. The outputs
+* are counted where they leave the cell (dec in amp; the comp bench's 5 fF).
+cwp  p  vss 1f
+cwq  q  vss 1f
+cwa  a  vss 1f
+cwb  b  vss 1f
+cwan an vss 1f
+cwbn bn vss 1f
+cwt  t  vss 1f
 .ends strongarm

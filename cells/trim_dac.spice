@@ -64,4 +64,24 @@ xsn5 itn bb5 s5 vss sg13_lv_nmos w=16u l=0.13u ng=8
 * complement of b5 (minimum inverter)
 xin5 bb5 b5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xip5 bb5 b5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* Estimated wire loads of the block's own routing (not drawn yet; ~30 x 40 um south of the
+* core, docs/design.md, section 10): Metal2 at ~0.12 fF/um, to vss. itp, itn and b0..b5 are
+* counted in amp, where they leave the block.
+* ndac: the gates of the diode's 13 and the units' 63 fingers across the array, ~60 um
+cwnd ndac vss 7.2f
+* pd: the input mirror's diode to its copy, ~10 um
+cwpd pd vss 1.2f
+* s0..s5: each bit's units to its switch pair, ~10 um; bb0..bb5: inverter to switch, ~10 um
+cws0 s0 vss 1.2f
+cws1 s1 vss 1.2f
+cws2 s2 vss 1.2f
+cws3 s3 vss 1.2f
+cws4 s4 vss 1.2f
+cws5 s5 vss 1.2f
+cwi0 bb0 vss 1.2f
+cwi1 bb1 vss 1.2f
+cwi2 bb2 vss 1.2f
+cwi3 bb3 vss 1.2f
+cwi4 bb4 vss 1.2f
+cwi5 bb5 vss 1.2f
 .ends trim_dac

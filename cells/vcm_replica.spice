@@ -65,4 +65,15 @@ xrz  vcm cz    vss rppd w=1u l=10u b=0
 xcc  cz  o1    cap_cmim w=20u l=20u
 * vcm is a DC bias: a small MIM to vss keeps it quiet
 xcd  vcm vss   cap_cmim w=10u l=10u
+* Estimated wire loads of the block's own routing (not drawn yet; ~30 x 30 um east of the
+* core, docs/design.md, section 10): ~0.12 fF/um, to vss; the string's inner nodes and cz abut.
+* x0 and xs: the string, mirrors and the amplifier's gates, ~25 and ~20 um
+cwx0 x0 vss 3f
+cwxs xs vss 2.4f
+* md, o1 (the Miller node), od, ot, pi: ~15, ~15, ~10, ~10, ~10 um
+cwmd md vss 1.8f
+cwo1 o1 vss 1.8f
+cwod od vss 1.2f
+cwot ot vss 1.2f
+cwpi pi vss 1.2f
 .ends vcm_replica

@@ -356,6 +356,10 @@ neighbours and crossings add the rest), each in the level that joins the blocks:
   ~100 um (12 fF); nref ~120 um (14.4 fF); pcm ~40 um (4.8 fF); vcm ~50 um (6 fF); cmp_clk,
   dec and b0..b5 ~40 um each (4.8 fF);
 - in the linear benches: the stage-to-stage wire ~50 um a side (6 fF);
+- inside each undrawn block (cgm_bias, trim_dac, strongarm, cmfb, vcm_replica), in its own file:
+  every net that runs between devices that do not abut, from the block's outline above (gate
+  lines across arrays 60 to 80 um, 7.2 to 9.6 fF; local nets 8 to 25 um, 1 to 3 fF); nets
+  between abutting devices of a stack and inside resistor strings carry none;
 - in amp_core and gm_pair (schematic only; the drawn core's extraction replaces them): dp,
   dn, outp, outn, the bias gates across the arrays and the tail node, from a first estimate
   of 30 to 60 um a net. The drawn core carries 69.1 fF of wiring on dp and 69.6 fF on
