@@ -48,8 +48,7 @@ logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cos
 ## Results
 
 Figures of the `signoff run signoff/amp.toml` that `.ci/run` made in a fresh clone of commit
-589c294 with an empty HOME (SIGNOFF OPEN, every failure on the pending list; the same figures
-as the earlier run at f48bb06 that docs/design.md and docs/review.md cite):
+c006017 with an empty HOME (SIGNOFF OPEN, every failure on the pending list):
 every bench that holds the signal core (the pair and both TIAs) simulates the drawn core's
 extraction (Magic, C only, fingers merged; marked "extracted"), the other blocks their
 schematics with estimated wire loads (kit models, sg13_lv, rppd, MIM, standard cells at
@@ -60,24 +59,24 @@ says so. No figure is from the model.
 | row | bench | limit | tt 27 C | worst (where) | view | status |
 |---|---|---|---|---|---|---|
 | gain, each of three chained stages | chain | 18.5 to 21.5 dB | 20.39 dB | 20.08 / 20.56 dB (slow -20 C / fast -20 C) | extracted | met |
-| -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 221.0 MHz | 203.1 MHz (slow 85 C) | extracted | met (stretch 250 missed) |
+| -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 220.5 MHz | 203.0 MHz (slow 85 C) | extracted | met (stretch 250 missed) |
 | HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -55.5 dBc | -54.3 dBc (tt -20 C) | extracted | met (stretch -55 missed at 2 points) |
 | noise at 10 MHz | noise | <= 8 nV/rtHz | 5.09 | 5.88 (slow 85 C) | extracted | met |
-| phase margin, each TIA loop | loop | >= 60 deg | 77.0 deg | 74.4 deg (fast -20 C) | extracted | met |
-| closed-loop peaking | loop | <= 1 dB | 0.16 dB | 0.233 dB (fast -20 C) | extracted | met |
+| phase margin, each TIA loop | loop | >= 60 deg | 76.9 deg | 74.3 deg (fast -20 C) | extracted | met |
+| closed-loop peaking | loop | <= 1 dB | 0.17 dB | 0.245 dB (fast -20 C) | extracted | met |
 | offset after calibration, ten seeds | cal | +-2 mV | | -0.44 mV (slow, seed 6) | extracted | met |
 | supply current, one stage with SAR | idd | <= 6 mA | 2.09 mA | (tt only) | extracted | met |
 | trim reach | dac | >= 15 mV | 16.30 mV | 15.76 mV (fast 27 C) | extracted | met |
 | trim step | dac | <= 0.5 mV | 0.520 mV | 0.533 mV (tt -20 C) | extracted | missed (pending, three attempts) |
-| trim step, ten seeds | dac | <= 0.5 mV | | 1.005 mV (slow, seed 10; seed 7 no value) | extracted | missed (pending, three attempts) |
-| comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.93 mV (slow) | schematic | met |
+| trim step, ten seeds | dac | <= 0.5 mV | | 1.005 mV (slow, seed 10) | extracted | missed (pending, three attempts) |
+| comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.91 mV (slow) | schematic | met |
 | whole stage at typical | func | 18.5 to 21.5 dB | 20.38 dB | | extracted | met |
 | whole stage at every corner | func | 18.5 to 21.5 dB | 20.38 dB | 20.06 dB (slow) | extracted | met |
-| start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 554 ns | 611 ns (fast, 10 ns) | schematic | met |
-| trim reference start-up | startup | <= 1000 ns | 554 ns | 611 ns (fast, 10 ns) | schematic | met |
+| start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
+| trim reference start-up | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
 | headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.8 mV (slow 85 C) | schematic | met |
 | CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
-| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.6 deg | 75.3 deg (fast 85 C) | extracted | met |
+| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.5 deg | 75.2 deg (fast 85 C) | extracted | met |
 | model, SAR bench, reset test, flow | model, sar_* | | | | | not built (pending) |
 
 The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC
@@ -108,7 +107,7 @@ OPEN means that everything that failed stands in signoff/pending.
     make test    # the tests: measurement scripts (pytest) and the SAR smoke test in ngspice
 
 `.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/, then
-`make test`, and prints signoff/pending (32 minutes on 8 cores, of which 31 for signoff/amp.toml). `make signoff` runs the
+`make test`, and prints signoff/pending (33 minutes on 8 cores, of which 32 for signoff/amp.toml). `make signoff` runs the
 sign-off alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit
 gm/Id sweep that docs/design.md uses; `make crossings` and `make chain-seeds` make the records
 of docs/design.md, section 11 (outside CI).

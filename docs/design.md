@@ -371,11 +371,16 @@ neighbours and crossings add the rest), each in the level that joins the blocks:
 
 ## 11. Corners, supply, crossings and mismatch (design review R2, R4)
 
+The supply, crossing and seed records (11.2 to 11.4) ran before the wire estimates inside the
+undrawn blocks went in (commit c006017); in the signoff run those estimates moved no figure of
+the chain or the margins bench, and the others by at most 0.5 MHz, 0.2 deg or 2 ns.
+
 ### 11.1 The nine points
 
 k, each chained stage's gain, its step S (output CM less input CM of each TIA, step_mv), the
 output CM and the loop gain T: `signoff run signoff/amp.toml` at commit f48bb06, the chain on
-the drawn core's extraction. The chain bench cannot read T on the extraction (its devices are
+the drawn core's extraction (the CI run at c006017, with the estimates inside the undrawn
+blocks, prints the same figures for these columns). The chain bench cannot read T on the extraction (its devices are
 renamed), so T is the margins bench's estimate from the operating point of stage 1's p side
 (schematic leaf cells, same run) beside the loop bench's Middlebrook t0_p (extracted core).
 

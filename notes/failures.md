@@ -396,5 +396,6 @@ its source instead of a first operating point, seed 7's first point converged an
 did, in a scratch rerun of the signoff run's deck), which had left four of the margins bench's
 nine points unsolved; 500 or 300 Newton iterations (itl1, itl6) did not help.
 Fix: none yet. The benches stay as the signoff run had them; a retry of a failed point with the
-other gmin stepping is the next attempt. trim_step_mismatch is pending, and the chain's seeds
-record the miss.
+other gmin stepping is the next attempt. With the wire estimates inside the undrawn blocks
+(c006017) every point of seed 7 converged in CI's signoff run: the netlist changed, not the
+cause, so the failure stays open. The chain's seeds record the miss.
