@@ -373,7 +373,7 @@ neighbours and crossings add the rest), each in the level that joins the blocks:
 
 The supply, crossing and seed records (11.2 to 11.4) ran before the wire estimates inside the
 undrawn blocks went in (commit c006017); in the signoff run those estimates moved no figure of
-the chain or the margins bench, and the others by at most 0.5 MHz, 0.2 deg or 2 ns.
+the chain or the margins bench, and the others by at most 0.5 MHz, 0.2 deg, 0.1 dB or 3 ns.
 
 ### 11.1 The nine points
 
