@@ -1,0 +1,226 @@
+// amp_model: timed real-number model of one twinpair stage (differential half-circuit).
+//
+// The stage is the pair, a transconductor, driving the two shunt-feedback TIAs. In the
+// differential half-circuit, node 1 is the TIA input (dp) and node 2 its output (outp):
+//
+//   pair:    i_s  = gm_pair/2 * s(vid + vos) + i_trim(code)/2      current sunk at node 1
+//   node 1:  (c1 + cf) dv1/dt - cf dv2/dt = -(g1 + gf) v1 + gf v2 - i_s
+//   node 2:  (c2 + cf) dv2/dt - cf dv1/dt = -(gm_t - gf) v1 - (g2 + gf) v2
+//   out:     outp = vocm + v2,  outn = vocm - v2
+//
+// where gf = 1/Rf and cf is the feedback capacitor with the TIA device's gate-drain
+// capacitance. At DC this gives the stage's gain
+//
+//   A0 = gm_pair (gm_t - gf) / ((g1 + gf)(g2 + gf) + gf (gm_t - gf))
+//      = gm_pair (Rf - 1/gm_t) T/(1 + T),   T = gm_t/g2,  when g1 = 0,
+//
+// and two poles (the TIA's loop with Cf, and the next one) with a zero at (gm_t - gf)/cf.
+// s(x) is the stage's DC transfer curve from the transistor sweep, scaled to unit slope at
+// zero: it carries the compression (HD3) and leaves the small-signal gain to the equations.
+// The trim current per code is the DAC's differential current from its own block run.
+//
+// Comparator: at each rising edge of cmp_clk the StrongARM decides the sign of
+// (outp - outn) + cmp_vos after cmp_delay; dec holds that decision (its SR latch) until
+// the next evaluation.
+//
+// Parameters come from a text file written by the model bench (tools/model_bench.py) at
+// one corner: "name value" lines, "sweep vid vod" lines (vid ascending, volts) and
+// "trim code current" lines (64, amperes). The file is given by +amp_params=FILE.
+// Mismatch of one instance (raw offset, comparator offset, the trim bits' weights) is set by
+// the bench through set_mismatch() before the run; a corner run leaves it at zero.
+`timescale 1ns / 1ps
+
+module amp_model #(
+    parameter real DT_NS = 0.01  // integration step (trapezoidal)
+) (
+    input  real        inp,
+    input  real        inn,
+    output real        outp,
+    output real        outn,
+    input  logic [5:0] code,
+    input  logic       cmp_clk,
+    output logic       dec
+);
+
+  localparam int NSWEEP_MAX = 1024;
+
+  // ---- parameters from the block runs (SI units) ----
+  real gm_pair, g1, c1, gm_t, g2, c2, gf, cf, vocm, cmp_delay_ns;
+  real sweep_x[NSWEEP_MAX];
+  real sweep_y[NSWEEP_MAX];
+  int  nsweep;
+  real a0_sweep;              // the sweep's own slope at zero, V/V
+  real i_trim[64];            // DAC differential current per code, A (sunk at dp less dn)
+
+  // ---- mismatch of this instance ----
+  real vos = 0.0;             // raw input-referred offset, V
+  real cmp_vos = 0.0;         // comparator input offset, V
+  real bit_err[6] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // relative error of each bit's weight
+
+  // ---- state ----
+  real v1, v2, u_prev;
+  real p11, p12, p21, p22, q1, q2;  // trapezoidal update v' = P v + Q (u + u_prev)
+  logic ready = 1'b0;
+
+  function automatic real a0_equations();
+    return gm_pair * (gm_t - gf) / ((g1 + gf) * (g2 + gf) + gf * (gm_t - gf));
+  endfunction
+
+  // s(x): the transfer sweep, linear between its points, held at its ends, unit slope at 0
+  function automatic real shape(input real x);
+    int lo, hi, mid;
+    real y;
+    if (x <= sweep_x[0]) y = sweep_y[0];
+    else if (x >= sweep_x[nsweep-1]) y = sweep_y[nsweep-1];
+    else begin
+      lo = 0;
+      hi = nsweep - 1;
+      while (hi - lo > 1) begin
+        mid = (lo + hi) / 2;
+        if (sweep_x[mid] <= x) lo = mid;
+        else hi = mid;
+      end
+      y = sweep_y[lo] + (sweep_y[hi] - sweep_y[lo]) * (x - sweep_x[lo]) / (sweep_x[hi] - sweep_x[lo]);
+    end
+    return y / a0_sweep;
+  endfunction
+
+  // trim current per code with this instance's bit errors on the nominal bit weights
+  function automatic real trim_current(input logic [5:0] c);
+    real i;
+    i = i_trim[c];
+    for (int b = 0; b < 6; b++) if (c[b]) i += bit_err[b] * (i_trim[1 << b] - i_trim[0]);
+    return i;
+  endfunction
+
+  // current sunk at node 1 (half-circuit)
+  function automatic real sink(input real vid);
+    return 0.5 * gm_pair * shape(vid + vos) + 0.5 * trim_current(code);
+  endfunction
+
+  task automatic set_mismatch(input real vos_v, input real cmp_vos_v, input real e0,
+                              input real e1, input real e2, input real e3, input real e4,
+                              input real e5);
+    vos = vos_v;
+    cmp_vos = cmp_vos_v;
+    bit_err = '{e0, e1, e2, e3, e4, e5};
+  endtask
+
+  task automatic read_params();
+    string fname, key, line;
+    int fd, n, c;
+    real a, b;
+    if (!$value$plusargs("amp_params=%s", fname)) $fatal(1, "amp_model: no +amp_params=FILE");
+    fd = $fopen(fname, "r");
+    if (fd == 0) $fatal(1, "amp_model: cannot open %s", fname);
+    nsweep = 0;
+    for (int k = 0; k < 64; k++) i_trim[k] = 1.0e99;
+    gm_pair = -1; g1 = -1; c1 = -1; gm_t = -1; g2 = -1; c2 = -1; gf = -1; cf = -1;
+    vocm = -1; cmp_delay_ns = -1;
+    while (!$feof(fd)) begin
+      if ($fgets(line, fd) == 0) break;
+      if (line.len() < 2 || line[0] == "#") continue;
+      n = $sscanf(line, "%s %f %f", key, a, b);
+      if (n < 2) $fatal(1, "amp_model: unread line in %s: %s", fname, line);
+      if (key == "sweep") begin
+        if (n != 3 || nsweep >= NSWEEP_MAX) $fatal(1, "amp_model: bad sweep line: %s", line);
+        if (nsweep > 0 && a <= sweep_x[nsweep-1]) $fatal(1, "amp_model: sweep not ascending");
+        sweep_x[nsweep] = a;
+        sweep_y[nsweep] = b;
+        nsweep++;
+      end else if (key == "trim") begin
+        c = int'(a);
+        if (n != 3 || c < 0 || c > 63) $fatal(1, "amp_model: bad trim line: %s", line);
+        i_trim[c] = b;
+      end
+      else if (key == "gm_pair") gm_pair = a;
+      else if (key == "g1") g1 = a;
+      else if (key == "c1") c1 = a;
+      else if (key == "gm_t") gm_t = a;
+      else if (key == "g2") g2 = a;
+      else if (key == "c2") c2 = a;
+      else if (key == "gf") gf = a;
+      else if (key == "cf") cf = a;
+      else if (key == "vocm") vocm = a;
+      else if (key == "cmp_delay_ns") cmp_delay_ns = a;
+      // other lines of the file (the bench's records) are not the model's
+    end
+    $fclose(fd);
+    if (gm_pair <= 0 || g1 < 0 || c1 <= 0 || gm_t <= 0 || g2 <= 0 || c2 <= 0 || gf <= 0 ||
+        cf < 0 || vocm <= 0 || cmp_delay_ns < 0)
+      $fatal(1, "amp_model: a parameter is missing or out of range in %s", fname);
+    if (nsweep < 3) $fatal(1, "amp_model: the transfer sweep has %0d points", nsweep);
+    for (int k = 0; k < 64; k++) if (i_trim[k] > 1.0e98) $fatal(1, "amp_model: trim code %0d missing", k);
+    a0_sweep = slope_at_zero();
+  endtask
+
+  // the sweep's slope at vid = 0 (central difference over its two nearest points)
+  function automatic real slope_at_zero();
+    int k;
+    k = 0;
+    while (k < nsweep - 1 && sweep_x[k+1] < 0.0) k++;
+    if (k + 1 >= nsweep || sweep_x[k] > 0.0) $fatal(1, "amp_model: the sweep does not span zero");
+    return (sweep_y[k+1] - sweep_y[k]) / (sweep_x[k+1] - sweep_x[k]);
+  endfunction
+
+  // trapezoidal update matrices for M dv/dt = -A v + [-u; 0]
+  task automatic discretise();
+    real h, m11, m12, m21, m22, a11, a12, a21, a22;
+    real l11, l12, l21, l22, r11, r12, r21, r22, det, i11, i12, i21, i22;
+    h = DT_NS * 1.0e-9;
+    m11 = c1 + cf;  m12 = -cf;  m21 = -cf;  m22 = c2 + cf;
+    a11 = g1 + gf;  a12 = -gf;  a21 = gm_t - gf;  a22 = g2 + gf;
+    l11 = m11 / h + a11 / 2;  l12 = m12 / h + a12 / 2;
+    l21 = m21 / h + a21 / 2;  l22 = m22 / h + a22 / 2;
+    r11 = m11 / h - a11 / 2;  r12 = m12 / h - a12 / 2;
+    r21 = m21 / h - a21 / 2;  r22 = m22 / h - a22 / 2;
+    det = l11 * l22 - l12 * l21;
+    i11 = l22 / det;  i12 = -l12 / det;  i21 = -l21 / det;  i22 = l11 / det;
+    p11 = i11 * r11 + i12 * r21;  p12 = i11 * r12 + i12 * r22;
+    p21 = i21 * r11 + i22 * r21;  p22 = i21 * r12 + i22 * r22;
+    // input vector [-u/2; 0] for (u_n + u_n+1)
+    q1 = -i11 / 2;
+    q2 = -i21 / 2;
+  endtask
+
+  // DC solution for a sunk current u: A v = [-u; 0]
+  task automatic settle(input real u);
+    real det;
+    det = (g1 + gf) * (g2 + gf) - (-gf) * (gm_t - gf);
+    v1 = -u * (g2 + gf) / det;
+    v2 = u * (gm_t - gf) / det;
+    u_prev = u;
+  endtask
+
+  initial begin
+    read_params();
+    discretise();
+    #0;  // the bench's set_mismatch() and inputs at time 0
+    settle(sink(inp - inn));
+    outp = vocm + v2;
+    outn = vocm - v2;
+    dec = 1'b0;
+    ready = 1'b1;
+  end
+
+  // the timed update
+  always #(DT_NS) if (ready) begin : step
+    real u, n1, n2;
+    u = sink(inp - inn);
+    n1 = p11 * v1 + p12 * v2 + q1 * (u + u_prev);
+    n2 = p21 * v1 + p22 * v2 + q2 * (u + u_prev);
+    v1 = n1;
+    v2 = n2;
+    u_prev = u;
+    outp = vocm + v2;
+    outn = vocm - v2;
+  end
+
+  // comparator: decision of the sign at the rising edge, after cmp_delay
+  always @(posedge cmp_clk) if (ready) begin : decide
+    logic d;
+    d = (outp - outn + cmp_vos) > 0.0;
+    dec <= #(cmp_delay_ns) d;
+  end
+
+endmodule
