@@ -128,3 +128,11 @@ crossings: sar layout
 chain-seeds: sar layout
 	signoff sim records/chain_seeds.toml chain --corner slow --samples 10 --out build/chain-seeds \
 	  | tee build/chain-seeds.log
+
+# ---- the model (model/amp_model.sv) ----
+#   make model-params  the model bench at tt; its parameters become model/params_tt.txt (committed:
+#                      the SAR bench runs the model at typical with them)
+.PHONY: model-params
+model-params: layout
+	signoff sim signoff/amp.toml model --corner tt --out build/model-tt
+	cp build/model-tt/spec/model/tt/params.txt model/params_tt.txt
