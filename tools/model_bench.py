@@ -9,7 +9,7 @@ extracted core with the other blocks' schematics), from the project's root:
   2. benches/model_cmp.sp      the comparator's decision time at 1 mV
   3. benches/model_gain.sp     the transistor gain at 10 MHz (the reference)
   4. params.txt                the model's parameters (model/amp_model.sv reads them)
-  5. model/gain_tb.sv          the model stage with a 1 mV, 10 MHz tone (Icarus)
+  5. model/tone_tb.sv          the model stage with a 1 mV, 10 MHz tone (Icarus)
 Prints "name = number" figures: gain_err_db (the model's gain less the transistors'), and
 the model's and the transistors' gains, the equations' DC gain, the sweep's slope, the
 parameters and the model's poles. Exits non-zero when a run fails or a value is missing.
@@ -179,18 +179,18 @@ def sweep_slope(sweep):
 
 
 def run_model(root, folder, params):
-    vvp = os.path.join(folder, "gain_tb.vvp")
-    src = [os.path.join(root, "model", "amp_model.sv"), os.path.join(root, "model", "gain_tb.sv")]
-    r = subprocess.run(["iverilog", "-g2012", "-s", "gain_tb", "-o", vvp] + src,
+    vvp = os.path.join(folder, "tone_tb.vvp")
+    src = [os.path.join(root, "model", "amp_model.sv"), os.path.join(root, "model", "tone_tb.sv")]
+    r = subprocess.run(["iverilog", "-g2012", "-s", "tone_tb", "-o", vvp] + src,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if r.returncode != 0:
         fail(f"iverilog failed: {r.stdout.strip()}")
     r = subprocess.run(["vvp", "-n", vvp, f"+amp_params={params}"], cwd=folder,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(folder, "gain_tb.log"), "w") as f:
+    with open(os.path.join(folder, "tone_tb.log"), "w") as f:
         f.write(r.stdout)
     if r.returncode != 0 or "FATAL" in r.stdout or "ERROR" in r.stdout:
-        fail(f"the model run failed; see gain_tb.log")
+        fail(f"the model run failed; see tone_tb.log")
     data = read_cols(os.path.join(folder, "model_wave.txt"), 3)
     t, vid, vod = data[:, 0], data[:, 1], data[:, 2]
     keep = t > t[-1] - 5 / F0 - 1e-12   # five whole periods at the end
