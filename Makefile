@@ -10,6 +10,8 @@
 #                   core's schematic without wire estimates for LVS (build/layout/lvs/) and the
 #                   merged extraction that is simulated (build/layout/amp_core.spice)
 #   make layout-png docs/amp_core_layout.png from that GDS (KLayout)
+#   make flow       rtl/sar_cal.sv through the stock OpenROAD flow (flow/run.sh, outputs in
+#                   build/flow/): route violations, setup and hold slack at slow and fast
 
 PDK_ROOT ?= /opt/pdk
 # This IP is on IHP SG13G2, whatever PDK the shell names.
@@ -23,7 +25,7 @@ KIT_V     = build/sar/kit_cells.v
 IVERILOG  = iverilog -g2012
 SAR_RTL   = rtl/sar_cal.sv
 
-.PHONY: tt test signoff sar sar-smoke gmid layout layout-png
+.PHONY: tt test signoff sar sar-smoke gmid layout layout-png flow
 
 PYTHON ?= python3
 
@@ -41,6 +43,12 @@ signoff: sar layout
 
 gmid:
 	$(PYTHON) tools/gmid.py
+
+# The SAR logic through ORFS ($FLOW_HOME, platform ihp-sg13g2; flow/config.mk, flow/sar_cal.sdc),
+# then its figures, one corner at a time in OpenSTA (flow/figures.py). signoff/amp.toml's sar_flow
+# bench runs the same script.
+flow:
+	flow/run.sh
 
 # The kit's Magic in batch, then the klayout module ($PYTHON_EXE has it) for the rppd mend.
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

@@ -14,9 +14,10 @@ its vcm output; later stages take their common mode from the stage before.
 
 The whole stage works on schematic transistors with its signal core drawn and extracted: gain,
 bandwidth, HD3, noise, the loops, start-up, calibration and the whole-circuit row meet their
-limits at the three corners and three temperatures. The trim step rows miss (three attempts
-recorded), and the model, the SAR's own bench and flow, the three-stage chain calibrated by its
-own SARs and the datasheet are not built yet (signoff/pending).
+limits at the three corners and three temperatures. The SAR logic routes through the kit's
+stock OpenROAD flow with no violation and positive slack at slow and fast. The trim step rows
+miss (three attempts recorded), and the model, the SAR's own bench, the three-stage chain
+calibrated by its own SARs and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -77,7 +78,18 @@ says so. No figure is from the model.
 | headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.8 mV (slow 85 C) | schematic | met |
 | CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
 | CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.5 deg | 75.2 deg (fast 85 C) | extracted | met |
-| model, SAR bench, reset test, flow | model, sar_* | | | | | not built (pending) |
+| model, SAR bench, reset test | model, sar_tb, sar_reset | | | | | not built (pending) |
+
+The SAR's flow (rtl/sar_cal.sv through the stock OpenROAD flow for ihp-sg13g2, `make flow` or
+the sar_flow bench; figures of `signoff sim signoff/amp.toml sar_flow --corner tt`, not of the CI
+run above): each corner alone in OpenSTA with its kit Liberty (slow: ss 1.08 V 125 C; fast: ff
+1.32 V -40 C), the routed netlist's extracted parasitics and a 5 % derate, at the 25 MHz clock.
+
+| row | bench | limit | slow | fast | status |
+|---|---|---|---|---|---|
+| violations after detailed routing | sar_flow | <= 0 | 0 | | met |
+| worst setup slack | sar_flow | >= 0 ns | 9.838 ns | 9.947 ns | met |
+| worst hold slack | sar_flow | >= 0 ns | 0.332 ns | 0.123 ns | met |
 
 The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC
 0, LVS match, dp 69.1 fF and dn 69.6 fF of extracted wiring (0.70 %, the project's row
@@ -98,7 +110,8 @@ mirrored, so that dp/dn and outp/outn are mirror twins.
 ## Set-up
 
 Tools the project needs: ngspice 45, Icarus Verilog, GNU make, Magic and KLayout's Python
-module (the drawn core), Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`,
+module (the drawn core), OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys (read_slang),
+OpenROAD and OpenSTA (the SAR's flow), Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`,
 and `signoff`, the project's sign-off command
 (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending.
@@ -121,6 +134,9 @@ of docs/design.md, section 11 (outside CI).
 - signoff/amp.toml: the sign-off configuration (kind models), including signoff/amp.limits.toml,
   an equal copy of the locked limits; signoff/amp_core.toml (kind analog) judges the drawn core
   alone. signoff/pending: every row and part not met or not built.
+- flow/: the SAR's flow: run.sh (ORFS, then the figures), config.mk, sar_cal.sdc (25 MHz, 5 %
+  derate, port budgets), the track and global-route settings, figures.py (OpenSTA one corner at
+  a time, the router's report; tested in tests/). Outputs in build/flow/.
 - records/: configurations for the records outside CI (crossings, the chain's ten seeds).
 - docs/design.md: hand calculations, sizes and the corner, supply, crossing and seed tables;
   docs/review.md: the design review's
