@@ -138,9 +138,27 @@ chain-seeds: sar layout
 	  | tee build/chain-seeds.log
 
 # ---- the model (model/amp_model.sv) ----
-#   make model-params  the model bench at tt; its parameters become model/params_tt.txt (committed:
-#                      the SAR bench runs the model at typical with them)
-.PHONY: model-params
+#   make model-params   the model bench at tt; its parameters become model/params_tt.txt
+#                       (committed: the SAR bench runs the model at typical with them)
+#   make model-corners  the model bench at tt, slow and fast (build/model-CORNER)
+#   make model-mismatch model/mismatch.txt from the last `signoff run` (build/signoff/amp/spec)
+#   make model-records  on the model, records/model_hd3.csv (HD3 against output amplitude),
+#                       records/model_spectra.csv (the chain's long spectrum) and
+#                       records/model_cal.csv (the chain's calibration over 200 seeds at slow)
+.PHONY: model-params model-corners model-mismatch model-records
 model-params: layout
 	signoff sim signoff/amp.toml model --corner tt --out build/model-tt
 	cp build/model-tt/spec/model/tt/params.txt model/params_tt.txt
+
+model-corners: layout
+	@for c in tt slow fast; do \
+	  signoff sim signoff/amp.toml model --corner $$c --out build/model-$$c || exit 1; \
+	done
+
+model-mismatch:
+	$(PYTHON) tools/model_records.py mismatch build/signoff/amp/spec
+
+model-records: sar
+	$(PYTHON) tools/model_records.py hd3
+	$(PYTHON) tools/model_records.py spectra
+	$(PYTHON) tools/model_records.py cal

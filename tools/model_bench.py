@@ -240,8 +240,13 @@ def main():
     if "gain_db" not in greal:
         fail("no transistor gain")
 
+    # The sweep was taken at code 100000, whose trim current the model adds of its own: shift
+    # it by that code's input-referred trim (vod0 over the sweep's slope), so that the curve
+    # is the pair's alone and passes through zero.
+    centred = sweep.copy()
+    centred[:, 0] += real["vod0"] / sweep_slope(sweep)
     params = os.path.join(folder, "params.txt")
-    write_params(params, p, creal["cmp_delay_ns"], sweep, trim, corner)
+    write_params(params, p, creal["cmp_delay_ns"], centred, trim, corner)
     g_model = run_model(root, folder, params)
 
     a0 = a0_equations(p)
