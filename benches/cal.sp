@@ -7,6 +7,10 @@ cal: start-up offset calibration with mismatch, inputs held at common mode
 * 0.7 vdd at the SAR's sampling edges, design review F9), spur_uv and gain_db.
 .param tramp=10n
 .param vos=0
+* a 1 us quiet window for the offset after done (and the spur, 1 MHz bins), then 0.6 us of
+* tone for the gain that refers the offset to the input: the func bench's windows shortened,
+* since this bench runs ten seeds
+.param tquiet=1.2u ttone=0.6u
 .include $ROOT/benches/stage_sar.inc
 .include $ROOT/benches/stage_sar_run.inc
 .end

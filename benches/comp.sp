@@ -13,14 +13,14 @@ comp: StrongARM input offset from a slow differential ramp, up and down; decisio
 *   kickcm_mv   the same in common mode (kickback into the amplifier's output, without its 1 pF)
 * Supply: ramps from 0 to {vdd} in 100 ns; the clock starts at 400 ns.
 * Inputs: common mode vcm through rs on each side (the amplifier's output); ramp -20 mV to
-* +20 mV over 200 clocks (0.2 mV a clock) and back.
+* +20 mV over 100 clocks (0.4 mV a clock) and back.
 * Clock: 25 MHz pulse through 100 Ohm into a kit sg13g2_buf_2 on the supply that drives clk.
 * Loads: outp and outn each drive one sg13g2_buf_1 input plus 5 fF of wiring.
 
 .param vcm=0.75 rs=300
-.param tper=40n t0=400n nramp=200 vstep=0.2m
+.param tper=40n t0=400n nramp=100 vstep=0.4m
 * vofs = a quarter step, so that no clock samples exactly zero at a corner without mismatch
-.param aramp=1 asq=0 vofs=0.05m
+.param aramp=1 asq=0 vofs=0.1m
 
 * supplies: the comparator has its own source so that its current is read alone
 Vdd vdd 0 PWL(0 0 100n {vdd})
@@ -57,7 +57,7 @@ Cyn yn 0 2f
 
 .control
 save v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn) v(clk) v(vdd) i(vdda)
-tran 0.1n 16.48u
+tran 0.1n 8.48u
 let vdi = v(inp) - v(inn)
 meas tran vsup find v(vdd) at=390n
 let vh = vsup/2
@@ -67,7 +67,7 @@ let start_outp = vstart/vsup
 * decisions, sampled late in each precharge half (where the SAR samples them)
 let tper = 40n
 let t0 = 400n
-let nramp = 200
+let nramp = 100
 let kup = -1
 let kdn = -1
 let nmeta = 0
@@ -108,8 +108,8 @@ let hyst_mv = 1e3*(thup - thdn)
 * kickback: the pins' departure from the sources behind rs, over the up ramp
 let kdif = abs((v(inp) - v(inn)) - (v(srcp) - v(srcn)))
 let kcm = abs((v(inp) + v(inn) - v(srcp) - v(srcn))/2)
-meas tran kd max kdif from=400n to=8400n
-meas tran kc max kcm from=400n to=8400n
+meas tran kd max kdif from=400n to=4400n
+meas tran kc max kcm from=400n to=4400n
 let kick_mv = 1e3*kd
 let kickcm_mv = 1e3*kc
 

@@ -9,6 +9,8 @@ func: the whole stage from power-up: bias starts, the SAR calibrates, then 10 MH
 * rose and the offset after done is inside +-2 mV).
 .param tramp=10u
 .param vos=4m
+* a 2 us quiet window for the spur (1 MHz bins from 1 MHz up), then 1 us of tone
+.param tquiet=2.2u ttone=1u
 .include $ROOT/benches/stage_sar.inc
 .include $ROOT/benches/stage_sar_run.inc
 .end

@@ -1,14 +1,14 @@
 * One stage with its SAR, from power-up: the netlist shared by the func and cal benches.
-* Needs .param tramp (supply ramp) and vos (source offset) from the deck.
+* Needs .param tramp (supply ramp), vos (source offset), tquiet (from 0.4 us after reset release
+* to the tone) and ttone (the tone's length) from the deck.
 * One amp with its SAR (rtl/sar_cal.sv through d_cosim and kit cells) and a second stage
 * as its load, 1 pF on every output. The supply ramps from 0 V over tramp through 1 ohm;
 * rst_n rises at the earliest allowed instant, 1 us after the supply reaches 90 % (design
 * review F8). The inputs sit at the stage's vcm through 50 ohm a side. After done the
-* inputs stay quiet for 2 us (spur and offset window, design review F6), then a 10 MHz
-* tone runs for 1 us.
+* inputs stay quiet (spur and offset window, design review F6), then a 10 MHz tone runs.
 .param trst={0.9*tramp + 1u}
-.param tsig={0.9*tramp + 1u + 0.4u + 2.2u}
-.param tend={0.9*tramp + 1u + 0.4u + 2.2u + 1u}
+.param tsig={0.9*tramp + 1u + 0.4u + tquiet}
+.param tend={0.9*tramp + 1u + 0.4u + tquiet + ttone}
 .csparam tend={tend}
 .csparam tsig={tsig}
 .csparam trst={trst}

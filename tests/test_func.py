@@ -78,3 +78,17 @@ def test_missing_and_garbled_records_fail(tmp_path):
     (tmp_path / "func_events.txt").write_text("event vdd_end 1.2\nevent t_rst\n")
     with pytest.raises(ValueError):
         func.read_events(str(tmp_path / "func_events.txt"))
+
+
+def test_quiet_window_is_whole_microseconds_before_the_tone():
+    # T_SIG - (T_DONE + 0.2 us) = 2.12 us: two whole units; a spur at 1.5 MHz is a whole
+    # number of periods in 2 us and is read at its amplitude
+    ev, a = record(spur_in=0.0)
+    t = a[:, 0]
+    a[:, 1] += 10.0 * 3e-6 * np.sin(2 * math.pi * 1.5e6 * t) * (t < T_SIG)
+    assert func.measure(ev, a)["spur_uv"] == pytest.approx(3.0, rel=0.02)
+    # less than a whole microsecond before the tone fails
+    ev, a = record()
+    ev["t_sig"] = T_DONE + 0.2e-6 + 0.9e-6
+    with pytest.raises(ValueError):
+        func.measure(ev, a)

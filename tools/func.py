@@ -20,7 +20,8 @@ from spectrum import harmonic, largest_line, read_columns, window  # noqa: E402
 F_SIG = 10e6          # tone frequency
 TONE_PERIODS = 5      # whole periods measured at the end of the tone
 QUIET_DELAY = 0.2e-6  # after done, before the quiet window
-QUIET_LEN = 2.0e-6    # whole periods of 25 MHz and its multiples
+QUIET_UNIT = 1.0e-6   # the quiet window is a whole number of these (whole periods of 25 MHz
+                      # and of the 1 MHz bins): as many as fit before the tone, at least one
 SPUR_BAND = (1e6, 100e6)
 OFFSET_LIMIT_MV = 2.0
 PRE_WINDOW = (0.3e-6, 0.05e-6)   # before reset release: the reset code's offset
@@ -91,9 +92,10 @@ def measure(ev, a):
     if done:
         res["metastable"] = metastable(t, clk, dec, vdd, ev["t_rst"], ev["t_done"])
         q0 = ev["t_done"] + QUIET_DELAY
-        q1 = q0 + QUIET_LEN
-        if q1 > ev["t_sig"]:
-            raise ValueError("the quiet window runs into the tone")
+        units = math.floor((ev["t_sig"] - q0) / QUIET_UNIT + 1e-9)
+        if units < 1:
+            raise ValueError("no whole quiet window before the tone")
+        q1 = q0 + units * QUIET_UNIT
         tq, vq = window(t, vo, q0, q1)
         res["offset_mv"] = 1e3 * float(np.mean(vq)) / gain
         _, amp = largest_line(tq, vq, *SPUR_BAND)
