@@ -28,5 +28,9 @@ meas ac f3 when h=h3 fall=1 from=10e6 to=5e9
 let f3m = f3 / 1e6
 echo "f3db_mhz = $&f3m"
 echo "gain10_db = $&h10"
+* the curve for the datasheet (bw_curve.txt: f, gain in dB, phase in degrees)
+let ph = cph((v(o2p) - v(o2n)) / (v(o1p) - v(o1n))) * 180 / pi
+set wr_singlescale
+wrdata bw_curve.txt h ph
 .endc
 .end

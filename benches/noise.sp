@@ -35,5 +35,11 @@ if abs(f10 - 10e6) > 1
 end
 let vnn = inoise_spectrum[1] * 1e9
 echo "vn_nv = $&vnn"
+* the density from 100 kHz to 1 GHz for the datasheet's curve (noise_curve.txt: f, V/rtHz
+* at the input)
+noise v(o1p, o1n) vsig dec 10 1e5 1e9 1
+setplot noise3
+set wr_singlescale
+wrdata noise_curve.txt inoise_spectrum
 .endc
 .end
