@@ -4,6 +4,9 @@
 #   make signoff    signoff run on each configuration in signoff/ (what CI runs)
 #   make sar        compile rtl/sar_cal.sv (with the kit's clock-gate model) for ngspice's d_cosim
 #   make sar-smoke  Icarus reset check, then the d_cosim smoke deck in plain ngspice
+#   make sar-tb     the SAR's self-checking bench around the stage's model (tb/sar_tb.sv), with
+#                   the model's parameters from AMP_PARAMS (default model/params_tt.txt)
+#   make sar-reset  the Icarus reset check alone (tests/cases/sar_reset_tb.sv)
 #   make gmid       the kit gm/Id sweep of the unit fingers at the nine points (docs/design.md)
 #   make layout     the drawn signal core: Magic runs layout/amp_core.tcl, then the rppd mend
 #                   writes build/layout/amp_core.gds (signoff/amp_core.toml judges it); also the
@@ -23,7 +26,7 @@ KIT_V     = build/sar/kit_cells.v
 IVERILOG  = iverilog -g2012
 SAR_RTL   = rtl/sar_cal.sv
 
-.PHONY: tt test signoff sar sar-smoke gmid layout layout-png
+.PHONY: tt test signoff sar sar-smoke sar-tb sar-reset gmid layout layout-png
 
 PYTHON ?= python3
 
@@ -96,9 +99,26 @@ build/sar/sar_reset_tb.vvp: tests/cases/sar_reset_tb.sv $(SAR_RTL) $(KIT_V)
 	mkdir -p $(@D)
 	$(IVERILOG) -s sar_reset_tb -o $@ $^
 
+# The SAR's bench around the model: signoff/amp.toml runs `make sar-tb` (bench sar_tb), which
+# prints failures = N and cal_time_ns = T. A missing parameter file stops it with $$fatal.
+AMP_PARAMS ?= model/params_tt.txt
+build/sar/sar_tb.vvp: tb/sar_tb.sv model/amp_model.sv $(SAR_RTL) $(KIT_V)
+	mkdir -p $(@D)
+	$(IVERILOG) -s sar_tb -o $@ $^
+
+sar-tb: build/sar/sar_tb.vvp
+	vvp -n build/sar/sar_tb.vvp +amp_params=$(AMP_PARAMS)
+
+# The reset check: prints unknown_outputs = N (bench sar_reset of signoff/amp.toml); exits
+# non-zero only when it cannot count (done never rose, so the window after done was not seen).
+sar-reset: build/sar/sar_reset_tb.vvp
+	vvp -n build/sar/sar_reset_tb.vvp
+
 SMOKE = build/sar-smoke
 sar-smoke: sar build/sar/sar_reset_tb.vvp
-	vvp -n build/sar/sar_reset_tb.vvp
+	vvp -n build/sar/sar_reset_tb.vvp | tee build/sar/sar_reset.log
+	grep -q '^unknown_outputs = 0$$' build/sar/sar_reset.log
+	grep -q '^clock_pulses_after_done = 0$$' build/sar/sar_reset.log
 	rm -rf $(SMOKE) && mkdir -p $(SMOKE)
 	sed 's|$$ROOT|$(CURDIR)|g' benches/sar_harness.inc > $(SMOKE)/sar_harness.inc
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(SMOKE)/.spiceinit

@@ -2,7 +2,9 @@
 // been applied with the clock running, through the search and after done.
 // Also counts clock pulses after done (the flops' gated clock and cmp_clk),
 // which must be none (design review F6).
-// Prints sar_reset.unknown_outputs = N and exits non-zero on any failure.
+// Prints unknown_outputs = N and clock_pulses_after_done = N (bench sar_reset of
+// signoff/amp.toml judges the first; make sar-smoke requires both to be 0). Exits non-zero when
+// it cannot count: done never rose, so the window after done was not observed.
 `timescale 1ns / 10ps
 
 module sar_reset_tb;
@@ -31,10 +33,10 @@ module sar_reset_tb;
     #1 rst_n = 1'b0;             // power-on reset, clock running
     #112 rst_n = 1'b1;           // released off the clock edges
     #900;
-    $display("sar_reset.unknown_outputs = %0d", unknown);
-    $display("sar_reset.clock_pulses_after_done = %0d", pulses_after_done);
-    $display("sar_reset.done = %0d code = %b", done, code);
-    if (unknown != 0 || pulses_after_done != 0 || done !== 1'b1) $fatal(1, "sar_reset: FAIL");
+    $display("sar_reset: %0d samples, done %b, code %b", 200, done, code);
+    if (done !== 1'b1) $fatal(1, "sar_reset: done never rose; nothing counted after done");
+    $display("unknown_outputs = %0d", unknown);
+    $display("clock_pulses_after_done = %0d", pulses_after_done);
     $finish;
   end
 endmodule

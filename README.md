@@ -15,8 +15,9 @@ its vcm output; later stages take their common mode from the stage before.
 The whole stage works on schematic transistors with its signal core drawn and extracted: gain,
 bandwidth, HD3, noise, the loops, start-up, calibration and the whole-circuit row meet their
 limits at the three corners and three temperatures. The trim step rows miss (three attempts
-recorded), and the model, the SAR's own bench and flow, the three-stage chain calibrated by its
-own SARs and the datasheet are not built yet (signoff/pending).
+recorded). The SAR's bench around the stage's model (tb/sar_tb.sv) waits for the model's
+typical-corner parameter file; the model, the SAR's flow, the three-stage chain calibrated by
+its own SARs and the datasheet are not built yet (signoff/pending).
 
 ## Block diagram
 
@@ -77,7 +78,7 @@ says so. No figure is from the model.
 | headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.8 mV (slow 85 C) | schematic | met |
 | CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
 | CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.5 deg | 75.2 deg (fast 85 C) | extracted | met |
-| model, SAR bench, reset test, flow | model, sar_* | | | | | not built (pending) |
+| model, SAR bench, flow | model, sar_tb, sar_flow | | | | | not built or no parameter file (pending) |
 
 The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC
 0, LVS match, dp 69.1 fF and dn 69.6 fF of extracted wiring (0.70 %, the project's row
@@ -122,6 +123,9 @@ of docs/design.md, section 11 (outside CI).
   an equal copy of the locked limits; signoff/amp_core.toml (kind analog) judges the drawn core
   alone. signoff/pending: every row and part not met or not built.
 - records/: configurations for the records outside CI (crossings, the chain's ten seeds).
+- tb/sar_tb.sv: the SAR's self-checking bench around the stage's model (`make sar-tb`, bench
+  sar_tb); tests/cases/sar_reset_tb.sv: the Icarus reset check (`make sar-reset`, bench
+  sar_reset, also run by `make test`); tests/faults/: the planted faults.
 - docs/design.md: hand calculations, sizes and the corner, supply, crossing and seed tables;
   docs/review.md: the design review's
   findings, the test or run that shows each handled, and its result; notes/failures.md: design

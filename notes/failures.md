@@ -399,3 +399,11 @@ Fix: none yet. The benches stay as the signoff run had them; a retry of a failed
 other gmin stepping is the next attempt. With the wire estimates inside the undrawn blocks
 (c006017) every point of seed 7 converged in CI's signoff run: the netlist changed, not the
 cause, so the failure stays open. The chain's seeds record the miss.
+
+## sar_tb: every case failed with "trim table not settled"
+Symptom: with a development parameter file of the model (poles at 1.1 ns) the bench printed
+failures = 75, one in each case: "trim table not settled: the case cannot be judged".
+Cause: the reference instance held each code for 8 ns, and its readings 1 ns apart still
+differed by more than 1 uV (a 5 mV code step needs about 9 time constants to come within 1 uV).
+Fix: 12 ns a code and 12 ns more for the first code's jump from mid-scale; the same file then
+gave failures = 0 over 75 cases.
