@@ -50,7 +50,7 @@ module sar_tb;
   localparam real T_TIMEOUT = 2000.0;  // done must rise within this of reset release
   localparam real T_HOLD    = 240.0;   // six clock periods watched after done
   localparam real T_CODE    = 12.0;    // u_ref at each code: a step's 5 mV to 1 uV in 9 tau
-  localparam real DT_LOOP   = 0.02;    // the stage's integration step, ns (some 50 a time constant)
+  localparam real DT_LOOP   = 0.05;    // the stage's integration step, ns (some 20 a time constant)
   localparam real DT_REF    = 0.1;     // u_ref's: only its settled values are read
   localparam real VCM       = 0.6;     // input common mode (the model reads only inp - inn)
   localparam real EPS_V     = 1.0e-6;  // numerical tolerance on outp - outn, V
