@@ -30,9 +30,10 @@ alter @vsp[sin] = [ 0 $&amp 20e6 ]
 alter @vsn[sin] = [ 0 $&ampn 20e6 ]
 let ampmv = amp * 1000
 echo "in_amp_mv = $&ampmv"
-* 50 ps steps, 1000 a period of 20 MHz: at tt, -20 C, 20 ps and 50 ps gave -54.312 dBc both
-* (signoff sim, schematic blocks and extracted core); 50 ps runs in 0.6 of the time
-tran 50p 500n 0 50p
+* 100 ps steps, 500 a period of 20 MHz: at tt, -20 C, 20, 50 and 100 ps gave -54.312,
+* -54.312 and -54.318 dBc (signoff sim, schematic blocks and extracted core); 100 ps runs in
+* about 0.4 of the time of 20 ps
+tran 100p 500n 0 100p
 linearize v(o2p) v(o2n)
 let vd = v(o2p) - v(o2n)
 set wr_singlescale
