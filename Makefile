@@ -182,3 +182,15 @@ model-records: sar
 	$(PYTHON) tools/model_records.py hd3
 	$(PYTHON) tools/model_records.py spectra
 	$(PYTHON) tools/model_records.py cal
+
+# ---- the datasheet ----
+#   make datasheet DS_SPEC=<a signoff run's spec folder> DS_LABEL="<that run's name>"
+#   docs/ds_*.png and the table of docs/datasheet.md from that run and records/model_*.csv
+#   (matplotlib in a venv of its own, build/venv-ds)
+DS_SPEC  ?= build/signoff/amp/spec
+DS_LABEL ?= $(DS_SPEC)
+.PHONY: datasheet
+datasheet:
+	[ -x build/venv-ds/bin/python ] || python3 -m venv build/venv-ds
+	build/venv-ds/bin/pip install -q --disable-pip-version-check numpy matplotlib
+	build/venv-ds/bin/python tools/datasheet.py $(DS_SPEC) "$(DS_LABEL)"

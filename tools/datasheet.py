@@ -19,6 +19,7 @@ import glob
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -65,20 +66,53 @@ def read_model_csv(name):
     return list(csv.DictReader(lines))
 
 
+# what each bench simulates (the drawn core is extracted wherever a bench holds it)
+VIEWS = {
+    "chain": "extracted", "bw": "extracted", "hd3": "extracted", "noise": "extracted",
+    "loop": "extracted", "cmloop": "extracted", "dac": "extracted", "func": "extracted",
+    "cal": "extracted", "idd": "extracted", "comp": "schematic", "startup": "schematic",
+    "margins": "schematic (leaf cells)", "model": "model against extracted",
+    "sar_tb": "logic and model (Icarus)", "sar_reset": "logic (Icarus)",
+    "sar_flow": "logic (OpenROAD, OpenSTA)",
+}
+
+
+def rows_spec():
+    """name -> (figure's bench, limit text) from the locked limits and the configuration."""
+    out = {}
+    for f in ("signoff/amp.limits.toml", "signoff/amp.toml"):
+        with open(os.path.join(ROOT, f), "rb") as fh:
+            for r in tomllib.load(fh).get("spec", []):
+                lim = []
+                if "min" in r:
+                    lim.append(f">= {r['min']:g}")
+                if "max" in r:
+                    lim.append(f"<= {r['max']:g}")
+                if r.get("stretch"):
+                    lim.append("(stretch)")
+                if r.get("statistic"):
+                    lim.append(f"({r['statistic']})")
+                out[r["name"]] = (r["figure"].split(".")[0], " ".join(lim))
+    return out
+
+
 def table(spec):
     """Rows of values.csv: min, typical (tt at 27 C, or the row's one point) and max."""
     rows = {}
     with open(os.path.join(spec, "values.csv")) as f:
         for r in csv.DictReader(f):
             rows.setdefault(r["row"], []).append(r)
+    info = rows_spec()
     out = []
     for name, rs in rows.items():
+        if name not in info:
+            raise ValueError(f"row {name} of values.csv is in no configuration")
+        bench, limit = info[name]
         vals = [float(r["value"]) for r in rs]
         typ = [float(r["value"]) for r in rs if r["where"].startswith("tt") and
                ("temp=27" in r["where"] or "temp" not in r["where"])]
-        views = sorted({r["netlist"] for r in rs})
-        out.append((name, min(vals), typ[0] if typ else None, max(vals), rs[0]["unit"],
-                    len(vals), "/".join(views)))
+        out.append((name, limit, min(vals), typ[0] if typ else None, max(vals), rs[0]["unit"],
+                    len(vals), f"{bench}: {VIEWS.get(bench, '?')}"))
     return out
 
 
@@ -87,12 +121,14 @@ def write_table(spec, label):
     text = open(path).read()
     if START not in text or END not in text:
         raise ValueError("docs/datasheet.md has no table markers")
-    lines = [START, "", f"From {label} (values.csv of that run). Typical: tt at 27 C where the row "
-             "runs there. View: as signoff reports it for the row's netlist.", "",
-             "| row | min | typical | max | unit | values | view |", "|---|---|---|---|---|---|---|"]
-    for name, lo, typ, hi, unit, n, view in table(spec):
+    lines = [START, "", f"From {label} (its values.csv). Typical: tt at 27 C where the row runs "
+             "there. Values: how many figures the row judged (corners, temperatures, seeds, "
+             "sides or stages).", "",
+             "| row | limit | min | typical | max | unit | values | bench: view |",
+             "|---|---|---|---|---|---|---|---|"]
+    for name, limit, lo, typ, hi, unit, n, view in table(spec):
         t = f"{typ:.4g}" if typ is not None else "-"
-        lines.append(f"| {name} | {lo:.4g} | {t} | {hi:.4g} | {unit} | {n} | {view} |")
+        lines.append(f"| {name} | {limit} | {lo:.4g} | {t} | {hi:.4g} | {unit} | {n} | {view} |")
     lines += ["", END]
     a, b = text.index(START), text.index(END) + len(END)
     with open(path, "w") as f:

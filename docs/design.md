@@ -469,3 +469,85 @@ of this run equal the signoff run's to the printed digits.
 The gain moves more with mismatch (-1.1 to +0.6 dB about the nominal 20.08 dB) than over the
 nine points. Not yet traced: the lowest stage (seed 6, stage 1) also has the lowest output CM
 (0.668 V against ~0.70 V), which points at the mismatch of its CM loop or of its bleeds.
+
+## 12. The model (model/amp_model.sv)
+
+One stage as its differential half-circuit: node 1 is the TIA input (dp), node 2 its output.
+The pair sinks i_s = gm_pair/2 s(vid + vos) + i_trim(code)/2 at node 1; the TIA is the two
+node equations with the feedback admittance gf + s cf between them, the device's gm_t from
+node 1 into node 2, and each node's own conductance and capacitance (g1, c1; g2, c2, the
+latter with the 1 pF and the next stage). Its DC gain
+
+    A0 = gm_pair (gm_t - gf) / ((g1 + gf)(g2 + gf) + gf (gm_t - gf))
+
+is gm_pair (Rf - 1/gm_t) T/(1 + T) with T = gm_t/g2 when g1 = 0; g1 (the pair's and the
+bleeds' output conductance, ~0.29 mS at tt) is as large as gf here and costs 1.2 dB against
+g1 = 0, so the model keeps it. s(x) is the stage's closed-loop DC transfer from the transistor
+sweep, centred on the pair's own zero and scaled to unit slope: it carries the compression and
+leaves the small-signal gain to the equations. The comparator decides the sign of the output
+plus its offset at each rising edge of cmp_clk, after the decision time of its block run.
+Integration is trapezoidal at a fixed step (5 ps for the gain, 20 to 50 ps in the longer runs).
+
+The model bench (`model`, tools/model_bench.py, every corner; CI runs it) simulates the blocks
+through signoff's header and netlist (the extracted core, the other blocks' schematics):
+
+- benches/model_params.sp: the stage laid out flat with a 1 F capacitor and a zero-volt port on
+  each of dp, dn, outp and outn (open at DC, a short at 10 MHz). Driving dp (outp held) gives
+  Y11 and Y21, driving outp (dp held) Y12 and Y22, the gates driven with both held give the
+  pair's current: gf = -Re Y12, cf = -Im Y12/w, g1 = Re Y11 - gf, gm_t = Re Y21 + gf,
+  g2 = Re Y22 - gf, c1 and c2 likewise; then the DC sweep of vid (+-0.3 V at the gates) and the
+  trim DAC's differential current at all 64 codes (zero-volt ammeters into dp and dn).
+- benches/model_cmp.sp: the StrongARM's decision time at 1 mV.
+- benches/model_gain.sp: the transistor gain at 10 MHz of one `amp` (a run of its own).
+
+Then it runs the model (model/tone_tb.sv, 1 mV at 10 MHz, Icarus) and prints gain_err_db.
+Figures of `make model-corners` (signoff sim, extracted core; the tt run is the one that wrote
+model/params_tt.txt):
+
+| figure | tt 27 C | slow -20 C | fast 85 C |
+|---|---|---|---|
+| model gain at 10 MHz (dB) | 20.392 | 20.077 | 20.311 |
+| transistors, separate run (dB) | 20.394 | 20.079 | 20.312 |
+| gain_err_db | -0.0016 | -0.0018 | -0.0007 |
+| A0 by the equations / slope of the sweep (dB) | 20.390 / 20.391 | 20.074 / 20.075 | 20.311 / 20.310 |
+| gm_pair (mS) | 3.974 | 3.451 | 4.454 |
+| gm_t (mS), T = gm_t/g2 | 3.496, 13.7 | 3.038, 14.3 | 4.003, 13.1 |
+| Rf (kOhm), cf with Cgd (fF) | 3.519, 24.5 | 3.839, 26.3 | 3.206, 22.6 |
+| c1, c2 (fF) | 406, 1525 | 361, 1526 | 410, 1528 |
+| output CM (V) | 0.670 | 0.697 | 0.658 |
+| model's -3 dB (MHz); its poles (a complex pair, MHz) | 230.2; 215.4 | 214.2; 200.1 | 248.7; 244.7 |
+| comparator decision at 1 mV (ns) | 2.67 | 3.40 | 2.50 |
+| output at code 100000, model / op (mV) | 2.706 / 2.721 | 2.649 / 2.651 | 2.599 / 2.614 |
+
+The bw bench at tt 27 C gave 220.5 MHz (transistors, the stage driven by a stage): the model's
+230 MHz is 4 % high; bandwidth is not a figure the model is held to. The last line checks the
+trim's sign and scale: the model's output at the reset code from the DAC's current alone
+agrees with the stage's operating point within 0.6 %.
+
+### 12.1 Records on the model (make model-records)
+
+Parameters of `make model-corners`; mismatch sigmas in model/mismatch.txt (`make model-mismatch`
+from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten seeds, comparator
+1.91 mV from twenty, bit-weight errors 5.1, 3.6, 2.3, 2.5, 0.8, 0.6 % from the dac bench's ten).
+
+- records/model_hd3.csv: HD3 at 20 MHz of one stage against output amplitude. At 0.4 Vpp the
+  model gives -61.8 (tt), -57.2 (slow), -63.0 dBc (fast); the transistors (CI's hd3 row at the
+  same corners' own temperatures) -55.5, -54.6, -55.9 dBc. The model is 2.6 to 7 dB low at
+  20 MHz: its curve is the DC sweep's, so it holds the static compression and none of the
+  distortion that grows with frequency (the output node's nonlinear junction and gate
+  capacitance, whose current the loop suppresses less as T falls). A miss of the model,
+  recorded; it reaches -45 dBc near 1.0 Vpp (tt), 0.8 Vpp (slow) and 1.1 Vpp (fast).
+- records/model_spectra.csv: the three-stage chain (codes set by a search as the linear benches
+  do), 0.4 Vpp out at 2 MHz, 18 us record, harmonics to 50 MHz: the largest is the second
+  (4 MHz) at -58.9 (tt), -56.0 (slow), -61.2 dBc (fast). It comes from the chain's own trim
+  residue: each later stage's input sits up to half an LSB times the gain (~2.6 mV) off zero,
+  which turns the third-order curve into a second-order line. The IP itself has no line of its
+  own in this record (the model has no clock after done, as the circuit has none, F6).
+- records/model_cal.csv: the chain calibrated by its three SARs (rtl/sar_cal.sv, three
+  instances, each done releasing the next stage's reset), 200 seeds (seed 20261225) at slow,
+  reset released at a phase of the clock that moves with the seed. No seed failed (failures:
+  a stage never done or over 1 us, a code at 0 or 63, or the chain's input-referred offset
+  beyond 2 mV). Stage 1's input-referred offset: -3.64 to +4.26 mV before (sigma 1.37 mV),
+  -0.93 to +0.34 mV after (sigma 0.25 mV); codes 23 to 39 (stage 1), 21 to 53 (stages 2 and 3,
+  which trim the residue of the stages before them); the third done 800 to 840 ns after
+  reset release.
