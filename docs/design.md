@@ -536,7 +536,11 @@ from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten se
   20 MHz: its curve is the DC sweep's, so it holds the static compression and none of the
   distortion that grows with frequency (the output node's nonlinear junction and gate
   capacitance, whose current the loop suppresses less as T falls). A miss of the model,
-  recorded; it reaches -45 dBc near 1.0 Vpp (tt), 0.8 Vpp (slow) and 1.1 Vpp (fast).
+  recorded; it reaches -45 dBc near 1.0 Vpp (tt), 0.8 Vpp (slow) and 1.1 Vpp (fast). The
+  cause was checked once: the hd3 bench's deck at 2 MHz instead of 20 (5 us at 0.5 ns steps,
+  tt 27 C, signoff sim in a scratch copy, extracted core) gave -61.4 dBc at 0.399 Vpp, within
+  0.4 dB of the model's -61.8 dBc: the static curve is the transistors', and what the model
+  lacks is the part that grows with frequency (-55.5 dBc at 20 MHz).
 - records/model_spectra.csv: the three-stage chain (codes set by a search as the linear benches
   do), 0.4 Vpp out at 2 MHz, 18 us record, harmonics to 50 MHz: the largest is the second
   (4 MHz) at -58.9 (tt), -56.0 (slow), -61.2 dBc (fast). It comes from the chain's own trim
