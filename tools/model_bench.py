@@ -118,6 +118,8 @@ def parameters(real, cplx, trim):
             fail(f"parameter {k} = {p[k]:.4g} is not positive")
     if p["g1"] < 0:
         fail(f"parameter g1 = {p['g1']:.4g} is negative")
+    if p["gm_t"] <= p["gf"]:
+        fail(f"gm_t = {p['gm_t']:.4g} S does not exceed gf = {p['gf']:.4g} S: no TIA gain")
     return p
 
 
