@@ -2,7 +2,8 @@
 #   make tt         the main job: the whole stage at typical (power-up, calibration, gain)
 #   make test       the project's tests: Python measurement tests and the SAR smoke test
 #   make signoff    signoff run on each configuration in signoff/ (what CI runs)
-#   make sar        compile rtl/sar_cal.sv (with the kit's clock-gate model) for ngspice's d_cosim
+#   make sar        compile rtl/sar_cal.sv (with the kit's clock-gate model) for ngspice's d_cosim,
+#                   and rtl/sar_chain.sv (three sar_cal behind one port list) for the chain's bench
 #   make sar-smoke  Icarus reset check, then the d_cosim smoke deck in plain ngspice
 #   make gmid       the kit gm/Id sweep of the unit fingers at the nine points (docs/design.md)
 #   make layout     the drawn signal core: Magic runs layout/amp_core.tcl, then the rppd mend
@@ -22,6 +23,7 @@ KIT_CELLS = sg13g2_lgcp_1
 KIT_V     = build/sar/kit_cells.v
 IVERILOG  = iverilog -g2012
 SAR_RTL   = rtl/sar_cal.sv
+CHAIN_RTL = rtl/sar_chain.sv
 
 .PHONY: tt test signoff sar sar-smoke gmid layout layout-png
 
@@ -82,7 +84,7 @@ layout-png: docs/amp_core_layout.png
 docs/amp_core_layout.png: $(LAYOUT)/amp_core.gds layout/layout_png.py
 	$(KLAYOUT_PY) layout/layout_png.py $< $@
 
-sar: build/sar/sar_cal.vvp
+sar: build/sar/sar_cal.vvp build/sar/sar_chain.vvp
 
 $(KIT_V): tools/kit_cells.py
 	mkdir -p $(@D)
@@ -91,6 +93,11 @@ $(KIT_V): tools/kit_cells.py
 build/sar/sar_cal.vvp: $(SAR_RTL) $(KIT_V)
 	mkdir -p $(@D)
 	$(IVERILOG) -s sar_cal -o $@ $(SAR_RTL) $(KIT_V)
+
+# The three stages' searches in one compiled module: one d_cosim instance a deck
+build/sar/sar_chain.vvp: $(CHAIN_RTL) $(SAR_RTL) $(KIT_V)
+	mkdir -p $(@D)
+	$(IVERILOG) -s sar_chain -o $@ $^
 
 build/sar/sar_reset_tb.vvp: tests/cases/sar_reset_tb.sv $(SAR_RTL) $(KIT_V)
 	mkdir -p $(@D)
@@ -112,7 +119,10 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 #   make crossings    each block's shortest bench once at the crossings of records/crossings.toml,
 #                     and the chain at tt, 27 C at 1.08 and 1.32 V (k and gain with supply)
 #   make chain-seeds  the three-stage chain with ten mismatch seeds at slow (records/chain_seeds.toml)
-.PHONY: crossings chain-seeds
+#   make chain-cal    the three-stage chain calibrated by its own three SARs in sequence (one
+#                     d_cosim instance, rtl/sar_chain.sv), ten mismatch seeds at slow
+#                     (records/chain_cal.toml); each seed's figures in its run folder's post.log
+.PHONY: crossings chain-seeds chain-cal
 # Nominal devices (--samples 0): one run a bench and crossing; comp then prints one offset, not sigma
 CROSS_BENCHES = chain margins bw loop cmloop hd3 noise dac comp startup
 crossings: sar layout
@@ -128,3 +138,9 @@ crossings: sar layout
 chain-seeds: sar layout
 	signoff sim records/chain_seeds.toml chain --corner slow --samples 10 --out build/chain-seeds \
 	  | tee build/chain-seeds.log
+
+# Three ngspice runs at a time (-j 3), one thread each (the deck sets num_threads=1); the
+# target ends with signoff's own exit status, not tee's.
+chain-cal: sar layout
+	{ signoff sim records/chain_cal.toml chain_cal --corner slow --samples 10 -j 3 --out build/chain-cal; \
+	  echo $$? > build/chain-cal.rc; } 2>&1 | tee build/chain-cal.log; exit $$(cat build/chain-cal.rc)

@@ -28,7 +28,12 @@ META_BAND = (0.3, 0.7)           # of vdd: an undecided comparator output
 NCOLS = 11
 
 
-def read_events(path):
+EVENTS = ("vdd_end", "t_rst", "t_done", "t_sig")
+
+
+def read_events(path, required=EVENTS):
+    """Events written by a bench's control block, as {name: seconds or volts}; every name in
+    `required` must be there."""
     if not os.path.exists(path):
         raise ValueError(f"no event file {path}")
     ev = {}
@@ -43,14 +48,15 @@ def read_events(path):
                 ev[parts[1]] = float(parts[2])
             except ValueError:
                 raise ValueError(f"{path}:{n}: not a number: {line.strip()}") from None
-    for k in ("vdd_end", "t_rst", "t_done", "t_sig"):
+    for k in required:
         if k not in ev:
             raise ValueError(f"{path}: no event {k}")
     return ev
 
 
-def code_at(a, vdd, i):
-    bits = [1 if a[i, 5 + k] > 0.5 * vdd else 0 for k in range(6)]
+def code_at(a, vdd, i, col=5):
+    """The 6-bit code at sample i, from columns col (b0) to col + 5 (b5)."""
+    bits = [1 if a[i, col + k] > 0.5 * vdd else 0 for k in range(6)]
     return sum(b << k for k, b in enumerate(bits))
 
 

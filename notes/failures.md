@@ -34,8 +34,10 @@ Symptom: a deck with two sar_harness instances printed "This VVP simulation has 
 can not be reused" and ngspice ended with a segmentation fault (also with a second copy of the
 vvp file under another name).
 Cause: libvvp holds one simulation a process; ivlng loads it once.
-Fix: open. One sar_harness per deck. A chain bench needs one compiled module holding all its
-SARs behind one d_cosim instance (or Verilator's vlnggen).
+Fix: one sar_harness per deck; the chain's three SARs are one compiled module,
+rtl/sar_chain.sv (three sar_cal), behind one d_cosim instance (benches/sar_chain_harness.inc,
+the chain_cal bench), each done leaving through a kit buffer and coming back as the next
+stage's rst_n.
 Each entry: what was seen, why, and what changed. Figures are from ngspice runs of the schematic
 (scratch operating-point runs with the kit's tt/ss/ff libraries, or `signoff sim ... startup`).
 
