@@ -29,7 +29,12 @@ META_BAND = (0.3, 0.7)           # of vdd: an undecided comparator output
 NCOLS = 11
 
 
-def read_events(path):
+EVENTS = ("vdd_end", "t_rst", "t_done", "t_sig")
+
+
+def read_events(path, required=EVENTS):
+    """Events written by a bench's control block, as {name: seconds or volts}; every name in
+    `required` must be there."""
     if not os.path.exists(path):
         raise ValueError(f"no event file {path}")
     ev = {}
@@ -44,14 +49,15 @@ def read_events(path):
                 ev[parts[1]] = float(parts[2])
             except ValueError:
                 raise ValueError(f"{path}:{n}: not a number: {line.strip()}") from None
-    for k in ("vdd_end", "t_rst", "t_done", "t_sig"):
+    for k in required:
         if k not in ev:
             raise ValueError(f"{path}: no event {k}")
     return ev
 
 
-def code_at(a, vdd, i):
-    bits = [1 if a[i, 5 + k] > 0.5 * vdd else 0 for k in range(6)]
+def code_at(a, vdd, i, col=5):
+    """The 6-bit code at sample i, from columns col (b0) to col + 5 (b5)."""
+    bits = [1 if a[i, col + k] > 0.5 * vdd else 0 for k in range(6)]
     return sum(b << k for k, b in enumerate(bits))
 
 
@@ -64,6 +70,16 @@ def metastable(t, clk, dec, vdd, t0, t1):
         if t0 <= t[i] <= t1 and META_BAND[0] * vdd < dec[i] < META_BAND[1] * vdd:
             n += 1
     return n
+
+
+def quiet_window(t_done, t_sig):
+    """The quiet window after done: from QUIET_DELAY after it, as many whole QUIET_UNITs as fit
+    before the tone (at least one)."""
+    q0 = t_done + QUIET_DELAY
+    units = math.floor((t_sig - q0) / QUIET_UNIT + 1e-9)
+    if units < 1:
+        raise ValueError("no whole quiet window before the tone")
+    return q0, q0 + units * QUIET_UNIT
 
 
 def measure(ev, a):
@@ -91,11 +107,7 @@ def measure(ev, a):
         res["offset_pre_mv"] = 1e3 * float(np.mean(vp)) / gain
     if done:
         res["metastable"] = metastable(t, clk, dec, vdd, ev["t_rst"], ev["t_done"])
-        q0 = ev["t_done"] + QUIET_DELAY
-        units = math.floor((ev["t_sig"] - q0) / QUIET_UNIT + 1e-9)
-        if units < 1:
-            raise ValueError("no whole quiet window before the tone")
-        q1 = q0 + units * QUIET_UNIT
+        q0, q1 = quiet_window(ev["t_done"], ev["t_sig"])
         tq, vq = window(t, vo, q0, q1)
         res["offset_mv"] = 1e3 * float(np.mean(vq)) / gain
         _, amp = largest_line(tq, vq, *SPUR_BAND)
