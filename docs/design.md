@@ -555,3 +555,62 @@ from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten se
   -0.93 to +0.34 mV after (sigma 0.25 mV); codes 23 to 39 (stage 1), 21 to 53 (stages 2 and 3,
   which trim the residue of the stages before them); the third done 800 to 840 ns after
   reset release.
+
+## 13. The logic: its bench, reset test and flow
+
+- tb/sar_tb.sv (bench `sar_tb`, `make sar-tb`): rtl/sar_cal.sv calibrating one model stage
+  (model/params_tt.txt, the model bench's tt parameters) with its inputs at common mode,
+  75 cases in one run: raw offsets 0, +-1/2 and +-1 LSB, +-3.1 to +-15.9 mV, and beyond the
+  trim range (+-20 to +-300 mV); comparator offsets to +-24 mV; bit-weight errors; nine
+  release phases of the 25 MHz clock; 32 seeded draws (seeds 20211 to 20214, named in the
+  bench). Each case is judged against a second model instance with the same mismatch, whose
+  settled output at all 64 codes gives the code that the comparator's threshold calls for.
+  failures = 0, cal_time_ns = 280 (240 to 280 ns); with the comparator's sense inverted
+  (the planted fault comparator_sense) failures = 168.
+- tests/cases/sar_reset_tb.sv (bench `sar_reset`): the reset test in Icarus; any X or Z on an
+  output after reset counts; unknown_outputs = 0, no clock pulse after done.
+- flow/run.sh (bench `sar_flow`, `make flow`): the stock OpenROAD flow for ihp-sg13g2 with
+  CORNERS = slow fast, a 5 % derate in the SDC, a 25 MHz clock, 140 x 140 um die, the clock
+  gates mapped to sg13g2_lgcp_1; each corner timed alone afterwards in OpenSTA with its kit
+  Liberty and the routed parasitics: 0 violations after detailed routing; setup slack 9.838
+  (slow) and 9.947 ns (fast), hold 0.332 and 0.123 ns; about a minute on two cores.
+
+## 14. The chain calibrated by its own SARs (design review R6)
+
+rtl/sar_chain.sv holds three sar_cal behind one d_cosim instance (benches/sar_chain_harness.inc;
+two instances in one ngspice run crash it); each stage's done leaves through a bridge and a kit
+buffer and comes back as the next stage's rst_n, so the hand-over passes through transistor
+cells. benches/chain_cal.sp: three `amp` stages and a fourth as load, 1 pF on every output,
+the first stage's inputs at its vcm through 50 ohm, the 10 ns supply ramp, stage 1's reset 1 us
+after 90 % of the supply, then 2.2 us of quiet and a 0.2 mV tone at 10 MHz. tools/chain_cal.py
+refers each stage's offset to its own input (its output over its gain from the tone): before
+(at the reset code, what its SAR sees: its own offset plus the stage before it), its own part,
+and after (the quiet window). `make chain-cal`, ten seeds at slow (ss, 1.08 V, -20 C), extracted
+core, run here with three seeds at a time (48 minutes, 11 to 14 minutes a seed):
+
+| seed | codes 1 / 2 / 3 | before 1 / 2 / 3 (mV) | after 1 / 2 / 3 (mV) | stage gains (dB) | chain (dB) |
+|---|---|---|---|---|---|
+| 1 | 30 / 34 / 38 | 0.756 / -1.270 / -3.058 | -0.079 / -0.308 / -0.154 | 20.63 / 20.41 / 20.30 | 61.34 |
+| 2 | 32 / 41 / 32 | -0.322 / -4.692 / -0.203 | -0.322 / 0.049 / -0.203 | 20.41 / 19.75 / 19.70 | 59.87 |
+| 3 | 34 / 34 / 37 | -1.417 / -1.195 / -3.163 | -0.338 / -0.160 / -0.406 | 19.67 / 19.87 / 20.07 | 59.61 |
+| 4 | 33 / 31 / 31 | -0.703 / -0.027 / 0.111 | -0.200 / -0.423 / -0.469 | 19.85 / 19.32 / 20.03 | 59.20 |
+| 5 | 28 / 23 / 44 | 2.022 / 4.121 / -6.258 | -0.006 / -0.470 / -0.259 | 20.49 / 20.38 / 20.49 | 61.35 |
+| 6 | 26 / 41 / 30 | 3.021 / -4.523 / 0.848 | -0.433 / -0.003 / -0.308 | 19.00 / 19.97 / 19.96 | 58.93 |
+| 7 | 30 / 39 / 32 | 0.772 / -3.409 / -0.214 | -0.281 / -0.023 / -0.214 | 19.84 / 20.00 / 19.77 | 59.61 |
+| 8 | 33 / 41 / 40 | -0.995 / -5.529 / -4.775 | -0.444 / -0.802 / -0.536 | 20.63 / 19.30 / 20.01 | 59.93 |
+| 9 | 29 / 33 / 31 | 1.251 / -0.481 / 0.385 | -0.336 / 0.030 / -0.041 | 20.04 / 20.18 / 19.65 | 59.87 |
+| 10 | 29 / 19 / 42 | 2.094 / 6.045 / -5.612 | 0.062 / -0.399 / -0.617 | 20.26 / 20.70 / 20.03 | 60.99 |
+
+Every stage of every seed calibrated: done 241.4 ns (stage 1) and 280.0 ns (stages 2 and 3)
+after its own release, the whole chain 801.4 ns after stage 1's; no undecided comparator
+decision; offsets after -0.80 to +0.06 mV (limit +-2 mV); stage gains 19.00 to 20.70 dB. Before
+calibration the third stage's output sat at 0.63 V differential in seed 1 (saturated, the case
+of F5), which the sequence clears. Stage 1's codes and offsets equal the cal bench's for the
+same seeds (seed 1: code 30, 0.757 mV before, -0.08 mV after).
+
+A lean of the search, found here: 27 of the 30 offsets after are negative (mean -0.27 mV,
+sigma 0.21 mV). The SAR keeps a bit only where the output is not positive, so it ends on the
+highest code whose output is at or below zero: the residue lies between -1 LSB and 0, not
+within +-1/2 LSB. It costs 0.25 mV of the 2 mV budget; a half-LSB offset of the DAC's zero or one
+more comparison would centre it. Not changed here (the model's 200 seeds, section 12.1, show
+the same lean, widened by the comparator's offset).
