@@ -5,6 +5,8 @@ idd: mean supply current of one stage with its bias, DAC, comparator and SAR, af
 * after done (the SAR has then gated its own clock and the comparator's, design review F6).
 .param tramp=10n
 .param vos=0
+* the func bench's windows: the tone would start 2.6 us after reset release, after this run ends
+.param tquiet=2.2u ttone=1u
 .include $ROOT/benches/stage_sar.inc
 .control
 save v(done) v(vdd) i(vsup)
