@@ -409,3 +409,36 @@ Cause: the reference instance held each code for 8 ns, and its readings 1 ns apa
 differed by more than 1 uV (a 5 mV code step needs about 9 time constants to come within 1 uV).
 Fix: 12 ns a code and 12 ns more for the first code's jump from mid-scale; the same file then
 gave failures = 0 over 75 cases.
+
+## model bench: the trim's reset code counted twice
+Symptom: `make model-records`, the chain's long spectrum on the model: the second harmonic above
+the third at slow (-53 dBc at 4 MHz), where the chain's search had left each stage near zero.
+Cause: the transfer sweep was taken at code 100000, so it held that code's trim current (2.7 mV
+at the output), and the model added the trim current of its own code on top: every model stage
+sat twice that code's offset away from the transistors'.
+Fix: tools/model_bench.py shifts the sweep by the reset code's input-referred trim (vod0 over
+the sweep's slope) before writing it, so the curve is the pair's alone. The gain at 10 MHz did
+not move (-0.0016 dB at tt before and after); the second harmonic then comes from the chain's
+own trim residue (docs/design.md, section 12.1).
+
+## idd: no figure after the quiet window became the deck's
+Symptom: CI's signoff run at 2420950: supply_current "1 of 1 runs gave no value", ngspice
+"Undefined parameter [tquiet]".
+Cause: benches/stage_sar.inc took the quiet window and the tone's length from the deck (so that
+cal could run shorter ones than func); func.sp and cal.sp set them, idd.sp, which includes the
+same file, did not.
+Fix: idd.sp sets the func bench's values (signoff sim idd at tt: 2.0905 mA, as before).
+
+## CI time over the half hour
+Symptom: `.ci/run` took 33 minutes at c006017; the three func runs (11 minutes each) start only
+when the rows before them in the locked order (chain, bw, hd3, cal, noise, loop, idd, dac,
+comp) have had their turn on the eight cores.
+Cause: those rows' runs are about 130 CPU-minutes; the func transient is stepped by its clock
+(0.2 ns on average over 14.6 us), not by its maximum step (0.5 ns gave the same 71,703 points
+and 10.8 minutes at tt) nor by the solver (KLU and Sparse took the same time on the dac bench).
+Fix: runs that measured the same at a coarser grid: hd3 at 100 ps steps (-54.318 against
+-54.312 dBc), comp at 0.4 mV a clock over the same +-20 mV (four seeds within the step's
+quantisation), cal with a 1 us quiet window and a 0.6 us tone (two seeds equal to five digits);
+the SAR bench at 50 ps steps; the core's configuration and the tests beside the stage's.
+A DC sweep of the trim code in place of 64 operating points was tried and dropped: every
+point still went through gmin stepping.
