@@ -540,7 +540,17 @@ from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten se
   cause was checked once: the hd3 bench's deck at 2 MHz instead of 20 (5 us at 0.5 ns steps,
   tt 27 C, signoff sim in a scratch copy, extracted core) gave -61.4 dBc at 0.399 Vpp, within
   0.4 dB of the model's -61.8 dBc: the static curve is the transistors', and what the model
-  lacks is the part that grows with frequency (-55.5 dBc at 20 MHz).
+  lacks is the part that grows with frequency (-55.5 dBc at 20 MHz). Two looks at where it
+  comes from, in scratch runs at tt 27 C (extracted core): (a) the two nonlinearities taken
+  apart, the pair's current against vid (dp, dn held) and the TIA device's against v1 (outputs
+  held), their slopes equal to the Y-parameters' gm_pair/2 and gm_t within 0.1 %, put into the
+  node equations (a Python integration): -64.8 dBc at 2 MHz and -64.5 at 20 MHz, and 11 % too
+  little compression at 0.88 V out: the output node's own nonlinearity is missing; (b) Y22 at
+  20 MHz with the outputs held at vocm +- v2: each side's output capacitance moves from 1.47 to
+  1.66 pF over v2 = -0.2 to +0.2 V and its conductance rises threefold by +0.4 V (the load's
+  drain near triode). A model with each side's output current and capacitance as functions of
+  its own voltage is the next step; not built, so the HD3 record above stands as the model's
+  static part.
 - records/model_spectra.csv: the three-stage chain (codes set by a search as the linear benches
   do), 0.4 Vpp out at 2 MHz, 18 us record, harmonics to 50 MHz: the largest is the second
   (4 MHz) at -58.9 (tt), -56.0 (slow), -61.2 dBc (fast). It comes from the chain's own trim
