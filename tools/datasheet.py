@@ -77,6 +77,9 @@ VIEWS = {
 }
 
 
+NO_CORNERS = ("sar_tb", "sar_reset", "sar_flow")
+
+
 def rows_spec():
     """name -> (figure's bench, limit text) from the locked limits and the configuration."""
     out = {}
@@ -109,8 +112,10 @@ def table(spec):
             raise ValueError(f"row {name} of values.csv is in no configuration")
         bench, limit = info[name]
         vals = [float(r["value"]) for r in rs]
-        typ = [float(r["value"]) for r in rs if r["where"].startswith("tt") and
-               ("temp=27" in r["where"] or "temp" not in r["where"])]
+        # a bench with no corners (the logic's) has no typical point
+        typ = [] if bench in NO_CORNERS else [
+            float(r["value"]) for r in rs if r["where"].startswith("tt") and
+            ("temp=27" in r["where"] or "temp" not in r["where"])]
         out.append((name, limit, min(vals), typ[0] if typ else None, max(vals), rs[0]["unit"],
                     len(vals), f"{bench}: {VIEWS.get(bench, '?')}"))
     return out
@@ -122,8 +127,9 @@ def write_table(spec, label):
     if START not in text or END not in text:
         raise ValueError("docs/datasheet.md has no table markers")
     lines = [START, "", f"From {label} (its values.csv). Typical: tt at 27 C where the row runs "
-             "there. Values: how many figures the row judged (corners, temperatures, seeds, "
-             "sides or stages).", "",
+             "there; none for the logic's benches, which run once. Values: how many figures the "
+             "row judged (corners, temperatures, seeds, sides or stages; the setup and hold "
+             "slacks are the slow and the fast corner's).", "",
              "| row | limit | min | typical | max | unit | values | bench: view |",
              "|---|---|---|---|---|---|---|---|"]
     for name, limit, lo, typ, hi, unit, n, view in table(spec):
@@ -137,6 +143,7 @@ def write_table(spec, label):
 
 def plots(spec, label):
     import matplotlib
+    import matplotlib.ticker
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
@@ -172,7 +179,7 @@ def plots(spec, label):
         pts = printed(os.path.join(run_dir(spec, "hd3", c, t), "post.log"), "hd3_dbc")
         ax.plot([0.4] * len(pts), pts, "x", color=line.get_color(),
                 label=f"transistors, {c} {t} C")
-    ax.axhline(-45, color="k", lw=0.8, ls="--")
+    ax.axhline(-45, color="k", lw=0.8, ls="--", label="limit at 0.4 Vpp")
     ax.set_xlabel("output amplitude (Vpp differential)")
     ax.set_ylabel("HD3 at 20 MHz (dBc)")
     ax.grid(True, alpha=0.3)
@@ -185,7 +192,10 @@ def plots(spec, label):
     for c, t in CORNER_TEMP:
         a = columns(os.path.join(run_dir(spec, "noise", c, t), "noise_curve.txt"), 2)
         ax.loglog(a[:, 0], a[:, 1] * 1e9, label=f"{c} {t} C")
-    ax.axhline(8, color="k", lw=0.8, ls="--")
+    ax.axhline(8, color="k", lw=0.8, ls="--", label="limit at 10 MHz")
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    ax.set_yticks([4, 5, 6, 8, 10, 15, 20])
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("input-referred noise (nV/rtHz)")
     ax.grid(True, which="both", alpha=0.3)

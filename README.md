@@ -12,12 +12,15 @@ During the start-up calibration (under 1 us after reset release) the sensor's dr
 off: nothing in the IP holds its inputs at common mode. Bias the first stage's inputs from
 its vcm output; later stages take their common mode from the stage before.
 
-The whole stage works on schematic transistors with its signal core drawn and extracted: gain,
-bandwidth, HD3, noise, the loops, start-up, calibration and the whole-circuit row meet their
-limits at the three corners and three temperatures. The SAR logic routes through the kit's
-stock OpenROAD flow with no violation and positive slack at slow and fast. The trim step rows
-miss (three attempts recorded), and the model, the three-stage chain calibrated by its own SARs
-and the datasheet are not built yet (signoff/pending).
+The whole stage works with its signal core drawn and extracted: gain, bandwidth, HD3, noise,
+the loops, start-up, calibration and the whole-circuit row meet their limits at the three
+corners and three temperatures. A timed real-number model (model/amp_model.sv) takes its
+parameters from block runs at each corner and agrees with the transistors' gain at 10 MHz
+within 0.002 dB. The SAR logic passes its self-checking bench around the model and the reset
+test, and routes through the kit's stock OpenROAD flow with no violation and positive slack at
+slow and fast. Three transistor stages calibrate in sequence, each by its own SAR (ten seeds),
+and the model's chain over 200. The trim step rows miss (three attempts recorded, signoff/pending).
+The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -49,13 +52,13 @@ logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cos
 ## Results
 
 Figures of the `signoff run signoff/amp.toml` that `.ci/run` made in a fresh clone of commit
-c006017 with an empty HOME (SIGNOFF OPEN, every failure on the pending list):
-every bench that holds the signal core (the pair and both TIAs) simulates the drawn core's
-extraction (Magic, C only, fingers merged; marked "extracted"), the other blocks their
-schematics with estimated wire loads (kit models, sg13_lv, rppd, MIM, standard cells at
-transistor level, the SAR through d_cosim). Corners of the locked limits: tt (1.2 V), slow (ss,
-1.08 V, wcs passives), fast (ff, 1.32 V, bcs passives), each at -20, 27 and 85 C where the row
-says so. No figure is from the model.
+e30ccfd with an empty HOME (SIGNOFF OPEN, every failure on the pending list): every bench
+that holds the signal core (the pair and both TIAs) simulates the drawn core's extraction
+(Magic, C only, fingers merged; "extracted"), the other blocks their schematics with estimated
+wire loads (kit models, sg13_lv, rppd, MIM, standard cells at transistor level, the SAR through
+d_cosim). Corners of the locked limits: tt (1.2 V), slow (ss, 1.08 V, wcs passives), fast (ff,
+1.32 V, bcs passives), each at -20, 27 and 85 C where the row says so. Only the model row's
+first figure is the model's.
 
 | row | bench | limit | tt 27 C | worst (where) | view | status |
 |---|---|---|---|---|---|---|
@@ -70,46 +73,41 @@ says so. No figure is from the model.
 | trim reach | dac | >= 15 mV | 16.30 mV | 15.76 mV (fast 27 C) | extracted | met |
 | trim step | dac | <= 0.5 mV | 0.520 mV | 0.533 mV (tt -20 C) | extracted | missed (pending, three attempts) |
 | trim step, ten seeds | dac | <= 0.5 mV | | 1.005 mV (slow, seed 10) | extracted | missed (pending, three attempts) |
-| comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.91 mV (slow) | schematic | met |
+| comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.87 mV (slow) | schematic | met |
 | whole stage at typical | func | 18.5 to 21.5 dB | 20.38 dB | | extracted | met |
 | whole stage at every corner | func | 18.5 to 21.5 dB | 20.38 dB | 20.06 dB (slow) | extracted | met |
 | start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
-| trim reference start-up | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
+| model's gain at 10 MHz less the transistors' | model | +-0.3 dB | -0.0016 dB | -0.0017 dB (slow) | model against extracted | met |
+| failed checks of the SAR bench | sar_tb | <= 0 | 0 | (one run, 75 cases) | logic and model | met |
+| reset release to done, 25 MHz | sar_tb | <= 1000 ns | 280 ns | | logic and model | met |
+| outputs unknown after reset | sar_reset | <= 0 | 0 | | logic (Icarus) | met |
+| violations after detailed routing | sar_flow | <= 0 | 0 | | logic (OpenROAD) | met |
+| worst setup / hold slack, 5 % derate | sar_flow | >= 0 ns | | 9.838 / 0.123 ns (slow / fast) | logic (OpenSTA) | met |
+| trim reference start-up (project's row) | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
 | headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.8 mV (slow 85 C) | schematic | met |
 | CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
 | CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.5 deg | 75.2 deg (fast 85 C) | extracted | met |
-| model | model | | | | | not built (pending) |
 
-The SAR's flow (rtl/sar_cal.sv through the stock OpenROAD flow for ihp-sg13g2, `make flow` or
-the sar_flow bench; figures of `signoff sim signoff/amp.toml sar_flow --corner tt`, not of the CI
-run above): each corner alone in OpenSTA with its kit Liberty (slow: ss 1.08 V 125 C; fast: ff
-1.32 V -40 C), the routed netlist's extracted parasitics and a 5 % derate, at the 25 MHz clock.
-
-| row | bench | limit | slow | fast | status |
-|---|---|---|---|---|---|
-| violations after detailed routing | sar_flow | <= 0 | 0 | | met |
-| worst setup slack | sar_flow | >= 0 ns | 9.838 ns | 9.947 ns | met |
-| worst hold slack | sar_flow | >= 0 ns | 0.332 ns | 0.123 ns | met |
-
-The SAR's Icarus benches (figures of `signoff sim signoff/amp.toml sar_tb --corner tt` and of
-`... sar_reset --corner tt`, not of the CI run above): tb/sar_tb.sv runs rtl/sar_cal.sv around
-the stage's model with model/params_tt.txt, 75 cases (a fixed list of raw offsets from 0 to
-+-300 mV, comparator offsets to +-24 mV, bit-weight errors, nine release phases, 32 seeded
-draws), each judged against the trim table of a second model instance with the same mismatch.
-
-| row | bench | limit | figure | status |
-|---|---|---|---|---|
-| failed checks of the SAR bench | sar_tb | <= 0 | 0 (75 cases, 18 beyond the trim range) | met |
-| reset release to done | sar_tb | <= 1000 ns | 280 ns (240 to 280 ns over the cases) | met |
-| outputs unknown after reset | sar_reset | <= 0 | 0 | met |
+The planted faults each turn a passing row into a failing one in the same run: startup_open
+(the start-up injector's drain on a misspelt node: startup), rb_unit_missing (the reference's
+Rb loses a unit, the model's gm_pair and the gain halve: noise), comparator_sense (the SAR
+takes the comparator's decision the wrong way: sar_bench); rf_strap_off (a strap of the drawn
+Rf left off: LVS) in signoff/amp_core.toml.
 
 The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC
 0, LVS match, dp 69.1 fF and dn 69.6 fF of extracted wiring (0.70 %, the project's row
 dpdn_balance, limit 3 %), 24,729 um^2. Other figures of the same run: output common mode 0.627
 to 0.719 V over the nine points; k 1.068 to 1.095; calibration code 23 for the func bench's 4 mV
 source offset at every corner, done 250 ns after reset release, largest line after done 0.002 uV
-input-referred; raw offset before trim (ten seeds, slow) -1.42 to +3.02 mV. The crossings beyond
-the three corners, the chain's ten seeds and k and gain with supply: docs/design.md, section 11.
+input-referred; raw offset before trim (ten seeds, slow) -1.42 to +3.02 mV; the model's
+parameters at each corner (gm_pair 3.45 to 4.45 mS, Rf 3.21 to 3.84 kOhm, loop gain 13 to 14).
+
+Records outside CI (docs/design.md, sections 11 to 14): the crossings beyond the three corners,
+the chain's ten seeds and k and gain with supply; on the model, HD3 against output amplitude,
+the chain's long spectrum and its calibration by three SARs over 200 seeds (no failure; stage
+1's residue -0.93 to +0.34 mV); on transistors, the three-stage chain calibrated by its own
+three SARs from power-up, ten seeds at slow (`make chain-cal`: all calibrated, offsets after
+-0.80 to +0.06 mV, chain 58.9 to 61.4 dB).
 
 ![The drawn signal core](docs/amp_core_layout.png)
 
@@ -131,29 +129,39 @@ OPEN means that everything that failed stands in signoff/pending.
     make tt      # the main job: the whole stage at typical, from power-up to gain (prints its figures)
     make test    # the tests: measurement scripts (pytest) and the SAR smoke test in ngspice
 
-`.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/, then
-`make test`, and prints signoff/pending (33 minutes on 8 cores, of which 32 for signoff/amp.toml). `make signoff` runs the
-sign-off alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit
-gm/Id sweep that docs/design.md uses; `make crossings` and `make chain-seeds` make the records
-of docs/design.md, section 11 (outside CI).
+`.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/ beside
+`make test`, and prints signoff/pending (24 minutes on 8 cores at e30ccfd). `make signoff` runs the sign-off
+alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit gm/Id
+sweep that docs/design.md uses. Records outside CI: `make crossings`, `make chain-seeds` and
+`make chain-cal` (transistors); `make model-corners`, `make model-records` and `make
+model-params` (the model; model/params_tt.txt is the last's output); `make datasheet` (the
+datasheet's curves and table from a signoff run's folder).
 
 ## Where things are
 
 - cells/: the blocks; benches/: one ngspice deck a bench, named as the locked limits name them;
-  tools/: measurement scripts (HD3, trim DAC, whole-stage run, gm/Id sweep) with tests in tests/.
+  tools/: measurement scripts (HD3, trim DAC, whole-stage run, the chain's calibration, the
+  model's bench and records, the datasheet, gm/Id sweep) with tests in tests/.
+- model/: amp_model.sv (the stage's timed real-number model), tone_tb.sv (a stage or a chain
+  under a tone), chain_cal_tb.sv (three stages calibrated by three SARs, seed after seed),
+  params_tt.txt (the model bench's tt parameters, generated), mismatch.txt (the seeds' sigmas,
+  generated by `make model-mismatch`).
+- rtl/: sar_cal.sv (the SAR) and sar_chain.sv (three of them behind one port list, for the
+  chain's d_cosim run).
 - layout/: the drawn signal core (amp_core.tcl, Magic on the kit's device generators), the rppd
   mend, the extraction script and the fingers' merge (merge_ext.py, tested in tests/).
 - signoff/amp.toml: the sign-off configuration (kind models), including signoff/amp.limits.toml,
   an equal copy of the locked limits; signoff/amp_core.toml (kind analog) judges the drawn core
-  alone. signoff/pending: every row and part not met or not built.
+  alone. signoff/pending: every row not met, with its three attempts.
 - flow/: the SAR's flow: run.sh (ORFS, then the figures), config.mk, sar_cal.sdc (25 MHz, 5 %
   derate, port budgets), the track and global-route settings, figures.py (OpenSTA one corner at
   a time, the router's report; tested in tests/). Outputs in build/flow/.
-- records/: configurations for the records outside CI (crossings, the chain's ten seeds).
+- records/: configurations for the records outside CI (crossings, the chain's ten seeds, the
+  chain's calibration) and the model's records (model_*.csv, generated).
 - tb/sar_tb.sv: the SAR's self-checking bench around the stage's model (`make sar-tb`, bench
   sar_tb); tests/cases/sar_reset_tb.sv: the Icarus reset check (`make sar-reset`, bench
   sar_reset, also run by `make test`); tests/faults/: the planted faults.
-- docs/design.md: hand calculations, sizes and the corner, supply, crossing and seed tables;
-  docs/review.md: the design review's
-  findings, the test or run that shows each handled, and its result; notes/failures.md: design
-  failures met, with cause and fix.
+- docs/datasheet.md: the datasheet; docs/design.md: hand calculations, sizes, the corner,
+  supply, crossing and seed tables, the model and the records; docs/review.md: the design
+  review's findings, the test or run that shows each handled, and its result;
+  notes/failures.md: design failures met, with cause and fix.

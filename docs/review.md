@@ -4,12 +4,13 @@ The project's own table of the design reviews' findings: each finding, the test 
 shows it handled, its result now, and what stays open. F1 to F9 come from the design review
 held before the first circuit, S1 to S4 from a second review of the plan, R1 to R8 and the
 lesser remarks from the review of the first circuit. Results name their run: "signoff run" is
-`signoff run signoff/amp.toml` that `.ci/run` made at commit c006017, with every bench that holds the signal core
+`signoff run signoff/amp.toml` that `.ci/run` made at commit e30ccfd, with every bench that holds the signal core
 simulating the drawn core's extraction (Magic, C only, fingers merged) and every other block
 its schematic (kit models); "core run" is `signoff run signoff/amp_core.toml` (DRC, LVS,
 extraction of the drawn core); "sim BENCH" is `signoff sim signoff/amp.toml BENCH` at the
 corner named. "crossings" and "chain seeds" are `make crossings` and `make chain-seeds`
-(docs/design.md, section 11). Nothing here is from the model: it does not exist yet.
+(docs/design.md, section 11); "make chain-cal" is the transistor chain calibrated by its own
+SARs (section 14); figures from the model (model/amp_model.sv, section 12) say so.
 
 | finding | handled by | test or run | result now | open |
 |---|---|---|---|---|
@@ -17,15 +18,15 @@ corner named. "crossings" and "chain seeds" are `make crossings` and `make chain
 | F2 headroom at 1.08 V, worst slow and hot | nbias unit 64u/1u (Vdsat 0.13 V) for the tail, pair in moderate inversion (gm/Id ~10 to 12), kit gm/Id sweep at nine points (make gmid, docs/design.md) | margins prints margin_mv for every stage; own row headroom (>= 50 mV) | 56.8 mV (slow 85 C) to 78.1 mV at the nine points (signoff run): met | see R2 |
 | F3 output CM step and the next pair's window | bleed = 5 pbias units = half the tail (10 nbias units, same unit fingers as the reference); set current from nref (V0/R0) sunk at the TIA input, the DAC's standing current counted in the step | chain prints out_cm_v and step_mv, margins window_mv; own row cm_window (>= 50 mV) | window 60.9 mV (slow 85 C) to 78.1 mV at the nine points; output CM 0.627 to 0.719 V (signoff run): met | see R2, R3 |
 | F4 trim step window with Iu from nbias | Iu = I0/13 from nref, I0 = V0/R0, R0 a string of Rb's rppd unit, V0 = Vgs + PTAT part (flat within 0.5 % from -20 to 85 C at tt) | dac at 3 corners x 3 temperatures and ten seeds (signoff run) | span 15.76 to 16.66 mV: met; step 0.501 to 0.533 mV, seeds 0.576 to 1.005 mV: missed, pending with three attempts | see R5 |
-| F5 three stages calibrated together | SAR leaves reset on rst_n, which can be the previous stage's done; done 241 to 250 ns after reset (within 8 clocks) | cal (ten seeds, slow), func (3 corners) (signoff run) | every single-stage calibration ended inside +-0.45 mV, done 241 to 250 ns after reset | see R6 |
-| F6 SAR clock running after calibration | the SAR gates its own clock and the comparator's with two sg13g2_lgcp_1 at done, comparator parked in precharge; the supply through 1 ohm in func | func prints spur_uv (largest line 1 to 100 MHz in 2 us after done, input-referred) | 0.0003 to 0.0022 uV at tt, slow, fast (signoff run) | ngspice's devices are silent in transient: this is the switching feed-through only, not noise |
+| F5 three stages calibrated together | SAR leaves reset on rst_n, which can be the previous stage's done; done 241 to 280 ns after reset (within 8 clocks); the chain's three SARs behind one d_cosim instance (rtl/sar_chain.sv), each done through a kit buffer to the next stage's rst_n (R6) | cal (ten seeds, slow), func (3 corners) (signoff run); make chain-cal (ten seeds, slow, transistors, extracted core); make model-records (records/model_cal.csv, 200 seeds on the model, slow) | single stage: inside +-0.45 mV; transistor chain: every stage of ten seeds calibrated, offsets after -0.80 to +0.06 mV, the chain done 801 ns after stage 1's release (960 ns budget); model: no failure in 200 seeds, stage 1's residue -0.93 to +0.34 mV (docs/design.md, sections 12.1 and 14) | the search's residue leans negative (between -1 LSB and 0, mean -0.27 mV in the ten seeds): recorded, not changed |
+| F6 SAR clock running after calibration | the SAR gates its own clock and the comparator's with two sg13g2_lgcp_1 at done, comparator parked in precharge; the supply through 1 ohm in func | func prints spur_uv (largest line 1 to 100 MHz in 2 us after done, input-referred); the datasheet states it | 0.0003 to 0.0021 uV at tt, slow, fast (signoff run) | ngspice's devices are silent in transient: this is the switching feed-through only, not noise |
 | F7 start-up row passing a dead reference | on-state from a separate .op forced by nodeset and range-checked; no figure unless the transient current passes half of it; start-up branch share printed | startup at both ramps, 3 corners (signoff run); planted fault startup_open | 526 to 613 ns on the 10 ns ramp, settled before the supply reaches 90 % on the 10 us ramp; branch 0.19 to 0.21 % of Iref: met. The fault (injector's drain on a misspelt node) is caught by the startup row (signoff run, faults) | |
-| F8 whole-circuit run passing with broken calibration; reset order | rst_n released 1 us after the supply reaches 90 % on the 10 us ramp; the source carries a deliberate 4 mV offset; gain printed only if done rose and the offset after done is inside +-2 mV (tools/func.py, tested) | func at tt, slow, fast (signoff run) | code 23 at all three (the 4 mV trimmed), offset after done -0.29 to -0.41 mV, gain 20.38 / 20.06 / 20.30 dB at tt / slow / fast: function_tt and function met | the planted logic fault (comparator sense inverted) is not entered yet |
-| F9 offset budget at the comparator's limit | StrongARM with a 16u/1u input pair and a NOR SR latch that holds through precharge, skewed to power up with outp low; metastable decisions counted | comp (20 seeds, slow), cal (ten seeds, slow) (signoff run) | comparator sigma 1.91 mV (limit 8, target 3); 0 metastable decisions in ten seeds: met | |
+| F8 whole-circuit run passing with broken calibration; reset order | rst_n released 1 us after the supply reaches 90 % on the 10 us ramp; the source carries a deliberate 4 mV offset; gain printed only if done rose and the offset after done is inside +-2 mV (tools/func.py, tested); the planted logic fault comparator_sense (tests/faults/comparator_sense.patch) inverts the decision's use in rtl/sar_cal.sv | func at tt, slow, fast (signoff run); the fault reruns sar_bench (tb/sar_tb.sv) | code 23 at all three (the 4 mV trimmed), offset after done -0.29 to -0.41 mV, gain 20.38 / 20.06 / 20.30 dB: function_tt and function met; comparator_sense caught by sar_bench (failures 168 with the fault, 0 without) |  |
+| F9 offset budget at the comparator's limit | StrongARM with a 16u/1u input pair and a NOR SR latch that holds through precharge, skewed to power up with outp low; metastable decisions counted | comp (20 seeds, slow), cal (ten seeds, slow) (signoff run) | comparator sigma 1.87 mV (limit 8, target 3; 0.4 mV ramp steps); 0 metastable decisions in ten seeds: met | |
 | Lesser: HD3 input set per corner | hd3 sets its input from the two stages' gain at 20 MHz in the same run | hd3 (signoff run) | output 0.398 to 0.399 Vpp at every point (signoff run) | |
 | Lesser: noise with real source and bias, rppd share | noise drives through 50 ohm (noiseless, the source's own), real bias, DAC at mid code; the Rf share was printed once from device names | noise (signoff run) | 4.43 to 5.88 nV/rtHz (signoff run): met; Rf share 3.27 % at tt (sim noise on the schematic; the extraction renames devices) | |
 | Lesser: input CM from a previous stage | bw, hd3, loop drive the stage under test from a stage; the first stage sits at its own vcm | chain, bw, hd3, loop | as above | |
-| Lesser: sensor drive off during calibration | stated in the README; the datasheet is not written | | | datasheet |
+| Lesser: sensor drive off during calibration | stated in the datasheet's pins table (docs/datasheet.md) and the README | read | held |  |
 | Lesser: one finger width per unit kind | nMOS 2 um fingers, pMOS 2 um fingers in every mirror and pair; DAC and nref units 2u/2u | read in cells/ | held | |
 | S1 trim reference start-up | nref's generator has its own start-up path in cgm_bias; startup measures I0's settling (i0_ns) and prints the larger; own row trim_ref_startup; cal powers up on the 10 ns ramp with mismatch, func on the 10 us ramp with a 4 mV source offset | startup, cal, func (signoff run) | I0 settles in 526 to 613 ns (row trim_ref_startup); cal and func trimmed correctly: fixed | |
 | S2 first stage's input CM undefined | amp has a vcm output from a replica of one pair unit on one tail unit (see R3); every bench biases the first stage from it; own row cm_window includes the first stage's pair at vcm | margins (signoff run) | window of stage 1's pair at vcm within the cm_window row: met at the nine points | see R3 |
@@ -36,7 +37,7 @@ corner named. "crossings" and "chain seeds" are `make crossings` and `make chain
 | R3 vcm replica right at tt only | the replica is one pair unit on one tail unit with its drain near the TIA's Vgs, in a loop that holds the tail unit's drain at X0: the same device, current and voltages as each unit of a pair at vcm | margins (stage 1's window at vcm), cmloop (replica loop) at the nine points (signoff run) | stage 1's window 60.9 to 78.1 mV; replica loop PM 83.8 to 89.9 deg: met | |
 | R4 Iref and gm follow the supply | M2 cascoded at separate levels, pMOS mirror at 132:128 (notes/failures.md) | crossings: chain at tt, 27 C, 1.08 and 1.32 V | k and gain with supply in docs/design.md, section 11 | |
 | R5 trim step: systematic at slow, mismatch | equal switch density in every bit; attempts two (unit strings, cascode switches) and three (segmented 4 + 2) recorded in docs/design.md, section 6.1; dac prints step_code and each bit's weight error | dac at the nine points and ten seeds (signoff run) | bit errors within 1.3 % at the nine points; span met; step 0.501 to 0.533 mV and seeds 0.576 to 1.005 mV: missed | trim_step and trim_step_mismatch pending with three attempts and the analysis: out of reach for a trim current scaled from I0 |
-| R6 three-stage calibration never on transistors | not built: one top module with three sar_cal behind one d_cosim instance is planned | | | chain_calibration (pending) |
+| R6 three-stage calibration never on transistors | rtl/sar_chain.sv: three sar_cal behind one d_cosim instance (benches/sar_chain_harness.inc), each done through a bridge and a kit buffer back in as the next stage's rst_n; benches/chain_cal.sp from power-up, tools/chain_cal.py (tested) | make chain-cal: ten seeds at slow, extracted core (docs/design.md, section 14) | all ten seeds calibrated, 30 stage offsets after -0.80 to +0.06 mV, codes 19 to 44, stage gains 19.00 to 20.70 dB, chain 58.9 to 61.4 dB; stage 1 equals the cal bench's figures for the same seeds |  |
 | R7 hazards of the drawn core | layout/amp_core.tcl: pair ABBA with dummies, bleeds and loads of both sides in one centroid with dummies, Rf from Rb's rppd unit, dp/dn and outp/outn mirror twins; row dpdn_balance on the extracted core; planted fault rf_strap_off | core run; signoff run (gain rows on the extracted core) | DRC 0, LVS match, dp 69.1 / dn 69.6 fF (0.70 %, limit 3 %); gain 20.08 to 20.56 dB at the nine points on the extraction; the fault is caught by LVS | the raw offset from the bleeds' centroids is not yet measured on the extraction with mismatch |
 | R8 the loop cannot be broken in a drawn core | fbp/fbn ports of amp_core, strapped in amp; loop breaks them in the extracted core (differential Middlebrook) | loop at the nine points (signoff run) | PM 74.3 to 82.3 deg, peaking <= 0.245 dB: met | |
 | Lesser: make sar's warnings | make sar compiles only the kit cells the logic uses (sg13g2_lgcp_1) | make sar, make tt | no "sorry: ifnone" lines | |
