@@ -108,13 +108,19 @@ def bit_errors(codes):
     return [(codes[1 << b] - codes[0]) / ((1 << b) * lsb) - 1 for b in range(6)]
 
 
-def read_post_value(path, name):
+def printed_values(path, name):
+    """Every value a bench printed as "name = number" in a log."""
     vals = []
     with open(path) as f:
         for line in f:
             m = re.fullmatch(rf"{name} = ({NUM})", line.strip())
             if m:
                 vals.append(float(m.group(1)))
+    return vals
+
+
+def read_post_value(path, name):
+    vals = printed_values(path, name)
     if len(vals) != 1:
         raise ValueError(f"{path}: {len(vals)} values of {name}")
     return vals[0]
