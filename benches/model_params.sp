@@ -9,7 +9,7 @@ model_params: block runs of one stage that give the model its parameters (tools/
 * from bench sources vc0..vc5 through kit buffers (100000 to start). Comparator parked low.
 * tools/model_bench.py puts the paths of $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $ROOT in.
 * Prints (differential half-circuit, per side):
-*   op:       vocm, vdp (the TIA inputs' level), vod0 (at code 100000, vid = 0)
+*   op:       vocm, vod0 (at code 100000, vid = 0)
 *   Y run 1:  y11, y21 (dp driven, outp held)      Y run 2: y12, y22 (outp driven, dp held)
 *   gm run:   ypair (current sunk at dp over the gates' vid, dp and outp held)
 *   sweep:    model_sweep.txt (vid at the gates, vod), the closed-loop DC transfer
@@ -73,10 +73,8 @@ c3n o3n 0 1p
 .control
 op
 let vocm = (v(outp) + v(outn)) / 2
-let vdpl = (v(dp) + v(dn)) / 2
 let vod0 = v(outp) - v(outn)
 echo "p vocm $&vocm"
-echo "p vdp $&vdpl"
 echo "p vod0 $&vod0"
 * gm run: dp, dn, outp, outn held; the gates driven by the source
 ac lin 1 10e6 10e6

@@ -15,9 +15,10 @@
 //      = gm_pair (Rf - 1/gm_t) T/(1 + T),   T = gm_t/g2,  when g1 = 0,
 //
 // and two poles (the TIA's loop with Cf, and the next one) with a zero at (gm_t - gf)/cf.
-// s(x) is the stage's DC transfer curve from the transistor sweep, scaled to unit slope at
-// zero: it carries the compression (HD3) and leaves the small-signal gain to the equations.
-// The trim current per code is the DAC's differential current from its own block run.
+// s(x) is the stage's DC transfer curve from the transistor sweep, centred on the pair's own
+// zero by the bench and scaled here to unit slope at zero: it carries the compression (HD3)
+// and leaves the small-signal gain to the equations. The trim current per code is the DAC's
+// differential current into dp less dn, read at each code in the stage's block run.
 //
 // Comparator: at each rising edge of cmp_clk the StrongARM decides the sign of
 // (outp - outn) + cmp_vos after cmp_delay; dec holds that decision (its SR latch) until
@@ -61,10 +62,6 @@ module amp_model #(
   real v1, v2, u_prev;
   real p11, p12, p21, p22, q1, q2;  // trapezoidal update v' = P v + Q (u + u_prev)
   logic ready = 1'b0;
-
-  function automatic real a0_equations();
-    return gm_pair * (gm_t - gf) / ((g1 + gf) * (g2 + gf) + gf * (gm_t - gf));
-  endfunction
 
   // s(x): the transfer sweep, linear between its points, held at its ends, unit slope at 0
   function automatic real shape(input real x);

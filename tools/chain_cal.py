@@ -32,8 +32,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from func import (F_SIG, OFFSET_LIMIT_MV, TONE_PERIODS, quiet_window,  # noqa: E402
-                  metastable, read_events)
+from func import (F_SIG, OFFSET_LIMIT_MV, TONE_PERIODS, codes,  # noqa: E402
+                  metastable, quiet_window, read_events)
 from spectrum import harmonic, read_columns, window  # noqa: E402
 
 STAGES = 3
@@ -47,12 +47,6 @@ COL_B = COL_DEC + STAGES       # b10; stage k's b0 at COL_B + 6 (k - 1)
 CLK_PERIOD = 40e-9             # the SAR clock (25 MHz)
 PRE_GUARD = 3e-9               # the reset-code window ends this long before the first new code
 PRE_SETTLE = 20e-9             # and starts at least this long after the previous stage's done
-
-
-def codes(a, vdd, col):
-    """The 6-bit code at every sample, from columns col (b0) to col + 5 (b5)."""
-    bits = a[:, col:col + 6] > 0.5 * vdd
-    return (bits * (1 << np.arange(6))).sum(axis=1).astype(int)
 
 
 def pre_window(t, code, t_rel, settle_from):

@@ -23,7 +23,7 @@ import tomllib
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from model_records import printed_values  # noqa: E402
+from model_records import printed_values, read_dac_codes  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DOCS = os.path.join(ROOT, "docs")
@@ -143,6 +143,13 @@ def plots(spec, label):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    def dress(ax, xlabel, ylabel, legend=8, grid="major"):
+        ax.set_xlabel(xlabel)
+        ax.set_ylabel(ylabel)
+        if grid:
+            ax.grid(True, which=grid, alpha=0.3)
+        ax.legend(fontsize=legend)
+
     def save(fig, name, title):
         fig.suptitle(title, fontsize=9)
         fig.tight_layout()
@@ -176,10 +183,7 @@ def plots(spec, label):
         ax.plot([0.4] * len(pts), pts, "x", color=line.get_color(),
                 label=f"transistors, {c} {t} C")
     ax.axhline(-45, color="k", lw=0.8, ls="--", label="limit at 0.4 Vpp")
-    ax.set_xlabel("output amplitude (Vpp differential)")
-    ax.set_ylabel("HD3 at 20 MHz (dBc)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=7)
+    dress(ax, "output amplitude (Vpp differential)", "HD3 at 20 MHz (dBc)", legend=7)
     save(fig, "ds_hd3.png", f"HD3: model (records/model_hd3.csv) and transistors at 0.4 Vpp "
          f"(hd3 bench, {label})")
 
@@ -192,30 +196,17 @@ def plots(spec, label):
     ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_yticks([4, 5, 6, 8, 10, 15, 20])
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("input-referred noise (nV/rtHz)")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=8)
+    dress(ax, "frequency (Hz)", "input-referred noise (nV/rtHz)", grid="both")
     save(fig, "ds_noise.png", f".noise of one stage (noise bench; extracted core; {label})")
 
     # trim
     fig, ax = plt.subplots(figsize=(6, 4))
     for c, t in CORNER_TEMP:
-        codes = {}
-        with open(os.path.join(run_dir(spec, "dac", c, t), "dac_codes.txt")) as f:
-            for line in f:
-                p = line.split()
-                if len(p) == 3 and p[0] == "code":
-                    codes[int(p[1])] = float(p[2])
-        if sorted(codes) != list(range(64)):
-            raise ValueError(f"dac codes missing at {c}")
+        codes = read_dac_codes(os.path.join(run_dir(spec, "dac", c, t), "dac_codes.txt"))
         gain = printed(os.path.join(run_dir(spec, "dac", c, t), "post.log"), "gain_vv")[0]
         k = np.arange(64)
         ax.plot(k, [codes[i] / gain * 1e3 for i in k], marker=".", ms=3, label=f"{c} {t} C")
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("input-referred trim (mV)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
+    dress(ax, "trim code", "input-referred trim (mV)")
     save(fig, "ds_trim.png", f"Trim transfer (dac bench; extracted core; {label})")
 
     # output common mode
@@ -227,10 +218,7 @@ def plots(spec, label):
             ts.append(t)
             vs.append(v[0])
         ax.plot(ts, vs, marker="o", label=c)
-    ax.set_xlabel("temperature (C)")
-    ax.set_ylabel("first stage's output CM (V)")
-    ax.grid(True, alpha=0.3)
-    ax.legend(fontsize=8)
+    dress(ax, "temperature (C)", "first stage's output CM (V)")
     save(fig, "ds_out_cm.png", f"Output common mode (chain bench; extracted core; {label})")
 
     # calibration residual
@@ -242,9 +230,7 @@ def plots(spec, label):
     ax.hist(after, bins=30, alpha=0.8, label="after calibration")
     ax.axvline(-2, color="k", lw=0.8, ls="--")
     ax.axvline(2, color="k", lw=0.8, ls="--")
-    ax.set_xlabel("first stage's input-referred offset (mV)")
-    ax.set_ylabel("seeds")
-    ax.legend(fontsize=8)
+    dress(ax, "first stage's input-referred offset (mV)", "seeds", grid=None)
     save(fig, "ds_cal.png", f"Chain calibrated by its SARs, {len(rows)} model seeds at slow "
          "(records/model_cal.csv)")
 

@@ -55,10 +55,10 @@ def read_events(path, required=EVENTS):
     return ev
 
 
-def code_at(a, vdd, i, col=5):
-    """The 6-bit code at sample i, from columns col (b0) to col + 5 (b5)."""
-    bits = [1 if a[i, col + k] > 0.5 * vdd else 0 for k in range(6)]
-    return sum(b << k for k, b in enumerate(bits))
+def codes(a, vdd, col=5):
+    """The 6-bit code at every sample, from columns col (b0) to col + 5 (b5)."""
+    bits = a[:, col:col + 6] > 0.5 * vdd
+    return (bits * (1 << np.arange(6))).sum(axis=1).astype(int)
 
 
 def metastable(t, clk, dec, vdd, t0, t1):
@@ -89,7 +89,7 @@ def measure(ev, a):
     done = ev["t_done"] > ev["t_rst"] > 0
     if done:
         res["done_ns"] = 1e9 * (ev["t_done"] - ev["t_rst"])
-    res["code"] = code_at(a, ev["vdd_end"], len(t) - 1)
+    res["code"] = int(codes(a, ev["vdd_end"])[-1])
     # gain at 10 MHz, last whole periods of the tone
     t1 = t[-1]
     t0 = t1 - TONE_PERIODS / F_SIG

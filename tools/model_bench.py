@@ -14,7 +14,6 @@ Prints "name = number" figures: gain_err_db (the model's gain less the transisto
 the model's and the transistors' gains, the equations' DC gain, the sweep's slope, the
 parameters and the model's poles. Exits non-zero when a run fails or a value is missing.
 """
-import cmath
 import math
 import os
 import re
@@ -57,7 +56,7 @@ def run_ngspice(deck, folder):
 
 
 def parse_values(text):
-    """'p NAME real' and 'c NAME re,im' lines, and 'trim K I' lines."""
+    """'p NAME value', 'c NAME re im' and 'trim CODE current' lines of a deck's log."""
     real, cplx, trim = {}, {}, {}
     for line in text.splitlines():
         parts = line.split()
@@ -94,7 +93,7 @@ def read_sweep(path):
 
 def parameters(real, cplx, trim):
     """The half-circuit's parameters from the Y-parameters at 10 MHz (model/amp_model.sv)."""
-    for k in ("vocm", "vdp", "vod0"):
+    for k in ("vocm", "vod0"):
         if k not in real:
             fail(f"missing value {k}")
     for k in ("ypair", "y11", "y21", "y12", "y22"):
@@ -128,20 +127,23 @@ def a0_equations(p):
     return gm * (gt - gf) / ((g1 + gf) * (g2 + gf) + gf * (gt - gf))
 
 
-def poles(p):
-    """Natural frequencies of M dv/dt = -A v, in Hz (magnitudes, sorted)."""
+def matrices(p):
+    """M and A of the half-circuit, M dv/dt = -A v + [-u; 0] (model/amp_model.sv, header)."""
     m = np.array([[p["c1"] + p["cf"], -p["cf"]], [-p["cf"], p["c2"] + p["cf"]]])
     a = np.array([[p["g1"] + p["gf"], -p["gf"]], [p["gm_t"] - p["gf"], p["g2"] + p["gf"]]])
-    ev = np.linalg.eigvals(-np.linalg.solve(m, a))
-    return sorted(abs(ev) / (2 * math.pi)), ev
+    return m, a
+
+
+def poles(p):
+    """Natural frequencies of M dv/dt = -A v, in Hz (magnitudes, sorted)."""
+    m, a = matrices(p)
+    return sorted(abs(np.linalg.eigvals(-np.linalg.solve(m, a))) / (2 * math.pi))
 
 
 def response(p, f):
     """v2 / u of the half-circuit at frequency f (u: current sunk at node 1)."""
-    s = 2j * math.pi * f
-    m = np.array([[p["c1"] + p["cf"], -p["cf"]], [-p["cf"], p["c2"] + p["cf"]]])
-    a = np.array([[p["g1"] + p["gf"], -p["gf"]], [p["gm_t"] - p["gf"], p["g2"] + p["gf"]]])
-    return np.linalg.solve(s * m + a, np.array([-1.0, 0.0]))[1]
+    m, a = matrices(p)
+    return np.linalg.solve(2j * math.pi * f * m + a, np.array([-1.0, 0.0]))[1]
 
 
 def f3db(p):
@@ -226,12 +228,9 @@ def main():
     p = parameters(real, cplx, trim)
     sweep = read_sweep(os.path.join(folder, "model_sweep.txt"))
 
-    subst_c = dict(subst)
-    write_deck(os.path.join(root, "benches", "model_cmp.sp"),
-               os.path.join(folder, "model_cmp.sp"), subst_c)
-    text = open(os.path.join(folder, "model_cmp.sp")).read()
-    text = text.replace(".param vcmo=0.6", f".param vcmo={p['vocm']:.6f}")
-    open(os.path.join(folder, "model_cmp.sp"), "w").write(text)
+    # the comparator at the stage's output common mode from the parameter runs
+    write_deck(os.path.join(root, "benches", "model_cmp.sp"), os.path.join(folder, "model_cmp.sp"),
+               dict(subst, **{".param vcmo=0.6": f".param vcmo={p['vocm']:.6f}"}))
     creal, _, _ = parse_values(run_ngspice("model_cmp.sp", folder))
     if "cmp_delay_ns" not in creal or not 0 < creal["cmp_delay_ns"] < 20:
         fail("no comparator decision within the evaluation half")
@@ -253,7 +252,7 @@ def main():
 
     a0 = a0_equations(p)
     a0s = sweep_slope(sweep)
-    f, _ = poles(p)
+    f = poles(p)
     figs = [
         ("gain_err_db", g_model - greal["gain_db"]),
         ("model_gain_db", g_model),

@@ -1,8 +1,8 @@
-"""Records made on the model (model/amp_model.sv), too long for CI: make model-hd3,
-model-spectra, model-cal. Each reads the parameters that the model bench wrote at a corner
+"""Records made on the model (model/amp_model.sv), too long for CI: make model-records (hd3,
+spectra, cal) and make model-mismatch. Each record reads the parameters that the model bench wrote at a corner
 (build/model-CORNER/spec/model/CORNER/params.txt, made by make model-corners) and writes a
 CSV under records/ (generated: its first line names this script and the run) with failures
-kept in. The measurements are functions with tests (tests/test_model_records.py).
+kept in. The measurements are functions with tests (tests/test_model_tools.py).
 
   python3 tools/model_records.py mismatch SPEC_DIR [LABEL]  model/mismatch.txt from a signoff run
   python3 tools/model_records.py hd3                     HD3 against output amplitude
@@ -14,11 +14,12 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from dac import parse as parse_dac_codes  # noqa: E402
+from model_bench import a0_equations as a0  # noqa: E402
 from spectrum import hd_dbc  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -62,12 +63,6 @@ def read_params(path):
     return p
 
 
-def a0(p):
-    """The stage's DC gain by the model's equations (model/amp_model.sv, header)."""
-    gm, g1, g2, gt, gf = p["gm_pair"], p["g1"], p["g2"], p["gm_t"], p["gf"]
-    return gm * (gt - gf) / ((g1 + gf) * (g2 + gf) + gf * (gt - gf))
-
-
 def compile_tb(top, sources, out, defines=()):
     r = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", out] + list(defines) + sources,
                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -99,7 +94,7 @@ def sigma(values):
 
 def bit_errors(codes):
     """Relative error of each bit's weight against the mean LSB of the end codes, from a dac
-    bench's input-referred level per code (dict code -> V)."""
+    bench's output level per code (dict code -> V; the errors do not depend on the scale)."""
     if sorted(codes) != list(range(64)):
         raise ValueError("the trim record lacks codes")
     lsb = (codes[63] - codes[0]) / 63
@@ -127,12 +122,11 @@ def read_post_value(path, name):
 
 
 def read_dac_codes(path):
-    codes = {}
+    """{code: output level} of a dac bench's dac_codes.txt (tools/dac.py's reader), all 64."""
     with open(path) as f:
-        for line in f:
-            parts = line.split()
-            if len(parts) == 3 and parts[0] == "code":
-                codes[int(parts[1])] = float(parts[2])
+        _, codes = parse_dac_codes(f.read().splitlines())
+    if sorted(codes) != list(range(64)):
+        raise ValueError(f"{path}: codes missing")
     return codes
 
 
