@@ -32,6 +32,8 @@ xcmfb vdd 0 outp outn vcm2 pcmf nbias cmfb
 xdac vdd 0 dp dn lo lo lo lo lo hi nref trim_dac
 xcmp vdd 0 outp outn lo dec2 dec2b strongarm
 xrep vdd 0 vcm2 fbrg nbias pbias nref vcm_replica
+* amp's wire estimates on the same nets: pcm's on the loop's output side of the break
+xw2 0 dp dn outp outn nbias pbias nref pcmf vcm2 lo dec2 lo lo lo lo lo hi amp_wires
 vpc pcmg pcmf dc 0 ac 0
 ipc 0 pcmf dc 0 ac 0
 vpr fbrg vcm2 dc 0 ac 0

@@ -31,6 +31,8 @@ xcmfb vdd 0 outp outn vcm2 pcm nbias cmfb
 xdac vdd 0 dp dn lo lo lo lo lo hi nref trim_dac
 xcmp vdd 0 outp outn lo dec2 dec2b strongarm
 xrep vdd 0 vcm2 vcm2 nbias pbias nref vcm_replica
+* amp's wire estimates on the same nets (cmp_clk and the code on the tie cells)
+xw2 0 dp dn outp outn nbias pbias nref pcm vcm2 lo dec2 lo lo lo lo lo hi amp_wires
 vip dp fbp dc 0 ac 0
 iip 0 fbp dc 0 ac 0
 vin dn fbn dc 0 ac 0 180

@@ -31,11 +31,8 @@ xdac vdd 0 tp tn b0 b1 b2 b3 b4 b5 nref trim_dac
 xcmp vdd 0 outp outn lo dec decb strongarm
 xrep vdd 0 vcm vcm nbias pbias nref vcm_replica
 xlo lo vdd 0 sg13g2_tielo
-* the wire estimates that amp (cells/amp.spice) puts on the nodes the model sees
-cwdp dp 0 4.8f
-cwdn dn 0 4.8f
-cwop outp 0 10.8f
-cwon outn 0 10.8f
+* amp's wire estimates on the same nets (cells/amp.spice, amp_wires)
+xw 0 dp dn outp outn nbias pbias nref pcm vcm lo dec b0 b1 b2 b3 b4 b5 amp_wires
 * trim DAC ammeters and code
 vmp dp tp 0
 vmn dn tn 0

@@ -16,7 +16,15 @@ xdac vdd vss dp dn b0 b1 b2 b3 b4 b5 nref trim_dac
 xcmp vdd vss outp outn cmp_clk dec decb strongarm
 * the replica's loop end strapped to its output (the cmloop bench breaks it instead)
 xrep vdd vss vcm vcm nbias pbias nref vcm_replica
-* Estimated wire loads of the nets routed between the blocks (docs/design.md, floor plan:
+* the wire estimates of the nets between the blocks (amp_wires, below)
+xw vss dp dn outp outn nbias pbias nref pcm vcm cmp_clk dec b0 b1 b2 b3 b4 b5 amp_wires
+.ends amp
+
+* amp_wires: the estimated wire loads of the nets that amp routes between its blocks, one
+* subcircuit so that the benches which lay amp's blocks out themselves (loop, cmloop, the
+* model's parameter runs: they must reach nodes inside amp) load the same nets alike.
+.subckt amp_wires vss dp dn outp outn nbias pbias nref pcm vcm cmp_clk dec b0 b1 b2 b3 b4 b5
+* Estimated wire loads of the nets routed between amp's blocks (docs/design.md, floor plan:
 * bias west of the core, trim DAC south, comparator north, replica and common-mode loop
 * east); Metal2/Metal3 at ~0.12 fF/um, to vss.
 * dp, dn: core to the trim DAC, ~40 um each
@@ -42,4 +50,4 @@ cwb2 b2 vss 4.8f
 cwb3 b3 vss 4.8f
 cwb4 b4 vss 4.8f
 cwb5 b5 vss 4.8f
-.ends amp
+.ends amp_wires

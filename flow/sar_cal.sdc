@@ -17,7 +17,7 @@ set_max_fanout 8 [current_design]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n dec}]
 
 # dec: the StrongARM evaluates while clk is low (cmp_clk high, from the falling edge of clk); its
-# decision at 1 mV takes up to 3.4 ns at the corners (docs/design.md, comparator row), its SR latch
+# decision at 1 mV takes up to 3.4 ns at the corners (the model bench's comparator run), its SR latch
 # holds it through precharge. Budget: valid 10 ns after the falling edge (max); it moves no
 # earlier than the falling edge (min), and is sampled at the next rising edge.
 set_input_delay -max 10.0 -clock clk -clock_fall [get_ports dec]
