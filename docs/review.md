@@ -32,7 +32,7 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | S2 first stage's input CM undefined | amp has a vcm output from a replica of one pair unit on one tail unit (see R3); every bench biases the first stage from it; own row cm_window includes the first stage's pair at vcm | margins (signoff run) | window of stage 1's pair at vcm within the cm_window row: met at the nine points | see R3 |
 | S3 no bias that holds Iset Rf | bleed = half the tail in the reference's own units; Iset from nref (V0/R0) through the tia's sink; the DAC's standing current counted in the step (new ports: nref on tia and amp_core) | chain (signoff run) | output CM 0.627 to 0.719 V over the nine points (signoff run) | |
 | S4 trim step follows rppd | Iu = V0/R0 with R0 the same rppd unit as Rb, so Iu Rb holds and the step moves with V0 and k only | dac (signoff run) | see F4 | k's spread over process remains |
-| R1 no wire loads in the schematics | a floor plan of one stage (docs/design.md, section 10) and an estimated capacitance on every routed net in the level that joins the blocks (amp, the linear benches); the drawn core's estimates dropped for its extraction | every row of the signoff run with them in | bandwidth 203.0 MHz (slow 85 C) to 245.5 MHz, PM >= 74.3 deg, noise <= 5.88 nV/rtHz: met, with estimates inside the undrawn blocks too; dp/dn carry 69.1 / 69.6 fF of extracted wiring (core run) | the other blocks are not drawn: their nets keep estimates |
+| R1 no wire loads in the schematics | a floor plan of one stage (docs/design.md, section 10) and an estimated capacitance on every routed net in the level that joins the blocks (amp's amp_wires, which the benches that lay amp's blocks out themselves, loop, cmloop and the model's parameter runs, put on their nets too; the linear benches' wrapper); the drawn core's estimates dropped for its extraction | every row of the signoff run with them in | bandwidth 203.0 MHz (slow 85 C) to 245.5 MHz, PM >= 74.3 deg, noise <= 5.88 nV/rtHz: met, with estimates inside the undrawn blocks too; dp/dn carry 69.1 / 69.6 fF of extracted wiring (core run) | the other blocks are not drawn: their nets keep estimates |
 | R2 output CM step a difference of mirrored currents | the cause removed: each stage's output CM held at vcm by its own loop (cmfb on a trimmed part of the bleeds), so every pair's tail sits at X0 set by the replica; X0 rises with Iref Rb from slow to fast; the TIA device's Vgs above the pair's widens the window; chain prints S (step_mv), k and T; cmloop breaks both loops | chain, margins, cmloop at the nine points (signoff run); crossings | gain 20.08 to 20.56 dB, headroom >= 56.8 mV, window >= 60.9 mV, CM loops' PM >= 75.2 deg: met; the crossings in docs/design.md, section 11 | |
 | R3 vcm replica right at tt only | the replica is one pair unit on one tail unit with its drain near the TIA's Vgs, in a loop that holds the tail unit's drain at X0: the same device, current and voltages as each unit of a pair at vcm | margins (stage 1's window at vcm), cmloop (replica loop) at the nine points (signoff run) | stage 1's window 60.9 to 78.1 mV; replica loop PM 83.8 to 89.9 deg: met | |
 | R4 Iref and gm follow the supply | M2 cascoded at separate levels, pMOS mirror at 132:128 (notes/failures.md) | crossings: chain at tt, 27 C, 1.08 and 1.32 V | k and gain with supply in docs/design.md, section 11 | |

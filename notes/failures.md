@@ -442,3 +442,15 @@ quantisation), cal with a 1 us quiet window and a 0.6 us tone (two seeds equal t
 the SAR bench at 50 ps steps; the core's configuration and the tests beside the stage's.
 A DC sweep of the trim code in place of 64 operating points was tried and dropped: every
 point still went through gmin stepping.
+
+## loop, cmloop and the model's parameter runs without amp's wire estimates
+Symptom: reading the change over, the three benches that lay amp's blocks out themselves (to
+reach dp, fbp, pcm and the outputs inside amp) carried none of amp's estimated wire loads
+(loop, cmloop) or a copy of four of them (the model's parameter runs): the stage under test
+was lighter than the product's.
+Cause: the estimates were written inline in amp's subcircuit, so a bench that could not use
+amp could not use them either.
+Fix: cells/amp.spice holds them as one subcircuit, amp_wires, which amp and the three benches
+instantiate on the same nets. At tt 27 C (signoff sim): loop's PM 76.79 / 78.49 deg (was 76.87
+/ 78.59), peaking 0.172 dB (0.169), cmloop 76.36 / 86.53 deg (76.50 / 86.49), the model's
+gain_err_db -0.00162 (-0.00160); bw unchanged (220.544 MHz).
