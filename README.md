@@ -52,7 +52,7 @@ logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cos
 ## Results
 
 Figures of the `signoff run signoff/amp.toml` that `.ci/run` made in a fresh clone of commit
-e30ccfd with an empty HOME (SIGNOFF OPEN, every failure on the pending list): every bench
+f0333f0 with an empty HOME (SIGNOFF OPEN, every failure on the pending list): every bench
 that holds the signal core (the pair and both TIAs) simulates the drawn core's extraction
 (Magic, C only, fingers merged; "extracted"), the other blocks their schematics with estimated
 wire loads (kit models, sg13_lv, rppd, MIM, standard cells at transistor level, the SAR through
@@ -66,8 +66,8 @@ first figure is the model's.
 | -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 220.5 MHz | 203.0 MHz (slow 85 C) | extracted | met (stretch 250 missed) |
 | HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -55.5 dBc | -54.3 dBc (tt -20 C) | extracted | met (stretch -55 missed at 2 points) |
 | noise at 10 MHz | noise | <= 8 nV/rtHz | 5.09 | 5.88 (slow 85 C) | extracted | met |
-| phase margin, each TIA loop | loop | >= 60 deg | 76.9 deg | 74.3 deg (fast -20 C) | extracted | met |
-| closed-loop peaking | loop | <= 1 dB | 0.17 dB | 0.245 dB (fast -20 C) | extracted | met |
+| phase margin, each TIA loop | loop | >= 60 deg | 76.8 deg | 74.2 deg (fast -20 C) | extracted | met |
+| closed-loop peaking | loop | <= 1 dB | 0.17 dB | 0.249 dB (fast -20 C) | extracted | met |
 | offset after calibration, ten seeds | cal | +-2 mV | | -0.44 mV (slow, seed 6) | extracted | met |
 | supply current, one stage with SAR | idd | <= 6 mA | 2.09 mA | (tt only) | extracted | met |
 | trim reach | dac | >= 15 mV | 16.30 mV | 15.76 mV (fast 27 C) | extracted | met |
@@ -77,7 +77,7 @@ first figure is the model's.
 | whole stage at typical | func | 18.5 to 21.5 dB | 20.38 dB | | extracted | met |
 | whole stage at every corner | func | 18.5 to 21.5 dB | 20.38 dB | 20.06 dB (slow) | extracted | met |
 | start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
-| model's gain at 10 MHz less the transistors' | model | +-0.3 dB | -0.0016 dB | -0.0017 dB (slow) | model against extracted | met |
+| model's gain at 10 MHz less the transistors' | model | +-0.3 dB | -0.0016 dB | -0.0018 dB (slow) | model against extracted | met |
 | failed checks of the SAR bench | sar_tb | <= 0 | 0 | (one run, 75 cases) | logic and model | met |
 | reset release to done, 25 MHz | sar_tb | <= 1000 ns | 280 ns | | logic and model | met |
 | outputs unknown after reset | sar_reset | <= 0 | 0 | | logic (Icarus) | met |
@@ -86,7 +86,7 @@ first figure is the model's.
 | trim reference start-up (project's row) | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
 | headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.8 mV (slow 85 C) | schematic | met |
 | CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
-| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.5 deg | 75.2 deg (fast 85 C) | extracted | met |
+| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.4 deg | 75.0 deg (fast 85 C) | extracted | met |
 
 The planted faults each turn a passing row into a failing one in the same run: startup_open
 (the start-up injector's drain on a misspelt node: startup), rb_unit_missing (the reference's
@@ -130,7 +130,7 @@ OPEN means that everything that failed stands in signoff/pending.
     make test    # the tests: measurement scripts (pytest) and the SAR smoke test in ngspice
 
 `.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/ beside
-`make test`, and prints signoff/pending (24 minutes on 8 cores at e30ccfd). `make signoff` runs the sign-off
+`make test`, and prints signoff/pending (23 minutes on 8 cores at f0333f0). `make signoff` runs the sign-off
 alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit gm/Id
 sweep that docs/design.md uses. Records outside CI: `make crossings`, `make chain-seeds` and
 `make chain-cal` (transistors); `make model-corners`, `make model-records` and `make

@@ -501,21 +501,22 @@ through signoff's header and netlist (the extracted core, the other blocks' sche
 - benches/model_gain.sp: the transistor gain at 10 MHz of one `amp` (a run of its own).
 
 Then it runs the model (model/tone_tb.sv, 1 mV at 10 MHz, Icarus) and prints gain_err_db.
-Figures of `make model-corners` (signoff sim, extracted core; the tt run is the one that wrote
-model/params_tt.txt):
+Figures of `make model-corners` at f0333f0 (signoff sim, extracted core, amp's wire estimates
+on the stage's nets; the tt run is the one that wrote model/params_tt.txt; CI's run at the
+same commit gave the same gain_err_db):
 
 | figure | tt 27 C | slow -20 C | fast 85 C |
 |---|---|---|---|
 | model gain at 10 MHz (dB) | 20.392 | 20.077 | 20.311 |
 | transistors, separate run (dB) | 20.394 | 20.079 | 20.312 |
-| gain_err_db | -0.0016 | -0.0018 | -0.0007 |
+| gain_err_db | -0.0016 | -0.0018 | -0.0008 |
 | A0 by the equations / slope of the sweep (dB) | 20.390 / 20.391 | 20.074 / 20.075 | 20.311 / 20.310 |
 | gm_pair (mS) | 3.974 | 3.451 | 4.454 |
 | gm_t (mS), T = gm_t/g2 | 3.496, 13.7 | 3.038, 14.3 | 4.003, 13.1 |
 | Rf (kOhm), cf with Cgd (fF) | 3.519, 24.5 | 3.839, 26.3 | 3.206, 22.6 |
-| c1, c2 (fF) | 406, 1525 | 361, 1526 | 410, 1528 |
+| c1, c2 (fF) | 405, 1526 | 361, 1526 | 410, 1528 |
 | output CM (V) | 0.670 | 0.697 | 0.658 |
-| model's -3 dB (MHz); its poles (a complex pair, MHz) | 230.2; 215.4 | 214.2; 200.1 | 248.7; 244.7 |
+| model's -3 dB (MHz); its poles (a complex pair, MHz) | 230.3; 215.5 | 214.2; 200.1 | 248.7; 244.8 |
 | comparator decision at 1 mV (ns) | 2.67 | 3.40 | 2.50 |
 | output at code 100000, model / op (mV) | 2.706 / 2.721 | 2.649 / 2.651 | 2.599 / 2.614 |
 

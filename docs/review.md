@@ -4,7 +4,7 @@ The project's own table of the design reviews' findings: each finding, the test 
 shows it handled, its result now, and what stays open. F1 to F9 come from the design review
 held before the first circuit, S1 to S4 from a second review of the plan, R1 to R8 and the
 lesser remarks from the review of the first circuit. Results name their run: "signoff run" is
-`signoff run signoff/amp.toml` that `.ci/run` made at commit e30ccfd, with every bench that holds the signal core
+`signoff run signoff/amp.toml` that `.ci/run` made at commit f0333f0, with every bench that holds the signal core
 simulating the drawn core's extraction (Magic, C only, fingers merged) and every other block
 its schematic (kit models); "core run" is `signoff run signoff/amp_core.toml` (DRC, LVS,
 extraction of the drawn core); "sim BENCH" is `signoff sim signoff/amp.toml BENCH` at the
@@ -14,7 +14,7 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 
 | finding | handled by | test or run | result now | open |
 |---|---|---|---|---|
-| F1 TIA loop: A0 and Q, starved TIA device | TIA device at ~0.25 to 0.3 mA (gm ~2.9 mS), Cf 20 fF MIM across Rf, loop broken by double injection with Cf in place (benches/loop.sp); gain formula keeps 1/gm_tia | loop, hd3 at 3 corners x 3 temperatures (signoff run) | PM 74.3 to 82.3 deg, peaking <= 0.245 dB, HD3 -54.3 to -56.6 dBc: met | low-frequency loop gain T 3.7 to 5.0 (loop bench's t0_p), not the planned A0 >= 10: the gain holds 20.08 to 20.56 dB with it |
+| F1 TIA loop: A0 and Q, starved TIA device | TIA device at ~0.25 to 0.3 mA (gm ~2.9 mS), Cf 20 fF MIM across Rf, loop broken by double injection with Cf in place (benches/loop.sp); gain formula keeps 1/gm_tia | loop, hd3 at 3 corners x 3 temperatures (signoff run) | PM 74.2 to 83.6 deg, peaking <= 0.249 dB, HD3 -54.3 to -56.6 dBc: met | low-frequency loop gain T 3.7 to 5.0 (loop bench's t0_p), not the planned A0 >= 10: the gain holds 20.08 to 20.56 dB with it |
 | F2 headroom at 1.08 V, worst slow and hot | nbias unit 64u/1u (Vdsat 0.13 V) for the tail, pair in moderate inversion (gm/Id ~10 to 12), kit gm/Id sweep at nine points (make gmid, docs/design.md) | margins prints margin_mv for every stage; own row headroom (>= 50 mV) | 56.8 mV (slow 85 C) to 78.1 mV at the nine points (signoff run): met | see R2 |
 | F3 output CM step and the next pair's window | bleed = 5 pbias units = half the tail (10 nbias units, same unit fingers as the reference); set current from nref (V0/R0) sunk at the TIA input, the DAC's standing current counted in the step | chain prints out_cm_v and step_mv, margins window_mv; own row cm_window (>= 50 mV) | window 60.9 mV (slow 85 C) to 78.1 mV at the nine points; output CM 0.627 to 0.719 V (signoff run): met | see R2, R3 |
 | F4 trim step window with Iu from nbias | Iu = I0/13 from nref, I0 = V0/R0, R0 a string of Rb's rppd unit, V0 = Vgs + PTAT part (flat within 0.5 % from -20 to 85 C at tt) | dac at 3 corners x 3 temperatures and ten seeds (signoff run) | span 15.76 to 16.66 mV: met; step 0.501 to 0.533 mV, seeds 0.576 to 1.005 mV: missed, pending with three attempts | see R5 |
@@ -32,13 +32,13 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | S2 first stage's input CM undefined | amp has a vcm output from a replica of one pair unit on one tail unit (see R3); every bench biases the first stage from it; own row cm_window includes the first stage's pair at vcm | margins (signoff run) | window of stage 1's pair at vcm within the cm_window row: met at the nine points | see R3 |
 | S3 no bias that holds Iset Rf | bleed = half the tail in the reference's own units; Iset from nref (V0/R0) through the tia's sink; the DAC's standing current counted in the step (new ports: nref on tia and amp_core) | chain (signoff run) | output CM 0.627 to 0.719 V over the nine points (signoff run) | |
 | S4 trim step follows rppd | Iu = V0/R0 with R0 the same rppd unit as Rb, so Iu Rb holds and the step moves with V0 and k only | dac (signoff run) | see F4 | k's spread over process remains |
-| R1 no wire loads in the schematics | a floor plan of one stage (docs/design.md, section 10) and an estimated capacitance on every routed net in the level that joins the blocks (amp's amp_wires, which the benches that lay amp's blocks out themselves, loop, cmloop and the model's parameter runs, put on their nets too; the linear benches' wrapper); the drawn core's estimates dropped for its extraction | every row of the signoff run with them in | bandwidth 203.0 MHz (slow 85 C) to 245.5 MHz, PM >= 74.3 deg, noise <= 5.88 nV/rtHz: met, with estimates inside the undrawn blocks too; dp/dn carry 69.1 / 69.6 fF of extracted wiring (core run) | the other blocks are not drawn: their nets keep estimates |
-| R2 output CM step a difference of mirrored currents | the cause removed: each stage's output CM held at vcm by its own loop (cmfb on a trimmed part of the bleeds), so every pair's tail sits at X0 set by the replica; X0 rises with Iref Rb from slow to fast; the TIA device's Vgs above the pair's widens the window; chain prints S (step_mv), k and T; cmloop breaks both loops | chain, margins, cmloop at the nine points (signoff run); crossings | gain 20.08 to 20.56 dB, headroom >= 56.8 mV, window >= 60.9 mV, CM loops' PM >= 75.2 deg: met; the crossings in docs/design.md, section 11 | |
-| R3 vcm replica right at tt only | the replica is one pair unit on one tail unit with its drain near the TIA's Vgs, in a loop that holds the tail unit's drain at X0: the same device, current and voltages as each unit of a pair at vcm | margins (stage 1's window at vcm), cmloop (replica loop) at the nine points (signoff run) | stage 1's window 60.9 to 78.1 mV; replica loop PM 83.8 to 89.9 deg: met | |
+| R1 no wire loads in the schematics | a floor plan of one stage (docs/design.md, section 10) and an estimated capacitance on every routed net in the level that joins the blocks (amp's amp_wires, which the benches that lay amp's blocks out themselves, loop, cmloop and the model's parameter runs, put on their nets too; the linear benches' wrapper); the drawn core's estimates dropped for its extraction | every row of the signoff run with them in | bandwidth 203.0 MHz (slow 85 C) to 245.5 MHz, PM >= 74.2 deg, noise <= 5.88 nV/rtHz: met, with estimates inside the undrawn blocks too; dp/dn carry 69.1 / 69.6 fF of extracted wiring (core run) | the other blocks are not drawn: their nets keep estimates |
+| R2 output CM step a difference of mirrored currents | the cause removed: each stage's output CM held at vcm by its own loop (cmfb on a trimmed part of the bleeds), so every pair's tail sits at X0 set by the replica; X0 rises with Iref Rb from slow to fast; the TIA device's Vgs above the pair's widens the window; chain prints S (step_mv), k and T; cmloop breaks both loops | chain, margins, cmloop at the nine points (signoff run); crossings | gain 20.08 to 20.56 dB, headroom >= 56.8 mV, window >= 60.9 mV, CM loops' PM >= 75.0 deg: met; the crossings in docs/design.md, section 11 | |
+| R3 vcm replica right at tt only | the replica is one pair unit on one tail unit with its drain near the TIA's Vgs, in a loop that holds the tail unit's drain at X0: the same device, current and voltages as each unit of a pair at vcm | margins (stage 1's window at vcm), cmloop (replica loop) at the nine points (signoff run) | stage 1's window 60.9 to 78.1 mV; replica loop PM 75.0 to 77.1 deg, the output CM loop 83.7 to 89.8 deg: met | |
 | R4 Iref and gm follow the supply | M2 cascoded at separate levels, pMOS mirror at 132:128 (notes/failures.md) | crossings: chain at tt, 27 C, 1.08 and 1.32 V | k and gain with supply in docs/design.md, section 11 | |
 | R5 trim step: systematic at slow, mismatch | equal switch density in every bit; attempts two (unit strings, cascode switches) and three (segmented 4 + 2) recorded in docs/design.md, section 6.1; dac prints step_code and each bit's weight error | dac at the nine points and ten seeds (signoff run) | bit errors within 1.3 % at the nine points; span met; step 0.501 to 0.533 mV and seeds 0.576 to 1.005 mV: missed | trim_step and trim_step_mismatch pending with three attempts and the analysis: out of reach for a trim current scaled from I0 |
 | R6 three-stage calibration never on transistors | rtl/sar_chain.sv: three sar_cal behind one d_cosim instance (benches/sar_chain_harness.inc), each done through a bridge and a kit buffer back in as the next stage's rst_n; benches/chain_cal.sp from power-up, tools/chain_cal.py (tested) | make chain-cal: ten seeds at slow, extracted core (docs/design.md, section 14) | all ten seeds calibrated, 30 stage offsets after -0.80 to +0.06 mV, codes 19 to 44, stage gains 19.00 to 20.70 dB, chain 58.9 to 61.4 dB; stage 1 equals the cal bench's figures for the same seeds |  |
 | R7 hazards of the drawn core | layout/amp_core.tcl: pair ABBA with dummies, bleeds and loads of both sides in one centroid with dummies, Rf from Rb's rppd unit, dp/dn and outp/outn mirror twins; row dpdn_balance on the extracted core; planted fault rf_strap_off | core run; signoff run (gain rows on the extracted core) | DRC 0, LVS match, dp 69.1 / dn 69.6 fF (0.70 %, limit 3 %); gain 20.08 to 20.56 dB at the nine points on the extraction; the fault is caught by LVS | the raw offset from the bleeds' centroids is not yet measured on the extraction with mismatch |
-| R8 the loop cannot be broken in a drawn core | fbp/fbn ports of amp_core, strapped in amp; loop breaks them in the extracted core (differential Middlebrook) | loop at the nine points (signoff run) | PM 74.3 to 82.3 deg, peaking <= 0.245 dB: met | |
+| R8 the loop cannot be broken in a drawn core | fbp/fbn ports of amp_core, strapped in amp; loop breaks them in the extracted core (differential Middlebrook) | loop at the nine points (signoff run) | PM 74.2 to 83.6 deg, peaking <= 0.249 dB: met | |
 | Lesser: make sar's warnings | make sar compiles only the kit cells the logic uses (sg13g2_lgcp_1) | make sar, make tt | no "sorry: ifnone" lines | |
 | Lesser: startup bench's 113 load devices | the loads as single devices of the summed width | startup (signoff run) | as F7 | |
