@@ -19,10 +19,10 @@ vsn sn vcm1 dc 0 ac 0.5 180
 rsp sp i1p 50
 rsn sn i1n 50
 .include $ROOT/benches/coded_stage.inc
-xs1 vdd i1p i1n o1p o1n vcm1 coded_stage
-xs2 vdd o1p o1n o2p o2n vcm2 coded_stage
-xs3 vdd o2p o2n o3p o3n vcm3 coded_stage
-xs4 vdd o3p o3n o4p o4n vcm4 coded_stage
+xs1 vdd i1p i1n o1p o1n vcm1 vcm2 coded_stage
+xs2 vdd o1p o1n o2p o2n vcm2 vcm3 coded_stage
+xs3 vdd o2p o2n o3p o3n vcm3 vcm4 coded_stage
+xs4 vdd o3p o3n o4p o4n vcm4 vcm4 coded_stage
 .control
 * the fourth stage is the load: its own output is not measured
 set stages = ( 1 2 3 )

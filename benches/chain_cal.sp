@@ -31,9 +31,9 @@ vsn sn vcm1 dc 0 sin(0 -0.1m 10e6 {tsig})
 rsp sp i1p 50
 rsn sn i1n 50
 * the three calibrated stages, on the IP's supply
-x1 vdd 0 i1p i1n o1p o1n vcm1 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 amp
-x2 vdd 0 o1p o1n o2p o2n vcm2 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 amp
-x3 vdd 0 o2p o2n o3p o3n vcm3 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 amp
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 amp
+x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 amp
+x3 vdd 0 o2p o2n o3p o3n vcm3 vcm4 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 amp
 * their SARs: done1 is stage 2's rst_n, done2 is stage 3's (one net each, from a buf_2
 * output to a buf_1 input)
 xsar vdd 0 clk rst1_n done1 done2 dec1 dec2 dec3
@@ -47,7 +47,7 @@ vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
 rrst rst_s rst1_n 1k
 * load stage at mid code, comparator parked, on a supply of its own
 vsup4 vdd4 0 pwl(0 0 {tramp} {vdd})
-x4 vdd4 0 o3p o3n o4p o4n vcm4 lo dec4 lo lo lo lo lo hi amp
+x4 vdd4 0 o3p o3n o4p o4n vcm4 vcm4 lo dec4 lo lo lo lo lo hi amp
 xlo lo vdd4 0 sg13g2_tielo
 xhi hi vdd4 0 sg13g2_tiehi
 c1p o1p 0 1p

@@ -14,9 +14,9 @@ vsn sn vcm1 dc 0 ac 0.5 180 sin(0 0 20e6)
 rsp sp i1p 50
 rsn sn i1n 50
 .include $ROOT/benches/coded_stage.inc
-xs1 vdd i1p i1n o1p o1n vcm1 coded_stage
-xs2 vdd o1p o1n o2p o2n vcm2 coded_stage
-xs3 vdd o2p o2n o3p o3n vcm3 coded_stage
+xs1 vdd i1p i1n o1p o1n vcm1 vcm2 coded_stage
+xs2 vdd o1p o1n o2p o2n vcm2 vcm3 coded_stage
+xs3 vdd o2p o2n o3p o3n vcm3 vcm3 coded_stage
 .control
 set stages = ( 1 2 3 )
 .endc

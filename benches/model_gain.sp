@@ -14,8 +14,8 @@ vsp sp vcm1 dc 0 ac 0.5
 vsn sn vcm1 dc 0 ac 0.5 180
 rsp sp i1p 50
 rsn sn i1n 50
-xs1 vdd i1p i1n o1p o1n vcm1 coded_stage
-xs2 vdd o1p o1n o2p o2n vcm2 coded_stage
+xs1 vdd i1p i1n o1p o1n vcm1 vcm2 coded_stage
+xs2 vdd o1p o1n o2p o2n vcm2 vcm2 coded_stage
 .options method=gear reltol=1e-4
 .control
 op

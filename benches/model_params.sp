@@ -26,13 +26,14 @@ rsn sn inn 50
 * stage under test: amp's blocks, the core's feedback ends strapped to its TIA inputs
 xbias vdd 0 nbias pbias nref cgm_bias
 xcore vdd 0 inp inn outp outn dp dn dp dn nbias pbias pcm nref amp_core
-xcmfb vdd 0 outp outn vcm pcm nbias cmfb
+* its output common-mode loop holds the outputs at the load stage's vcm (amp's vref)
+xcmfb vdd 0 outp outn vcm3 pcm nbias cmfb
 xdac vdd 0 tp tn b0 b1 b2 b3 b4 b5 nref trim_dac
 xcmp vdd 0 outp outn lo dec decb strongarm
 xrep vdd 0 vcm vcm nbias pbias nref vcm_replica
 xlo lo vdd 0 sg13g2_tielo
 * amp's wire estimates on the same nets (cells/amp.spice, amp_wires)
-xw 0 dp dn outp outn nbias pbias nref pcm vcm lo dec b0 b1 b2 b3 b4 b5 amp_wires
+xw 0 dp dn outp outn nbias pbias nref pcm vcm vcm3 lo dec b0 b1 b2 b3 b4 b5 amp_wires
 * trim DAC ammeters and code
 vmp dp tp 0
 vmn dn tn 0
@@ -62,7 +63,7 @@ c2p outp 0 1p
 c2n outn 0 1p
 cw2p outp 0 6f
 cw2n outn 0 6f
-x3 vdd 0 outp outn o3p o3n vcm3 lo dec3 lo lo lo lo lo hi amp
+x3 vdd 0 outp outn o3p o3n vcm3 vcm3 lo dec3 lo lo lo lo lo hi amp
 xhi hi vdd 0 sg13g2_tiehi
 c3p o3p 0 1p
 c3n o3n 0 1p
