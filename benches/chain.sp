@@ -37,9 +37,9 @@ foreach k 1 2 3
   echo "out_cm_v = $&vcmo"
   let stpmv = 1000 * (v(o{$k}p) - v(xs{$k}.xa.dp))
   echo "step_mv = $&stpmv"
-  let gm1 = @n.xs{$k}.xa.xbias.xm1.nsg13_lv_nmos[gm]
-  let i2 = @n.xs{$k}.xa.xbias.xm2a.nsg13_lv_nmos[ids] + @n.xs{$k}.xa.xbias.xm2b.nsg13_lv_nmos[ids] + @n.xs{$k}.xa.xbias.xm2c.nsg13_lv_nmos[ids] + @n.xs{$k}.xa.xbias.xm2d.nsg13_lv_nmos[ids]
-  let kk = gm1 * v(xs{$k}.xa.xbias.sb) / i2
+  let gm1 = @n.xs{$k}.xa.xrest.xbias.xm1.nsg13_lv_nmos[gm]
+  let i2 = @n.xs{$k}.xa.xrest.xbias.xm2a.nsg13_lv_nmos[ids] + @n.xs{$k}.xa.xrest.xbias.xm2b.nsg13_lv_nmos[ids] + @n.xs{$k}.xa.xrest.xbias.xm2c.nsg13_lv_nmos[ids] + @n.xs{$k}.xa.xrest.xbias.xm2d.nsg13_lv_nmos[ids]
+  let kk = gm1 * v(xs{$k}.xa.xrest.xbias.sb) / i2
   echo "k = $&kk"
 end
 ac dec 20 1e6 1e9

@@ -4,8 +4,9 @@ dac: trim reach and step, all 64 codes, input-referred through the stage's gain
 * output offset is taken from an operating point and referred to the input by the stage's
 * DC gain (measured here with +-0.5 mV at code 32): trim(c) = vout(c)/A.
 * It writes dac_codes.txt; tools/dac.py prints step_mv (largest |trim(c+1) - trim(c)|),
-* span_mv (reach on each side of the DAC's own zero, the mean of codes 31 and 32: the
-* smaller of trim(63) - zero and zero - trim(0)) and lsb_mv (the mean step).
+* span_mv (reach from the stage's own zero, trim = 0, to each end: the smaller of trim(63) and
+* -trim(0); with mismatch the stage's own offset uses up part of one end) and lsb_mv (the
+* mean step). Every op is benches/op_checked.inc: a failed one stops the run.
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 vsup vsup 0 {vdd}
@@ -37,18 +38,18 @@ c2n o2n 0 1p
 * a fresh record each run
 .control
 shell rm -f dac_codes.txt
-op
+.include $ROOT/benches/op_checked.inc
 let vv = v(vsup)
 set vhi = "$&vv"
 * DC gain at code 32 (code 100000 is where the sources start)
 alter vsp dc = 0.25e-3
 alter vsn dc = -0.25e-3
-op
+.include $ROOT/benches/op_checked.inc
 let vo = v(o1p) - v(o1n)
 echo "gain_point 0.5e-3 $&vo" >> dac_codes.txt
 alter vsp dc = -0.25e-3
 alter vsn dc = 0.25e-3
-op
+.include $ROOT/benches/op_checked.inc
 let vo = v(o1p) - v(o1n)
 echo "gain_point -0.5e-3 $&vo" >> dac_codes.txt
 alter vsp dc = 0
@@ -64,7 +65,7 @@ while c < 64
       alter vc{$i} dc = 0
     end
   end
-  op
+.include $ROOT/benches/op_checked.inc
   let vo = v(o1p) - v(o1n)
   echo "code $&c $&vo" >> dac_codes.txt
   let c = c + 1

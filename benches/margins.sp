@@ -1,7 +1,7 @@
 margins: DC margins of the chained stages, from the devices' operating points
 * Three stages cascaded DC-coupled and a fourth as the load, as in the chain bench, but each
-* stage assembled from its leaf cells (below), so that the devices' operating points can be
-* read by name. These are DC figures: the drawn core's extraction adds capacitance only (no
+* stage with its signal core as the schematic (below), so that the devices' operating points
+* can be read by name. These are DC figures: the drawn core's extraction adds capacitance only (no
 * resistance, the same devices), so its operating point is this one; the chain bench judges
 * the gain on the drawn core. The capacitors (loads, wire estimates) do not enter them.
 * Figures, for each of stages 1 to 3: margin_mv (least Vds - Vdsat at peak swing of tail,
@@ -9,22 +9,27 @@ margins: DC margins of the chained stages, from the devices' operating points
 * review F2) and loop_t (the p side TIA's low-frequency loop gain T, estimated from the
 * operating point); window_mv (the smaller margin of a pair's input common mode inside its
 * window [Vgs_pair + Vdsat_tail, Vgs_tia + Vth_pair]; F3), for the pairs of stages 1 to 4.
-* The first stage's inputs sit at its own vcm through 50 ohm a side; trim codes by the shared
-* search, stage after stage; comparator clocks parked low.
-* amp's blocks as amp.spice joins them, with the core as its leaf cells (gm_pair and two tia,
-* as amp_core joins them), under amp's name and ports, so that the linear benches' wrapper
-* (coded_stage: trim pins through kit buffers, comparator clock parked low) serves here too
-.subckt amp vdd vss inp inn outp outn vcm cmp_clk dec b0 b1 b2 b3 b4 b5
-xbias vdd vss nbias pbias nref cgm_bias
+* The first stage's inputs sit at its own vcm through 50 ohm a side; each stage's vref (its
+* output common-mode target) is the next stage's vcm, the load's its own, as a user chains
+* them (design review R10); trim codes by the shared search, stage after stage; comparator
+* clocks parked low. Run with mismatch (project rows headroom_mismatch, cm_window_mismatch),
+* each pair then sits where the previous stage's loop puts it, against its own window.
+* The stage is cells/amp.spice's: amp_rest (every block around the core, as amp joins them)
+* beside the signal core from its schematic leaf cells (gm_pair and two tia, joined as
+* amp_core joins them, feedback ends strapped as amp straps them), whose devices are read by
+* name below; the drawn core's extraction renames its devices.
+.include $ROOT/cells/amp.spice
+.subckt amp_sch vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
 xpair vdd vss inp inn dp dn nbias gm_pair
 xtiap vdd vss dp dp outp pbias pcm nref tia
 xtian vdd vss dn dn outn pbias pcm nref tia
-xcmfb vdd vss outp outn vcm pcm nbias cmfb
-xdac vdd vss dp dn b0 b1 b2 b3 b4 b5 nref trim_dac
-xcmp vdd vss outp outn cmp_clk dec decb strongarm
-xrep vdd vss vcm vcm nbias pbias nref vcm_replica
-.ends amp
-.include $ROOT/benches/coded_stage.inc
+xrest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 amp_rest
+.ends amp_sch
+* the linear benches' wrapper around it, under the same instance names (xsK, xa, vcI)
+.subckt coded_stage vdd inp inn outp outn vcm vref
+xa vdd 0 inp inn outp outn vcm vref lo dec b0 b1 b2 b3 b4 b5 amp_sch
+.include $ROOT/benches/code_pins.inc
+.ends coded_stage
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 vsp sp vcm1 dc 0

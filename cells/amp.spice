@@ -11,9 +11,19 @@
 *   dec     : comparator decision, 1 when outp > outn
 *   b0..b5  : trim code from the SAR (b5 the MSB)
 .subckt amp vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
-xbias vdd vss nbias pbias nref cgm_bias
-* the core's feedback ends strapped to the TIA inputs (the loop bench breaks them instead)
+* the drawn signal core; its feedback ends strapped to the TIA inputs (the loop bench breaks
+* them instead)
 xcore vdd vss inp inn outp outn dp dn dp dn nbias pbias pcm nref amp_core
+* the rest of the stage around it
+xrest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 amp_rest
+.ends amp
+
+* amp_rest: the blocks of one stage around its signal core, as amp joins them, so that a bench
+* that needs the core's devices by name (the margins bench: the drawn core's extraction renames
+* them) puts the schematic core beside this very netlist.
+* Ports: vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
+.subckt amp_rest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
+xbias vdd vss nbias pbias nref cgm_bias
 * output common-mode loop: holds the outputs' mean at vref (the next pair's vcm) through the
 * trimmed bleeds' gate pcm
 xcmfb vdd vss outp outn vref pcm nbias cmfb
@@ -23,7 +33,7 @@ xcmp vdd vss outp outn cmp_clk dec decb strongarm
 xrep vdd vss vcm vcm nbias pbias nref vcm_replica
 * the wire estimates of the nets between the blocks (amp_wires, below)
 xw vss dp dn outp outn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 amp_wires
-.ends amp
+.ends amp_rest
 
 * amp_wires: the estimated wire loads of the nets that amp routes between its blocks, one
 * subcircuit so that the benches which lay amp's blocks out themselves (loop, cmloop, the

@@ -143,3 +143,55 @@ def test_the_whole_script_prints_each_stage(tmp_path):
                                                                 "code = 45"]
     assert sum(ln.startswith("offset_mv = ") for ln in lines) == 3
     assert any(ln.startswith("chain_gain_db = 59.6") for ln in lines)
+
+
+def test_one_decision_a_bit_is_counted_as_such():
+    stages, _ = chain_cal.measure(*record())
+    for s in stages:
+        assert s["decisions_per_bit"] == 1
+        assert s["split_bits"] == 0
+        assert s["positive"] == [1] * 6      # the record's comparators say positive throughout
+
+
+def clocked(n, pattern, vdd=VDD, t_rel=15e-9):
+    """A clock of 40 ns (rising at 10 ns + 40 ns k) and a decision that takes pattern[j] (0/1)
+    in the period before the j-th deciding edge; done 0.4 ns after edge 1 + 6 n."""
+    dt = 0.1e-9
+    t_done = 10e-9 + 40e-9 * (1 + 6 * n) + 0.4e-9
+    t = np.arange(int(round((t_done + 60e-9) / dt))) * dt
+    clk = np.where(((t - 10e-9) % 40e-9) < 20e-9, vdd, 0.0)
+    dec = np.zeros_like(t)
+    for j, p in enumerate(pattern):
+        edge = 10e-9 + 40e-9 * (2 + j)           # the first edge after release takes it
+        dec[(t > edge - 30e-9) & (t <= edge + 5e-9)] = vdd * p
+    return t, clk, dec, t_rel, t_done
+
+
+def test_counted_decisions_bit_by_bit_in_either_order():
+    # N = 4: bit 5 all positive, bit 4 split 3:1, bit 3 split 1:3, bits 2..0 none, one, all
+    pat = [1, 1, 1, 1, 1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 0, 0, 0, 1, 0, 0, 1, 1, 1, 1]
+    t, clk, dec, t_rel, t_done = clocked(4, pat)
+    n, pos = chain_cal.decision_counts(t, clk, dec, VDD, t_rel, t_done)
+    assert n == 4 and pos == [4, 3, 1, 0, 1, 4]
+    t, clk, dec, t_rel, t_done = clocked(4, pat[::-1])
+    n, pos = chain_cal.decision_counts(t, clk, dec, VDD, t_rel, t_done)
+    assert n == 4 and pos == [4, 1, 0, 1, 3, 4]
+
+
+def test_a_count_that_is_not_six_bits_fails():
+    t, clk, dec, t_rel, t_done = clocked(2, [0] * 12)
+    with pytest.raises(ValueError):
+        chain_cal.decision_counts(t, clk, dec, VDD, t_rel, t_done - 40e-9)
+
+
+def test_two_calibrated_stages_and_a_load():
+    ev, a = record()
+    ev["calibrated"] = 2.0
+    stages, chain = chain_cal.measure(ev, a)
+    assert len(stages) == 2
+    assert chain["chain_done_ns"] == pytest.approx(1e9 * (DONE_AFTER[0] + DONE_AFTER[1]), abs=0.01)
+    # the chain's gain is stage 2's output over vi: 10 x 8
+    assert chain["chain_gain_db"] == pytest.approx(20 * math.log10(80.0), abs=0.01)
+    ev["calibrated"] = 4.0
+    with pytest.raises(ValueError):
+        chain_cal.measure(ev, a)

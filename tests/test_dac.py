@@ -13,9 +13,10 @@ GAIN = 9.0
 LSB = 0.49e-3
 
 
-def record(step_at=None, big=None, gain=GAIN, drop=None, jumps=None, weights=None):
+def record(step_at=None, big=None, gain=GAIN, drop=None, jumps=None, weights=None, offset=0.0):
     """A dac_codes.txt record. jumps: {code: extra} adds extra (V, input-referred) to every
-    code above that code; weights: six bit weights in LSB (default 1, 2, 4, ... 32)."""
+    code above that code; weights: six bit weights in LSB (default 1, 2, 4, ... 32); offset:
+    the stage's own input-referred offset (V), at every code."""
     jumps = dict(jumps or {})
     if step_at is not None:
         jumps[step_at] = big
@@ -25,7 +26,7 @@ def record(step_at=None, big=None, gain=GAIN, drop=None, jumps=None, weights=Non
         if c == drop:
             continue
         trim = LSB * (sum(w[k] for k in range(6) if (c >> k) & 1) - 31.5)
-        trim += sum(v for at, v in jumps.items() if c > at)
+        trim += sum(v for at, v in jumps.items() if c > at) + offset
         lines.append(f"code {c} {gain * trim}")
     return lines
 
@@ -100,8 +101,20 @@ def test_span_is_the_smaller_end_either_way():
     lo = dac.measure(*dac.parse(record(step_at=10, big=2e-3)))
     assert lo["span_mv"] == pytest.approx(31.5 * 0.49, rel=1e-6)
     mid = dac.measure(*dac.parse(record(step_at=31, big=-2e-3)))
-    # the jump sits at the zero: each end loses 1 mV
-    assert mid["span_mv"] == pytest.approx(31.5 * 0.49 - 1.0, rel=1e-6)
+    # the jump sits at mid-code: the stage's zero stays, the upper end loses the 2 mV
+    assert mid["span_mv"] == pytest.approx(31.5 * 0.49 - 2.0, rel=1e-6)
+
+
+def test_span_is_measured_from_the_stage_zero_not_the_mid_code():
+    # the stage's own offset moves every code alike: the mid-code reach would not see it, the
+    # reach from the stage's zero loses it at one end (the lower end for a positive offset)
+    pos = dac.measure(*dac.parse(record(offset=1.0e-3)))
+    assert pos["span_mv"] == pytest.approx(31.5 * 0.49 - 1.0, rel=1e-6)
+    neg = dac.measure(*dac.parse(record(offset=-0.5e-3)))
+    assert neg["span_mv"] == pytest.approx(31.5 * 0.49 - 0.5, rel=1e-6)
+    # an offset beyond an end leaves no reach on that side: a negative span
+    far = dac.measure(*dac.parse(record(offset=20e-3)))
+    assert far["span_mv"] < 0
 
 
 def test_missing_code_fails():

@@ -6,7 +6,10 @@ Reads, in $SIGNOFF_DIR (or the folder given as the first argument):
   chain_wave.txt    wrdata, single scale: t, vi, vo1, vo2, vo3, clk, dec1..dec3, b10..b15,
                     b20..b25, b30..b35 (vi and vo differential)
 Stage k's reset release is t_rst1 for stage 1 and t_done(k-1) for the others: done1 and done2
-are the nets rst2_n and rst3_n.
+are the nets rst2_n and rst3_n. An optional event "calibrated" (1 to 3, default 3) gives how
+many stages the bench calibrates: the noise_cal bench calibrates two, fed through stage 1,
+and keeps stage 3 as a load at its reset code; only those stages are measured, and the chain's
+gain is then the last calibrated stage's output over vi.
 
 Prints, for each stage in order (stage = k, then each name once a stage):
   code               its final trim code
@@ -18,6 +21,11 @@ Prints, for each stage in order (stage = k, then each name once a stage):
   offset_mv          after the last done, in the quiet window: vo_k / G_k
   metastable         decisions between 0.3 and 0.7 vdd at the SAR's rising clock edges from its
                      reset release to its done (design review F9)
+  decisions_per_bit  N: the comparator decisions the SAR counted for each bit, from the rising
+                     clock edges after its reset release (the first takes the release, then
+                     6 N decide, the last of them sets done)
+  split_bits         the bits whose N decisions were not all alike (the noise flipped them)
+  positive           for each bit, MSB first, how many of its N decisions were positive
 Offsets are referred to the stage's own input: its differential output divided by its own
 gain G_k (the 10 MHz gain from the tone; the stage's bandwidth is above 150 MHz), so each is
 what that stage's SAR sees and trims: its own offset plus the previous stage's output.
@@ -65,9 +73,29 @@ def pre_window(t, code, t_rel, settle_from):
     return t0, t1
 
 
+def decision_counts(t, clk, dec, vdd, t_rel, t_done):
+    """The comparator decisions the SAR counted, bit by bit, MSB first: the rising clock
+    edges in (t_rel, t_done], less the first (it takes the reset release onto the clock);
+    the rest are 6 N, N for each bit. Returns (N, [positive decisions of each bit])."""
+    half = 0.5 * vdd
+    edges = np.flatnonzero((clk[:-1] < half) & (clk[1:] >= half))
+    edges = [i for i in edges if t_rel < t[i] <= t_done]
+    if len(edges) < 7:
+        raise ValueError(f"{len(edges)} clock edges between release and done, fewer than 7")
+    deciding = edges[1:]
+    if len(deciding) % 6:
+        raise ValueError(f"{len(deciding)} deciding edges is not six bits' worth")
+    n = len(deciding) // 6
+    pos = [int(sum(dec[i] > half for i in deciding[b * n:(b + 1) * n])) for b in range(6)]
+    return n, pos
+
+
 def measure(ev, a):
     t = a[:, 0]
     vdd = ev["vdd_end"]
+    cal = int(ev.get("calibrated", STAGES))
+    if not 1 <= cal <= STAGES or cal != ev.get("calibrated", STAGES):
+        raise ValueError(f"calibrated = {ev.get('calibrated')} is not 1 to {STAGES}")
     v = [a[:, COL_VI]] + [a[:, COL_VO + k] for k in range(STAGES)]   # vo_0 = vi, vo_1..vo_3
     # amplitudes at 10 MHz over the last whole periods of the tone
     t1 = t[-1]
@@ -77,11 +105,11 @@ def measure(ev, a):
     amp = [abs(harmonic(*window(t, x, t0, t1), F_SIG)) for x in v]
     if min(amp) <= 0:
         raise ValueError("no tone")
-    gain = [amp[k + 1] / amp[k] for k in range(STAGES)]
-    t_rel = [ev["t_rst1"]] + [ev[f"t_done{k}"] for k in range(1, STAGES)]
-    t_done = [ev[f"t_done{k}"] for k in range(1, STAGES + 1)]
+    gain = [amp[k + 1] / amp[k] for k in range(cal)]
+    t_rel = [ev["t_rst1"]] + [ev[f"t_done{k}"] for k in range(1, cal)]
+    t_done = [ev[f"t_done{k}"] for k in range(1, cal + 1)]
     stages = []
-    for k in range(STAGES):
+    for k in range(cal):
         s = {"stage_gain_db": 20 * math.log10(gain[k])}
         code = codes(a, vdd, COL_B + 6 * k)
         s["code"] = int(code[-1])
@@ -89,6 +117,15 @@ def measure(ev, a):
             s["done_ns"] = 1e9 * (t_done[k] - t_rel[k])
             s["metastable"] = metastable(t, a[:, COL_CLK], a[:, COL_DEC + k], vdd,
                                          t_rel[k], t_done[k])
+            try:
+                n, pos = decision_counts(t, a[:, COL_CLK], a[:, COL_DEC + k], vdd,
+                                         t_rel[k], t_done[k])
+            except ValueError as e:
+                s["count_note"] = str(e)
+            else:
+                s["decisions_per_bit"] = n
+                s["split_bits"] = sum(0 < p < n for p in pos)
+                s["positive"] = pos
         if t_rel[k] > 0:
             settle_from = t[0] if k == 0 else t_rel[k] + PRE_SETTLE
             try:
@@ -109,12 +146,12 @@ def measure(ev, a):
         for k, s in enumerate(stages):
             s["offset_mv"] = 1e3 * float(np.mean(window(t, v[k + 1], q0, q1)[1])) / gain[k]
         if all(abs(s["offset_mv"]) <= OFFSET_LIMIT_MV for s in stages):
-            chain["chain_gain_db"] = 20 * math.log10(amp[-1] / amp[0])
+            chain["chain_gain_db"] = 20 * math.log10(amp[cal] / amp[0])
     return stages, chain
 
 
 STAGE_FIGURES = ("code", "done_ns", "stage_gain_db", "offset_pre_mv", "own_offset_pre_mv",
-                 "offset_mv", "metastable")
+                 "offset_mv", "metastable", "decisions_per_bit", "split_bits")
 
 
 def fmt(k, v):
@@ -135,6 +172,10 @@ def main(argv):
         for k in STAGE_FIGURES:
             if k in s:
                 print(fmt(k, s[k]))
+        for p in s.get("positive", []):
+            print(f"positive = {p}")
+        if "count_note" in s:
+            print(f"chain_cal: stage {n}: no decision count: {s['count_note']}", file=sys.stderr)
         if "done_ns" not in s:
             print(f"chain_cal: stage {n}: done never rose after its reset release", file=sys.stderr)
         if "pre_note" in s:

@@ -3,8 +3,10 @@
 Reads dac_codes.txt in $SIGNOFF_DIR (or the folder given as the first argument):
   gain_point <vin_diff> <vout_diff>   two or more points at one code: the DC gain
   code <c> <vout_diff>                one line for each code 0..63
-Prints step_mv (largest |trim(c+1) - trim(c)|), step_code (its lower code c), span_mv,
-lsb_mv (end-point LSB), gain_vv and bit0_err_pct .. bit5_err_pct: each bit's weight from a
+Prints step_mv (largest |trim(c+1) - trim(c)|), step_code (its lower code c), span_mv (the
+reach from the stage's own zero, trim = 0, to each end: the smaller of trim(63) and -trim(0),
+which is the largest input offset of either sign that the codes can cancel; with mismatch the
+stage's own offset is in trim and uses up part of one end), lsb_mv (end-point LSB), gain_vv and bit0_err_pct .. bit5_err_pct: each bit's weight from a
 least-squares fit of trim(c) = a + sum_k w_k bit_k(c) over the 64 codes, against its ideal
 2^k LSB_fit, where LSB_fit = sum_k w_k / 63 (so the errors, weighted by 2^k, sum to zero:
 they show linearity, not the LSB's scale). Exits non-zero if the record is incomplete or
@@ -76,8 +78,8 @@ def measure(gain_pts, codes):
     # the first of equal steps wins; the lower code of the pair is reported
     step_code = max(range(NCODES - 1), key=lambda c: abs(steps[c]))
     step = abs(steps[step_code])
-    zero = 0.5 * (trim[31] + trim[32])
-    span = min(trim[NCODES - 1] - zero, zero - trim[0])
+    # reach from the stage's own zero (no output at trim = 0), not from the DAC's mid-code
+    span = min(trim[NCODES - 1], -trim[0])
     lsb = (trim[NCODES - 1] - trim[0]) / (NCODES - 1)
     w = bit_weights(trim)
     lsb_fit = sum(w) / (NCODES - 1)

@@ -1,0 +1,12 @@
+* op_checked: an operating point that cannot leave stale values, included in a .control
+* section in place of `op` (the trim search, the dac bench). A failed op leaves the previous
+* analysis's plot current, so the lines after it would read the previous trial's values; here
+* every op must make a new plot, and one that does not stops the run with an ngspice error (a
+* vector no plot holds), which voids the run. No value of an earlier trial is ever reused.
+set prevplot = "$curplot"
+op
+strcmp same "$curplot" "$prevplot"
+if $same = 0
+  echo "op_checked: the operating point failed (current plot still $curplot)"
+  let stop = v(failed_operating_point)
+end
