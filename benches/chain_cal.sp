@@ -36,10 +36,22 @@ x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 amp
 x3 vdd 0 o2p o2n o3p o3n vcm3 vcm4 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 amp
 * their SARs: done1 is stage 2's rst_n, done2 is stage 3's (one net each, from a buf_2
 * output to a buf_1 input)
+* Each stage's count of decisions a bit, N = 2**avg (rtl/sar_cal.sv), set here and only here:
+* the last three lines of xsar, each stage's four straps LSB first, tied by kit tie cells on
+* the IP's supply (avlo low, avhi high). Placeholders until sized from the noise at each
+* stage's comparator:
+*   stage 1: avg = 0  (0000, N = 1)
+*   stage 2: avg = 4  (0100, N = 16)
+*   stage 3: avg = 10 (1010, N = 1024)
 xsar vdd 0 clk rst1_n done1 done2 dec1 dec2 dec3
 + b10 b11 b12 b13 b14 b15 done1 cmp_clk1
 + b20 b21 b22 b23 b24 b25 done2 cmp_clk2
-+ b30 b31 b32 b33 b34 b35 done3 cmp_clk3 sar_chain_harness
++ b30 b31 b32 b33 b34 b35 done3 cmp_clk3
++ avlo avlo avlo avlo
++ avlo avlo avhi avlo
++ avlo avhi avlo avhi sar_chain_harness
+xavlo avlo vdd 0 sg13g2_tielo
+xavhi avhi vdd 0 sg13g2_tiehi
 * 25 MHz bench clock, 100 ps edges, through 100 ohm; rst1_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rclk clk_s clk 100

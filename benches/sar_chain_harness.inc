@@ -3,7 +3,8 @@
 * stages' searches share one compiled module and one instance.
 *
 * Built as sar_harness.inc is, for three stages:
-* Analog in:  clk, rst1_n..rst3_n, dec1..dec3 -> sg13g2_buf_1 -> adc_bridge -> d_cosim
+* Analog in:  clk, rst1_n..rst3_n, dec1..dec3, avgK0..avgK3 -> sg13g2_buf_1 -> adc_bridge
+*             -> d_cosim
 * Analog out: d_cosim -> dac_bridge -> sg13g2_buf_2 -> bK0..bK5, doneK, cmp_clkK (K = 1..3)
 * Each analog pin is loaded by a kit cell's gate or driven by a kit cell's output
 * (transistor level); no bridge touches an analog block. The sequence of design review F5
@@ -15,14 +16,18 @@
 * it). $ROOT is the project's root (signoff writes it into the deck).
 * The stdcells give their own as/ad/ps/pd; this file adds no other device.
 *
+* avgK0..avgK3 (stage K, LSB first, last on the port list): stage K's count of decisions a
+* bit, N = 2**avg (rtl/sar_cal.sv), static straps: the deck ties each to a kit tie cell.
+*
 * Vectors follow the module's port order; Icarus maps a bus MSB first:
-*   in  [clk rst1_n rst2_n rst3_n dec1 dec2 dec3]
+*   in  [clk rst1_n rst2_n rst3_n dec1 dec2 dec3 avg1(3..0) avg2(3..0) avg3(3..0)]
 *   out [code1(5..0) done1 cmp_clk1 code2(5..0) done2 cmp_clk2 code3(5..0) done3 cmp_clk3]
 
 .subckt sar_chain_harness vdd vss clk rst1_n rst2_n rst3_n dec1 dec2 dec3
 + b10 b11 b12 b13 b14 b15 done1 cmp_clk1
 + b20 b21 b22 b23 b24 b25 done2 cmp_clk2
 + b30 b31 b32 b33 b34 b35 done3 cmp_clk3
++ avg10 avg11 avg12 avg13 avg20 avg21 avg22 avg23 avg30 avg31 avg32 avg33
 
 * Input buffers: each SAR input's real load (a minimum gate) and clean edges. One clock
 * buffer for the three SARs, as one clock pin of the compiled module.
@@ -33,17 +38,33 @@ xirst3 rst3_i rst3_n vdd vss sg13g2_buf_1
 xidec1 dec1_i dec1   vdd vss sg13g2_buf_1
 xidec2 dec2_i dec2   vdd vss sg13g2_buf_1
 xidec3 dec3_i dec3   vdd vss sg13g2_buf_1
+xiav10 avg10_i avg10 vdd vss sg13g2_buf_1
+xiav11 avg11_i avg11 vdd vss sg13g2_buf_1
+xiav12 avg12_i avg12 vdd vss sg13g2_buf_1
+xiav13 avg13_i avg13 vdd vss sg13g2_buf_1
+xiav20 avg20_i avg20 vdd vss sg13g2_buf_1
+xiav21 avg21_i avg21 vdd vss sg13g2_buf_1
+xiav22 avg22_i avg22 vdd vss sg13g2_buf_1
+xiav23 avg23_i avg23 vdd vss sg13g2_buf_1
+xiav30 avg30_i avg30 vdd vss sg13g2_buf_1
+xiav31 avg31_i avg31 vdd vss sg13g2_buf_1
+xiav32 avg32_i avg32 vdd vss sg13g2_buf_1
+xiav33 avg33_i avg33 vdd vss sg13g2_buf_1
 
 * One threshold at mid-supply: a bridge that reads X between two thresholds would give
 * Verilog two posedges (0->x->1) on one clock edge.
-aiadc [clk_i rst1_i rst2_i rst3_i dec1_i dec2_i dec3_i]
-+ [dclk drst1 drst2 drst3 ddec1 ddec2 ddec3] chain_in
+aiadc [clk_i rst1_i rst2_i rst3_i dec1_i dec2_i dec3_i
++  avg13_i avg12_i avg11_i avg10_i avg23_i avg22_i avg21_i avg20_i
++  avg33_i avg32_i avg31_i avg30_i]
++ [dclk drst1 drst2 drst3 ddec1 ddec2 ddec3
++  dav13 dav12 dav11 dav10 dav23 dav22 dav21 dav20 dav33 dav32 dav31 dav30] chain_in
 .model chain_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p
 
 * The logic; delay stands for the flops' clock-to-output (about 0.2 ns in the kit's cells
 * at tt), as in the one-stage harness.
-acal [dclk drst1 drst2 drst3 ddec1 ddec2 ddec3]
+acal [dclk drst1 drst2 drst3 ddec1 ddec2 ddec3
++  dav13 dav12 dav11 dav10 dav23 dav22 dav21 dav20 dav33 dav32 dav31 dav30]
 + [d15 d14 d13 d12 d11 d10 ddone1 dcmp1
 +  d25 d24 d23 d22 d21 d20 ddone2 dcmp2
 +  d35 d34 d33 d32 d31 d30 ddone3 dcmp3] sar_chain_vvp

@@ -24,7 +24,10 @@ vsn sn vcm1 dc {-vos/2} sin({-vos/2} -5m 10e6 {tsig})
 rsp sp i1p 50
 rsn sn i1n 50
 x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk dec b0 b1 b2 b3 b4 b5 amp
-xsar vdd 0 clk rst_n dec b0 b1 b2 b3 b4 b5 done cmp_clk sar_harness
+* The SAR's count of decisions a bit, N = 2**avg (rtl/sar_cal.sv): avg = 0 (one decision a
+* bit), its four straps (avg0..avg3, LSB first) tied low by a kit tie cell on the IP's supply.
+xsar vdd 0 clk rst_n dec b0 b1 b2 b3 b4 b5 done cmp_clk avlo avlo avlo avlo sar_harness
+xavlo avlo vdd 0 sg13g2_tielo
 * 25 MHz bench clock, 100 ps edges, through 100 ohm; rst_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rclk clk_s clk 100

@@ -73,8 +73,11 @@ module sar_tb;
 
   always #(T_HALF) clk = ~clk;
 
+  logic [3:0] avg = 4'd0;
+
   sar_cal u_sar (
-      .clk(clk), .rst_n(rst_n), .dec(dec), .code(code), .done(done), .cmp_clk(cmp_clk)
+      .clk(clk), .rst_n(rst_n), .dec(dec), .avg(avg), .code(code), .done(done),
+      .cmp_clk(cmp_clk)
   );
 
   amp_model #(.DT_NS(DT_LOOP)) u_amp (

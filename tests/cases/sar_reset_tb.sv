@@ -11,6 +11,7 @@ module sar_reset_tb;
   logic       clk = 1'b0, rst_n, dec = 1'b0;  // rst_n starts unknown
   logic [5:0] code;
   logic       done, cmp_clk;
+  logic [3:0] avg = 4'd0;        // one decision a bit
   int         unknown = 0, pulses_after_done = 0;
 
   sar_cal dut (.*);
