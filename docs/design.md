@@ -212,6 +212,29 @@ vcm and the output common mode are 0.70 to 0.74 V over the nine points, equal wi
 The chain prints each stage's output CM and the step S = Vout - Vin of its TIA; the margins
 bench prints the least Vds - Vdsat (headroom row) and the window margins (cm_window row).
 
+### 5.1 Each stage's loop on the next pair's vcm (design review R10)
+
+Until the review of the landed stage each stage's loop held its outputs at its OWN vcm. Under
+mismatch every stage has its own reference and replica, so the stages part: ten chain seeds
+at slow -20 C put the output common modes at 0.668 to 0.725 V (section 11.4), and a pair then
+sat at the previous stage's level, up to 41 mV from where its own replica puts it.
+
+Two ways were open: a reference input on each stage's loop fed from the next stage's vcm, or
+one reference and replica for the whole chain. The first is built: amp has a port vref, the
+target of its loop (cells/cmfb.spice's vref input, a gate: no current), and a chain ties stage
+k's vref to stage k+1's vcm; the last stage ties it to its load's vcm when the load is a stage,
+else to its own vcm. Reasons:
+- each pair of the chain then sits where its own replica puts it, whatever the other stages'
+  references do: the only common-mode error left at a pair is its own replica against itself
+  (one pair unit on one tail unit of the same stage) and the upstream loop's offset;
+- the stage stays one self-contained block with its own bias (one cell, one layout, one
+  datasheet), where one chain-wide reference would need a second kind of stage that takes its
+  bias from outside, and bias lines across the chain;
+- the cost is a pin and a wire, and one more gate on each vcm.
+Every bench that cascades stages ties them so (chain, chain_cal, noise_cal, margins, bw, hd3,
+dac, noise, loop, cmloop, func, cal, idd, the model's runs), and the margins bench runs with ten
+seeds at slow, -20 and 85 C (rows headroom_mismatch and cm_window_mismatch, section 11.5).
+
 ## 6. Trim unit current and its reference (F4)
 
 Iu = I0/13 from nref, I0 = V0/R0 with R0 a string of the same rppd unit as Rb: Iu Rb holds as
