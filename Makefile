@@ -2,7 +2,7 @@
 #   make tt         the main job: the whole stage at typical (power-up, calibration, gain)
 #   make test       the project's tests: Python measurement tests and the SAR smoke test
 #   make signoff    signoff run on each configuration in signoff/ (what CI runs)
-#   make sar        compile rtl/sar_cal.sv (with the kit's clock-gate model) for ngspice's d_cosim,
+#   make sar        compile rtl/sar_cal.sv (with the kit cells it instantiates) for ngspice's d_cosim,
 #                   and rtl/sar_chain.sv (three sar_cal behind one port list) for the chain's bench
 #   make sar-smoke  Icarus reset check, then the d_cosim smoke deck in plain ngspice
 #   make sar-tb     the SAR's self-checking bench around the stage's model (tb/sar_tb.sv), with
@@ -21,10 +21,11 @@ PDK_ROOT ?= /opt/pdk
 # This IP is on IHP SG13G2, whatever PDK the shell names.
 PDK      := ihp-sg13g2
 STDCELL_V = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-# The kit cells the logic instantiates (rtl/sar_cal.sv: its clock gate). Only these, with the
+# The kit cells the logic instantiates (rtl/sar_cal.sv: the clock pin's gate and the
+# comparator's clock gate). Only these, with the
 # primitives they use, are compiled: the whole library makes iverilog print several hundred
 # "sorry: ifnone ..." lines for timing paths of cells the design never uses.
-KIT_CELLS = sg13g2_lgcp_1
+KIT_CELLS = sg13g2_and2_1 sg13g2_nor2_1
 KIT_V     = build/sar/kit_cells.v
 IVERILOG  = iverilog -g2012
 SAR_RTL   = rtl/sar_cal.sv
@@ -97,7 +98,8 @@ docs/amp_core_layout.png: $(LAYOUT)/amp_core.gds layout/layout_png.py
 
 sar: build/sar/sar_cal.vvp build/sar/sar_chain.vvp
 
-$(KIT_V): tools/kit_cells.py
+# Rebuilt when the list changes (it is in this file).
+$(KIT_V): tools/kit_cells.py Makefile
 	mkdir -p $(@D)
 	$(PYTHON) tools/kit_cells.py $@ $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v $(KIT_CELLS)
 

@@ -13,10 +13,23 @@
 // raw offsets (0, +-1/2 and +-1 LSB, mid-range, near and at the ends of the +-15 mV span,
 // beyond it up to the transfer sweep's ends), comparator offsets up to 3 sigma (24 mV, the
 // specification's 8 mV sigma at the calibration condition), a few bit-weight errors, then
-// N_RANDOM cases drawn from the named seeds below.
+// N_RANDOM cases drawn from the named seeds below; all at avg = 0 (one decision a bit). Then
+// counted decisions (N = 2**avg a bit): avg 1 and 4 on the model's comparator alone, and avg
+// 4 and 7 with a minority of each bit's decisions flipped in the bench's comparator path
+// (between the model's dec and sar_cal's): (N - 1) / 2 of the N, at places drawn from
+// SEED_FLIP, so each bit's majority is still the comparator's own decision and the code must
+// be the table's. Every case starts from a reset after the previous case's done: each re-arms
+// the stopped clock.
+//
+// Beside the model's cases, the bench's forced decisions (no model) run on NX more sar_cal
+// instances at once, one after another on each: at each bit the comparator says "positive"
+// exactly N/2 times (a tie) or N/2 + 1 times (for N = 1: 0 or 1), at places drawn from
+// SEED_FORCE + the instance's index, by a 6-bit mask (1: more than half, the bit is cleared),
+// so the code must end at ~mask. They cover avg 0 to 15 (11 to 15 must act as 10).
 //
 // Checks of each case (each failed check adds one to failures):
-//   done      done rises within T_TIMEOUT of reset release;
+//   done      done rises within T_TIMEOUT + 6 N clock periods of reset release;
+//   edges     done rises at the (1 + 6 N)-th rising edge of clk after reset release;
 //   unknown   no X or Z on code, done or cmp_clk, at any change or 1 ns sample, from one clock
 //             period after the first reset to the end of the run;
 //   table     the trim table is settled (two readings 1 ns apart agree within 1 uV) and rises
@@ -31,13 +44,18 @@
 //   end       an offset beyond the trim range (y + cmp_vos of one sign at every code) ends at
 //             code 0 for a positive raw offset and 63 for a negative one; the cases listed as
 //             beyond must be beyond in their table;
-//   pulses    no rising edge of the flops' gated clock or of cmp_clk while done is high, over
-//             T_HOLD after done;
+//   flips     (flipped cases) every planned flip was applied: 6 (N - 1) / 2;
+//   pulses    over T_HOLD after done: cmp_clk does not move; the flops' gated clock and the
+//             clock gate's enable each fall once (the falling edge after the pulse that set
+//             done), then stay low;
 //   hold      code and done do not change over T_HOLD after done.
+// The forced cases check done, edges, code (~mask), pulses, hold and no unknown output at done.
 //
 // Prints a line for each case, then
 //   failures = N          failed checks over all cases
-//   cal_time_ns = T       the longest time from reset release to done over all cases
+//   cal_time_ns = T       the longest time from reset release to done over the avg = 0 cases
+//                         (the sar_time row)
+//   cal_time_ns_avgK = T  the same over the model's cases at avg = K, for each K > 0 run
 // It stops with $fatal when it cannot run: no +amp_params=FILE, or a file it cannot open (the
 // model also stops on a file it cannot read).
 `timescale 1ns / 1ps
@@ -62,12 +80,16 @@ module sar_tb;
   localparam int SEED_BITS  = 20213;   // bit-weight errors, uniform over +-0.5 %
   localparam int SEED_PHASE = 20214;   // reset release, uniform over one clock period
   localparam int N_RANDOM   = 32;
+  localparam int SEED_FLIP  = 20215;   // places of the flipped decisions of each bit
+  localparam int SEED_FORCE = 20216;   // places of the forced positive decisions (+ instance)
 
   // ---- the loop ----
   logic clk = 1'b0;
   logic rst_n;                         // unknown until the first reset, as from a bridge
   logic [5:0] code;
-  logic done, cmp_clk, dec;
+  logic done, cmp_clk, dec;           // dec: the model's comparator
+  logic flip = 1'b0;                   // the bench's comparator path: flips dec when set
+  wire  dec_sar = dec ^ flip;          // what sar_cal sees
   real inp = VCM, inn = VCM;
   real outp, outn;
 
@@ -76,7 +98,7 @@ module sar_tb;
   logic [3:0] avg = 4'd0;
 
   sar_cal u_sar (
-      .clk(clk), .rst_n(rst_n), .dec(dec), .avg(avg), .code(code), .done(done),
+      .clk(clk), .rst_n(rst_n), .dec(dec_sar), .avg(avg), .code(code), .done(done),
       .cmp_clk(cmp_clk)
   );
 
@@ -106,14 +128,176 @@ module sar_tb;
   always @(code or done or cmp_clk) if (x_armed && (^{code, done, cmp_clk}) === 1'bx) x_count++;
   always #1 if (x_armed && (^{code, done, cmp_clk}) === 1'bx) x_count++;
 
-  always @(posedge done) t_done = $realtime;
-  always @(posedge u_sar.gclk or posedge cmp_clk) if (holding && done === 1'b1) pulses++;
+  // rising edges of clk after reset release, to done's (done rises in the same time step,
+  // after this count, so its edge is counted)
+  bit  counting = 1'b0;
+  int  n_edges = 0;
+  real t_rel_g = 0.0;
+  always @(posedge clk) if (counting && $realtime > t_rel_g) n_edges++;
+
+  always @(posedge done) begin
+    t_done = $realtime;
+    counting = 1'b0;
+  end
+  // After done: gclk and the gate's enable fall once (the falling edge that ends the pulse that
+  // set done), then neither moves; cmp_clk does not move at all (it is already low at done).
+  int  gclk_falls = 0, en_falls = 0;
+  always @(posedge u_sar.gclk or posedge u_sar.en or cmp_clk) if (holding && done === 1'b1)
+    pulses++;
+  always @(negedge u_sar.gclk) if (holding && done === 1'b1) gclk_falls++;
+  always @(negedge u_sar.en) if (holding && done === 1'b1) en_falls++;
   always @(code or done) if (holding) hold_changes++;
+
+  // Minority flips: at each falling edge of clk, whether the decision sampled at the next
+  // rising edge (the k-th of the search, k = n_edges - 1; edge 1 takes the release) is flipped;
+  // (N - 1) / 2 of each bit's N, at places drawn sequentially from SEED_FLIP.
+  bit  flips_on = 1'b0;
+  int  n_cur = 1;                      // N of the current case
+  int  s_flip = SEED_FLIP;
+  int  f_left = 0, r_left = 0, n_flipped = 0;
+  always @(negedge clk) begin
+    flip = 1'b0;
+    if (flips_on && counting && n_edges >= 1 && n_edges - 1 < 6 * n_cur) begin
+      if ((n_edges - 1) % n_cur == 0) begin
+        f_left = (n_cur - 1) / 2;
+        r_left = n_cur;
+      end
+      if (f_left > 0 && ($unsigned($random(s_flip)) % r_left) < f_left) begin
+        flip = 1'b1;
+        f_left--;
+        n_flipped++;
+      end
+      r_left--;
+    end
+  end
+
+  // ---- forced decisions on NX more instances (no model) ----
+  // The list: instance, avg, mask (bit b set: more than half of bit b's decisions positive).
+  // Each instance runs its entries in order; the instances run at once, beside the model's
+  // cases, and each takes at most one N = 1024 search (246 us), the run's length. Masks are not their own bit reverse, so a swapped bit order fails.
+  localparam int NX = 6;
+  localparam int NF = 16;
+  int fx_inst[NF] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 2, 3, 4, 5};
+  int fx_avg[NF]  = '{0, 0, 1, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 13, 15};
+  logic [5:0] fx_mask[NF] = '{6'b000000, 6'b111111, 6'b101001, 6'b010110,
+                                   6'b110100, 6'b001011, 6'b100110, 6'b011001,
+                                   6'b110001, 6'b001110, 6'b101100, 6'b010011,
+                                   6'b111001, 6'b000110, 6'b100011, 6'b011100};
+  localparam real T_REL_X = 10.0;      // release, ns after a rising edge (off every clock edge)
+
+  logic [NX-1:0] x_rst_n, x_dec, x_done, x_cmp;
+  logic [5:0] x_code[NX];
+  logic [3:0] x_avg[NX];
+  int x_fails[NX];
+  int x_finished = 0;
+
+  for (genvar gi = 0; gi < NX; gi++) begin : gx
+    sar_cal u (
+        .clk(clk), .rst_n(x_rst_n[gi]), .dec(x_dec[gi]), .avg(x_avg[gi]), .code(x_code[gi]),
+        .done(x_done[gi]), .cmp_clk(x_cmp[gi])
+    );
+
+    bit  counting = 1'b0, holding = 1'b0;
+    int  edges = 0, toggles = 0, changes = 0, n = 1, p_left = 0, r_left = 0;
+    int  seed = SEED_FORCE + gi;
+    logic [5:0] mask = '0;
+    real t_done = -1.0;
+
+    always @(posedge clk) if (counting) edges++;
+    always @(posedge x_done[gi]) begin
+      counting = 1'b0;
+      t_done = $realtime;
+    end
+    int  gclk_falls = 0, en_falls = 0;
+    always @(posedge u.gclk or posedge u.en or x_cmp[gi]) if (holding && x_done[gi] === 1'b1)
+      toggles++;
+    always @(negedge u.gclk) if (holding && x_done[gi] === 1'b1) gclk_falls++;
+    always @(negedge u.en) if (holding && x_done[gi] === 1'b1) en_falls++;
+    always @(x_code[gi] or x_done[gi]) if (holding) changes++;
+    // the decision sampled at the next rising edge: the k-th, k = edges - 1, of bit 5 - k / N
+    always @(negedge clk) if (counting && edges >= 1 && edges - 1 < 6 * n) begin
+      if ((edges - 1) % n == 0) begin
+        p_left = n / 2 + mask[5 - (edges - 1) / n];
+        r_left = n;
+      end
+      x_dec[gi] = ($unsigned($random(seed)) % r_left) < p_left;
+      if (x_dec[gi]) p_left--;
+      r_left--;
+    end
+
+    initial begin : run
+      bit ok;
+      logic [5:0] c;
+      real t_rel;
+      x_fails[gi] = 0;
+      x_dec[gi] = 1'b0;
+      x_avg[gi] = 4'd0;
+      #1 x_rst_n[gi] = 1'b0;
+      for (int f = 0; f < NF; f++) if (fx_inst[f] == gi) begin
+        int fails0;
+        fails0 = x_fails[gi];
+        x_rst_n[gi] = 1'b0;
+        x_avg[gi] = fx_avg[f][3:0];
+        n = n_of(fx_avg[f]);
+        mask = fx_mask[f];
+        #(T_SETTLE);
+        @(posedge clk);
+        #(T_REL_X);
+        x_rst_n[gi] = 1'b1;
+        t_rel = $realtime;
+        edges = 0;
+        counting = 1'b1;
+        while (x_done[gi] !== 1'b1 && $realtime - t_rel < T_TIMEOUT + 6.0 * n * 2.0 * T_HALF)
+          #1.0;
+        counting = 1'b0;
+        c = x_code[gi];
+        if (x_done[gi] === 1'b1) begin
+          toggles = 0;
+          gclk_falls = 0;
+          en_falls = 0;
+          changes = 0;
+          holding = 1'b1;
+          #(T_HOLD);
+          holding = 1'b0;
+          toggles += (gclk_falls > 1 ? gclk_falls - 1 : 0) + (en_falls > 1 ? en_falls - 1 : 0)
+                     + (u.gclk !== 1'b0) + (u.en !== 1'b0);
+        end
+        ok = (x_done[gi] === 1'b1);
+        if (!ok) $display("  forced %0d FAIL: done did not rise", f);
+        if (ok && (^{c, x_cmp[gi]}) === 1'bx) begin
+          $display("  forced %0d FAIL: unknown output at done", f);
+          ok = 1'b0;
+        end
+        if (ok && c !== ~fx_mask[f]) begin
+          $display("  forced %0d FAIL: code %b, not %b", f, c, ~fx_mask[f]);
+          x_fails[gi]++;
+        end
+        if (ok && edges != 1 + 6 * n) begin
+          $display("  forced %0d FAIL: done at edge %0d, not %0d", f, edges, 1 + 6 * n);
+          x_fails[gi]++;
+        end
+        if (ok && toggles != 0) begin
+          $display("  forced %0d FAIL: %0d clock edges after done", f, toggles);
+          x_fails[gi]++;
+        end
+        if (ok && changes != 0) begin
+          $display("  forced %0d FAIL: code or done changed %0d times after done", f, changes);
+          x_fails[gi]++;
+        end
+        if (!ok) x_fails[gi]++;
+        $display("forced %0d: instance %0d, avg %0d (N %0d), mask %b, code %b, done at edge %0d, %0.2f ns after release: %s",
+                 f, gi, fx_avg[f], n, fx_mask[f], c, edges, t_done - t_rel,
+                 x_fails[gi] == fails0 ? "pass" : "FAIL");
+      end
+      x_finished++;
+    end
+  end
 
   // ---- results ----
   int  failures = 0;
   int  n_cases = 0;
-  real cal_time_max = -1.0;
+  real cal_time_max = -1.0;            // avg = 0 cases
+  real cal_time_avg[16];               // model's cases at avg = K > 0 (-1: none run)
   real y_tab[64];                      // u_ref's outp - outn at each code, V
   bit  tab_settled;
 
@@ -132,21 +316,25 @@ module sar_tb;
     ref_code = 6'd32;
   endtask
 
-  task automatic watch_sar(input real t_rel, output bit got_done, output real t_cal,
-                           output logic [5:0] code_done);
+  task automatic watch_sar(input real t_rel, input real t_out, output bit got_done,
+                           output real t_cal, output logic [5:0] code_done);
     got_done = 1'b0;
     t_cal = -1.0;
     code_done = 'x;
-    while (done !== 1'b1 && $realtime - t_rel < T_TIMEOUT) #1.0;
+    while (done !== 1'b1 && $realtime - t_rel < t_out) #1.0;
     if (done === 1'b1) begin
       got_done = 1'b1;
       t_cal = t_done - t_rel;
       code_done = code;
       pulses = 0;
+      gclk_falls = 0;
+      en_falls = 0;
       hold_changes = 0;
       holding = 1'b1;
       #(T_HOLD);
       holding = 1'b0;
+      pulses += (gclk_falls > 1 ? gclk_falls - 1 : 0) + (en_falls > 1 ? en_falls - 1 : 0)
+                + (u_sar.gclk !== 1'b0) + (u_sar.en !== 1'b0);
     end
   endtask
 
@@ -162,20 +350,31 @@ module sar_tb;
     end
   endfunction
 
-  // kind: 0 inside or near the range, 1 listed as beyond it, 2 random
-  task automatic run_case(input string name, input int kind, input real vos, input real cmp_vos,
-                          input real e5, input real e4, input real e3, input real e2,
-                          input real e1, input real e0, input real phase);
+  function automatic int n_of(input int a);
+    return 1 << (a > 10 ? 10 : a);
+  endfunction
+
+  // kind: 0 inside or near the range, 1 listed as beyond it, 2 random; avg_k: the strap;
+  // flips: a minority of each bit's decisions flipped in the bench's comparator path
+  task automatic run_case_n(input string name, input int kind, input int avg_k, input bit flips,
+                            input real vos, input real cmp_vos,
+                            input real e5, input real e4, input real e3, input real e2,
+                            input real e1, input real e0, input real phase);
     real t_rel, t_cal, step_max, best_abs, bound, y_fin, thr_lo, thr_hi;
     bit got_done, mono, beyond, beyond_pos, beyond_neg, code_ok;
     logic [5:0] code_done;
     string verdict, where;
-    int exp_lo, exp_hi, best_c, fails_before, x_before, nfin;
+    int exp_lo, exp_hi, best_c, fails_before, x_before, nfin, n, edges;
 
     n_cases++;
     fails_before = failures;
-    // reset, new mismatch, settle with the clock running
+    n = n_of(avg_k);
+    // reset, new mismatch and strap, settle with the clock running
     rst_n = 1'b0;
+    avg = avg_k[3:0];
+    n_cur = n;
+    flips_on = flips;
+    n_flipped = 0;
     u_amp.set_mismatch(vos, cmp_vos, e0, e1, e2, e3, e4, e5);
     u_ref.set_mismatch(vos, cmp_vos, e0, e1, e2, e3, e4, e5);
     x_before = x_count;
@@ -184,10 +383,16 @@ module sar_tb;
     #(phase);
     rst_n = 1'b1;
     t_rel = $realtime;
+    t_rel_g = t_rel;
+    n_edges = 0;
+    counting = 1'b1;
     fork
       measure_table();
-      watch_sar(t_rel, got_done, t_cal, code_done);
+      watch_sar(t_rel, T_TIMEOUT + 6.0 * n * 2.0 * T_HALF, got_done, t_cal, code_done);
     join
+    edges = n_edges;
+    counting = 1'b0;
+    flips_on = 1'b0;
 
     // the table: settled and rising
     mono = 1'b1;
@@ -213,7 +418,8 @@ module sar_tb;
     beyond_neg = (y_tab[63] + cmp_vos <= 0.0);  // negative (or zero) at every code
     beyond = beyond_pos || beyond_neg;
 
-    check(got_done, n_cases, $sformatf("done did not rise within %0.0f ns", T_TIMEOUT));
+    check(got_done, n_cases, $sformatf("done did not rise within %0.0f ns",
+                                       T_TIMEOUT + 6.0 * n * 2.0 * T_HALF));
     check(x_count == x_before, n_cases,
           $sformatf("%0d unknown samples of code, done or cmp_clk", x_count - x_before));
     check(tab_settled, n_cases, "trim table not settled: the case cannot be judged");
@@ -230,19 +436,32 @@ module sar_tb;
       if (beyond) check(nfin == (vos > 0.0 ? 0 : 63), n_cases,
                         $sformatf("beyond the range, ended at %0d, not at the end of its side",
                                   nfin));
-      check(pulses == 0, n_cases, $sformatf("%0d clock pulses after done", pulses));
+      check(edges == 1 + 6 * n, n_cases,
+            $sformatf("done at rising edge %0d after release, not %0d", edges, 1 + 6 * n));
+      if (flips) check(n_flipped == 6 * ((n - 1) / 2), n_cases,
+                       $sformatf("%0d decisions flipped, not %0d", n_flipped, 6 * ((n - 1) / 2)));
+      check(pulses == 0, n_cases, $sformatf("%0d clock edges after done", pulses));
       check(hold_changes == 0, n_cases,
             $sformatf("code or done changed %0d times after done", hold_changes));
-      if (t_cal > cal_time_max) cal_time_max = t_cal;
+      if (avg_k == 0 && t_cal > cal_time_max) cal_time_max = t_cal;
+      if (avg_k > 0 && t_cal > cal_time_avg[avg_k]) cal_time_avg[avg_k] = t_cal;
     end
     if (kind == 1) check(beyond, n_cases, "listed as beyond the trim range, but inside it");
 
     verdict = failures == fails_before ? "pass" : "FAIL";
     where = beyond ? ", beyond the range" : "";
-    $display("case %0d %s: vos %+0.3f mV, cmp %+0.3f mV, release %0.2f ns after a rising edge, code %0d (table %0d..%0d, best %0d), residual %+0.3f mV (best %0.3f, bound %0.3f), done after %0.2f ns%s: %s",
-             n_cases, name, vos / MV, cmp_vos / MV, phase, got_done ? int'(code_done) : -1,
+    $display("case %0d %s: avg %0d (N %0d%s), vos %+0.3f mV, cmp %+0.3f mV, release %0.2f ns after a rising edge, code %0d (table %0d..%0d, best %0d), residual %+0.3f mV (best %0.3f, bound %0.3f), done after %0.2f ns at edge %0d%s: %s",
+             n_cases, name, avg_k, n, flips ? $sformatf(", %0d flipped", n_flipped) : "",
+             vos / MV, cmp_vos / MV, phase, got_done ? int'(code_done) : -1,
              exp_lo, exp_hi, best_c, got_done ? y_tab[nfin] / MV : 0.0, best_abs / MV,
-             (best_abs + step_max + absr(cmp_vos)) / MV, t_cal, where, verdict);
+             (best_abs + step_max + absr(cmp_vos)) / MV, t_cal, edges, where, verdict);
+  endtask
+
+  // the one-decision cases (avg = 0)
+  task automatic run_case(input string name, input int kind, input real vos, input real cmp_vos,
+                          input real e5, input real e4, input real e3, input real e2,
+                          input real e1, input real e0, input real phase);
+    run_case_n(name, kind, 0, 1'b0, vos, cmp_vos, e5, e4, e3, e2, e1, e0, phase);
   endtask
 
   // uniform real in [lo, hi) from a seed
@@ -261,6 +480,7 @@ module sar_tb;
     int fd, k, s_vos, s_cmp, s_bits, s_phase;
     real e[6];
 
+    for (int a = 0; a < 16; a++) cal_time_avg[a] = -1.0;
     if (!$value$plusargs("amp_params=%s", params)) $fatal(1, "sar_tb: no +amp_params=FILE");
     fd = $fopen(params, "r");
     if (fd == 0) $fatal(1, "sar_tb: cannot open %s", params);
@@ -329,11 +549,29 @@ module sar_tb;
       run_case($sformatf("random %0d", r), 2, vos, cmpv, e[5], e[4], e[3], e[2], e[1], e[0], ph);
     end
 
+    // counted decisions: the model's comparator alone, then with a minority of each bit's
+    // decisions flipped (SEED_FLIP)
+    run_case_n("avg 1", 0, 1, 1'b0, -3.1 * MV, 0.0, 0, 0, 0, 0, 0, 0, 10.0);
+    run_case_n("avg 4", 0, 4, 1'b0, 3.1 * MV, 0.0, 0, 0, 0, 0, 0, 0, 0.0);
+    run_case_n("avg 4, cmp +8 mV", 0, 4, 1'b0, -10.3 * MV, 8.0 * MV, 0, 0, 0, 0, 0, 0, 30.0);
+    run_case_n("avg 4, flipped", 0, 4, 1'b1, 7.3 * MV, 3.0 * MV, 0.005, -0.005, 0.005, -0.005,
+               0.005, -0.005, 20.0);
+    run_case_n("avg 4, -1/2 LSB, cmp -8 mV, flipped", 0, 4, 1'b1, -0.25 * MV, -8.0 * MV,
+               0, 0, 0, 0, 0, 0, 39.99);
+    run_case_n("avg 4, beyond +20 mV, flipped", 1, 4, 1'b1, 20.0 * MV, 0.0, 0, 0, 0, 0, 0, 0,
+               0.01);
+    run_case_n("avg 7, flipped", 0, 7, 1'b1, 1.7 * MV, 5.0 * MV, 0, 0, 0, 0, 0, 0, 10.0);
+
+    wait (x_finished == NX);
+    for (int i = 0; i < NX; i++) failures += x_fails[i];
+
     if (cal_time_max < 0.0) $display("sar_tb: done never rose");
-    $display("sar_tb: %0d cases", n_cases);
+    $display("sar_tb: %0d cases on the model, %0d forced", n_cases, NF);
     $display("failures = %0d", failures);
     // no case reached done: no time to print, and failures counts every case
     if (cal_time_max >= 0.0) $display("cal_time_ns = %0.2f", cal_time_max);
+    for (int a = 1; a < 16; a++)
+      if (cal_time_avg[a] >= 0.0) $display("cal_time_ns_avg%0d = %0.2f", a, cal_time_avg[a]);
     $finish;
   end
 

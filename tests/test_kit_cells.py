@@ -43,16 +43,28 @@ def test_missing_cell_fails():
 
 
 def test_compiles_without_the_library_warnings(tmp_path):
-    # the kit's clock gate, as make sar takes it: one module, no "sorry" line from Icarus
+    # the kit cells that rtl/sar_cal.sv instantiates (its clock gates), as make sar takes them:
+    # two modules, no "sorry" line from Icarus
     out = tmp_path / "kit_cells.v"
     rc = kit_cells.main(["kit_cells.py", str(out), os.path.join(KIT, "sg13g2_stdcell.v"),
-                         os.path.join(KIT, "sg13g2_udp.v"), "sg13g2_lgcp_1"])
+                         os.path.join(KIT, "sg13g2_udp.v"), "sg13g2_and2_1", "sg13g2_nor2_1"])
     assert rc == 0
     text = out.read_text()
-    assert text.count("\nmodule ") == 1 and "primitive ihp_latch" in text
+    assert text.count("\nmodule ") == 2
+    assert "module sg13g2_and2_1" in text and "module sg13g2_nor2_1" in text
     assert shutil.which("iverilog"), "iverilog is a tool the project needs"
     run = subprocess.run(["iverilog", "-g2012", "-s", "sar_cal", "-o", str(tmp_path / "sar.vvp"),
                           os.path.join(ROOT, "rtl", "sar_cal.sv"), str(out)],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert "sorry" not in run.stdout + run.stderr
+
+
+def test_kit_cell_brings_its_primitive(tmp_path):
+    # a kit cell built on a user-defined primitive (the clock gate with its latch) comes with it
+    out = tmp_path / "kit_cells.v"
+    rc = kit_cells.main(["kit_cells.py", str(out), os.path.join(KIT, "sg13g2_stdcell.v"),
+                         os.path.join(KIT, "sg13g2_udp.v"), "sg13g2_lgcp_1"])
+    assert rc == 0
+    text = out.read_text()
+    assert text.count("\nmodule ") == 1 and "primitive ihp_latch" in text
