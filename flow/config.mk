@@ -8,9 +8,10 @@ export DESIGN_NAME     = sar_cal
 export DESIGN_NICKNAME = sar_cal
 export PLATFORM        = ihp-sg13g2
 
-# SystemVerilog through Yosys' built-in slang frontend. The two sg13g2_lgcp_1 instances are
-# kit cells: Yosys reads the Liberty cells as black boxes with their pins, and the netlist keeps
-# them (the platform's don't-use list only stops the tools from choosing the cell themselves).
+# SystemVerilog through Yosys' built-in slang frontend. The two clock gates (u_clk_gate, an
+# sg13g2_and2_1, and u_cmp_gate, an sg13g2_nor2_1) are kit cells instantiated in the RTL: Yosys
+# reads the Liberty cells as black boxes with their pins, so synthesis does not restructure the
+# clock's path (the routed netlist holds both as written; flow/figures.py checks the clock pin).
 export VERILOG_FILES      = $(ROOT_DIR)/rtl/sar_cal.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/sar_cal.sdc
@@ -24,8 +25,9 @@ export LIB_FILES      = $(SLOW_LIB_FILES)
 # Hold repaired to 0.1 ns beyond zero, setup to zero (the 40 ns clock leaves room).
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floor plan: some 40 cells; the power ring (TopMetal1/2, 4.5 um off the core, two 5 um
-# straps 2 um apart) needs a core of 100 um or more and 20 um between core and die.
+# Floor plan: some 350 cells (35 flops; 4609 um^2, 49 % of the core); the power ring
+# (TopMetal1/2, 4.5 um off the core, two 5 um straps 2 um apart) needs a core of 100 um or more
+# and 20 um between core and die.
 export DIE_AREA      = 0 0 140 140
 export CORE_AREA     = 20 20 120 120
 export PLACE_DENSITY = 0.60

@@ -42,6 +42,9 @@ set_false_path -from [get_ports {avg[*]}]
 # so it is not in the clock network. The same checks are declared here as data checks, the
 # gate's clock pin the related pin; the multicycles put each setup check on the next clock
 # edge and each hold check on the edge that launches (OpenSTA's data checks are zero-cycle).
+# Reading them, OpenSTA warns (STA-1551) that the pins are not valid endpoints; the checks are
+# applied all the same: flow/sta_corner.tcl prints each one's slack, and flow/figures.py fails
+# when one is missing.
 set_data_check -rise_from [get_pins u_clk_gate/B] -to [get_pins u_clk_gate/A] -setup 0
 set_data_check -fall_from [get_pins u_clk_gate/B] -to [get_pins u_clk_gate/A] -hold 0
 set_multicycle_path 1 -setup -to [get_pins u_clk_gate/A]

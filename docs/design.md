@@ -571,20 +571,84 @@ from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten se
 
 - tb/sar_tb.sv (bench `sar_tb`, `make sar-tb`): rtl/sar_cal.sv calibrating one model stage
   (model/params_tt.txt, the model bench's tt parameters) with its inputs at common mode,
-  75 cases in one run: raw offsets 0, +-1/2 and +-1 LSB, +-3.1 to +-15.9 mV, and beyond the
-  trim range (+-20 to +-300 mV); comparator offsets to +-24 mV; bit-weight errors; nine
-  release phases of the 25 MHz clock; 32 seeded draws (seeds 20211 to 20214, named in the
-  bench). Each case is judged against a second model instance with the same mismatch, whose
-  settled output at all 64 codes gives the code that the comparator's threshold calls for.
-  failures = 0, cal_time_ns = 280 (240 to 280 ns); with the comparator's sense inverted
-  (the planted fault comparator_sense) failures = 168.
+  82 cases in one run. At avg = 0 (one decision a bit), 75: raw offsets 0, +-1/2 and +-1 LSB,
+  +-3.1 to +-15.9 mV, and beyond the trim range (+-20 to +-300 mV); comparator offsets to
+  +-24 mV; bit-weight errors; nine release phases of the 25 MHz clock; 32 seeded draws (seeds
+  20211 to 20214, named in the bench). Then 7 with counted decisions (section 13.1): avg 1
+  and 4 on the model's comparator, avg 4 and 7 with (N - 1) / 2 of each bit's N decisions
+  flipped in the bench's comparator path (seed 20215), so that each bit's majority is still the
+  comparator's. Each case is judged against a second model instance with the same mismatch,
+  whose settled output at all 64 codes gives the code that the comparator's threshold calls
+  for; done must come at rising edge 1 + 6 N after release, and after done cmp_clk must not
+  move and the gated clock and its gate's enable fall once, then stay low. Beside them, 16
+  forced cases on six more sar_cal instances (no model; seed 20216 plus the instance):
+  exactly N/2 (a tie) or N/2 + 1 positive decisions at each bit, by a mask, at avg 0 to 11,
+  13 and 15, so the code must end at the mask's complement and avg 11 to 15 at N = 1024.
+  Signoff sim (`signoff sim signoff/amp.toml sar_tb --corner tt`): failures = 0,
+  cal_time_ns = 280 (avg 0, 240 to 280 ns), cal_time_ns_avg1 = 510, cal_time_ns_avg4 = 3880,
+  cal_time_ns_avg7 = 30750; 2 min 40 s (246 us simulated). The planted fault
+  comparator_sense, the same change applied to a copy (scratch run): failures = 199; a copy
+  whose tie clears the bit (`>=` for `>`, scratch run): failures = 151, 15 of the 16 forced
+  cases (the mask that clears every bit passes either way).
 - tests/cases/sar_reset_tb.sv (bench `sar_reset`): the reset test in Icarus; any X or Z on an
-  output after reset counts; unknown_outputs = 0, no clock pulse after done.
+  output after reset counts; unknown_outputs = 0, clock_pulses_after_done = 0 (signoff sim).
 - flow/run.sh (bench `sar_flow`, `make flow`): the stock OpenROAD flow for ihp-sg13g2 with
-  CORNERS = slow fast, a 5 % derate in the SDC, a 25 MHz clock, 140 x 140 um die, the clock
-  gates mapped to sg13g2_lgcp_1; each corner timed alone afterwards in OpenSTA with its kit
-  Liberty and the routed parasitics: 0 violations after detailed routing; setup slack 9.838
-  (slow) and 9.947 ns (fast), hold 0.332 and 0.123 ns; about a minute on two cores.
+  CORNERS = slow fast, a 5 % derate in the SDC, a 25 MHz clock, 140 x 140 um die; each corner
+  timed alone afterwards in OpenSTA with its kit Liberty and the routed parasitics. Signoff sim
+  (`signoff sim signoff/amp.toml sar_flow --corner tt`): 0 violations after detailed routing;
+  setup slack 7.665 (slow) and 9.034 ns (fast), hold 0.340 and 0.133 ns; the clock gates'
+  own checks (within those): u_clk_gate's enable setup 18.985 / 19.564 ns, hold 0.892 /
+  0.378 ns, u_cmp_gate's (done) setup 19.205 / 19.659 ns, hold 0.532 / 0.227 ns (slow / fast).
+  348 cells (35 flops), 4609 um^2, 49 % of the core; a minute and a half on two cores.
+  CTS skips clk (one sink, u_clk_gate) and builds the gated clock's tree behind the gate.
+  The routed netlist, build/flow/results/ihp-sg13g2/sar_cal/base/6_final.v, run through
+  sar_tb and the reset test in Icarus with the kit's Verilog models (zero delay; scratch runs,
+  not benches): failures = 0, unknown_outputs = 0, clock_pulses_after_done = 0.
+
+### 13.1 Counted decisions and the clock stopped at its pin (design review R9, R12)
+
+Counted decisions. In the DC-coupled chain the noise referred to each stage's input at its
+comparator is about 0.08 / 0.77 / 7.7 mV rms for stages 1 / 2 / 3 against an LSB of 0.5 mV, so
+stages 2 and 3 decide their bits on noise with one decision a bit. sar_cal's input avg[3:0], a
+static strap tied by kit tie cells, sets N = 2^avg decisions a bit (avg 11 to 15 act as 10). While
+a bit is on trial the code holds and the comparator decides once a clock; the flops count the
+positive decisions, and after the N-th the bit is cleared when more than N/2 were positive (a
+tie keeps it, as one non-positive decision does at N = 1). This is a sign test: with Gaussian
+noise sigma at the comparator's input the range over which a bit is uncertain narrows to about
+sigma sqrt(pi / (2 N)), while the threshold stays the comparator's (it does not remove the
+comparator's offset, nor the search's lean of section 14). Done comes at rising edge 1 + 6 N
+after reset release:
+
+| avg | N | done after release, 25 MHz |
+|---|---|---|
+| 0 | 1 | 240 to 280 ns (the sar_time row, judged at avg = 0) |
+| 4 | 16 | 3.84 to 3.88 us |
+| 7 | 128 | 30.72 to 30.76 us |
+| 10 (to 15) | 1024 | 245.76 to 245.80 us |
+
+The strap values are the benches': stage_sar.inc ties avg = 0; chain_cal.sp ties 0 / 4 / 10
+for stages 1 / 2 / 3 as placeholders, in one block beside its SAR instance, until the model's
+noise runs size them. chain_cal.sp's windows still assume the three searches done within
+1 us (quiet window and tone from 1 us after stage 1's release): with N = 16 and 1024 its tone
+would start before stage 3 is done, so its timing must follow the chosen N before `make
+chain-cal` runs again (not run here).
+
+The clock stopped at its pin. Before, clk entered an inverter and two sg13g2_lgcp_1, whose
+latches kept toggling after done at 25 MHz (lines at 25, 50, 75 MHz on the stage's supply,
+R12). Now clk enters one kit cell, u_clk_gate (sg13g2_and2_1, clk on the B input): gclk = clk &
+en, en = not stop, and stop takes done at each falling edge of gclk. en changes only one
+clock-to-output after a falling edge of the gate's own output, so while clk is low, where the
+gate's output is low whatever en does: no runt, no shortened pulse. At the falling edge after
+the rising edge that set done, en falls and gclk stays low; stop's clock stops with it. The
+comparator's clock is cmp_clk = nor(gclk, done) (u_cmp_gate): done rises just after gclk rises,
+while cmp_clk is already low, so the low half after done has no evaluation and cmp_clk stays
+parked low (precharge). After done no node of the logic toggles but u_clk_gate's B input.
+rst_n low clears stop and done asynchronously and re-arms the clock (every sar_tb case starts
+from a reset after the previous case's done). The SDC declares the two gates' setup and hold
+checks (OpenSTA infers none here: notes/failures.md), and flow/figures.py fails unless the
+routed netlist keeps clk on u_clk_gate's B alone. In the d_cosim benches the harness's kit
+input buffer on clk (benches/sar_harness.inc) stands for the pin's load and still toggles after
+done; the gate-level netlist has no such buffer.
 
 ## 14. The chain calibrated by its own SARs (design review R6)
 

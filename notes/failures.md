@@ -454,3 +454,41 @@ Fix: cells/amp.spice holds them as one subcircuit, amp_wires, which amp and the 
 instantiate on the same nets. At tt 27 C (signoff sim): loop's PM 76.79 / 78.49 deg (was 76.87
 / 78.59), peaking 0.172 dB (0.169), cmloop 76.36 / 86.53 deg (76.50 / 86.49), the model's
 gain_err_db -0.00162 (-0.00160); bw unchanged (220.544 MHz).
+
+## sar_flow: OpenSTA timed no clock gating check at the clock pin's gate
+Symptom: with the clock stopped at its pin's first cell (u_clk_gate, sg13g2_and2_1, enabled by
+a flop on the gated clock's falling edge), `report_checks -to u_clk_gate/A` printed "No paths
+found", with gated clock checks enabled; the enable's path was timed nowhere. The same query on
+u_cmp_gate/B (done gating cmp_clk) found nothing either.
+Cause: the enable's flop runs on the gated clock, so gclk -> flop -> en -> gclk is a loop in the
+timing graph; OpenSTA breaks it at u_clk_gate's A -> X arc (`report_disabled_edges`: "u_clk_gate
+A X loop") and infers a gating check only through an arc it can search (a scratch netlist with
+the enable's flop on the ungated clock got one). u_cmp_gate's output reaches no register, so
+it is not in the clock network that inference looks at.
+Fix: flow/sar_cal.sdc declares the same checks as data checks (the gate's clock pin related, the
+enable constrained) with multicycles that put each setup on the next clock edge and each hold on
+the launching edge (data checks are zero-cycle); sta_corner.tcl prints each gate's setup and
+hold slack and flow/figures.py fails when one is missing.
+
+## sar_tb: five minutes a run with the counted decisions
+Symptom: the first cut with counted-decision cases ran 5 min 11 s (75 cases took 40 s before).
+Cause: the model's fixed-step update runs for the whole simulated time; one N = 1024 search is
+246 us, and the first cut ran one on the model after the other cases (332 us in all), then two
+forced ones back to back on one instance (492 us).
+Fix: the model's own cases stop at N = 128 (avg 7); the forced cases (no model) run on six
+instances at once, at most one N = 1024 search each: 246 us simulated, 2 min 40 s.
+
+## sar_tb: the after-done check counted the last pulse's end
+Symptom: every case failed with "2 clock edges after done" once the check also watched the
+clock gate's enable.
+Cause: the gated clock and the enable each fall once after done rises: the falling edge that
+ends the pulse which set done, when the enable drops. The check counted every edge.
+Fix: over the window after done, cmp_clk may not move at all, the gated clock and the enable may
+each fall once and must end low; a rise of either counts.
+
+## test_kit_cells: the clock gate's compile test named the old cell
+Symptom: `make test` failed test_compiles_without_the_library_warnings: "Unknown module type:
+sg13g2_and2_1" and "sg13g2_nor2_1".
+Cause: the test compiled rtl/sar_cal.sv with sg13g2_lgcp_1 alone, the cell the RTL used before.
+Fix: the test takes the cells the RTL now instantiates; a second test keeps the check that a
+cell built on a primitive (sg13g2_lgcp_1) comes with it.
