@@ -18,14 +18,14 @@
 // 4 and 7 with a minority of each bit's decisions flipped in the bench's comparator path
 // (between the model's dec and sar_cal's): (N - 1) / 2 of the N, at places drawn from
 // SEED_FLIP, so each bit's majority is still the comparator's own decision and the code must
-// be the table's. Every case starts from a reset after the previous case's done: each re-arms
-// the stopped clock.
+// be the table's. Each case after the first starts from a reset after the previous one's done:
+// each re-arms the stopped clock.
 //
 // Beside the model's cases, the bench's forced decisions (no model) run on NX more sar_cal
 // instances at once, one after another on each: at each bit the comparator says "positive"
 // exactly N/2 times (a tie) or N/2 + 1 times (for N = 1: 0 or 1), at places drawn from
 // SEED_FORCE + the instance's index, by a 6-bit mask (1: more than half, the bit is cleared),
-// so the code must end at ~mask. They cover avg 0 to 15 (11 to 15 must act as 10).
+// so the code must end at ~mask. They cover avg 0 to 11, 13 and 15 (11 to 15 act as 10).
 //
 // Checks of each case (each failed check adds one to failures):
 //   done      done rises within T_TIMEOUT + 6 N clock periods of reset release;
