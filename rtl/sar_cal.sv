@@ -1,9 +1,19 @@
 // sar_cal: start-up offset search of one twinpair stage.
 //
-// MSB-first binary search over the 6-bit trim code, one bit a clock.
+// MSB-first binary search over the 6-bit trim code, with N counted comparator decisions a bit.
 // Analog convention: a higher code pushes (outp - outn) up; dec = 1 means
 // outp > outn at the last decision. So the bit under test is set on trial and
-// cleared when dec says the output is still positive.
+// cleared when the decisions say the output is still positive.
+//
+// Counted decisions: avg[3:0] is a static strap (tie cells in the stage, never changed while
+// the logic runs) that sets N = 2**avg decisions a bit for avg = 0..10; avg = 11..15 act as
+// 10 (N = 1024). While a bit is on trial the code holds, the comparator decides once a clock,
+// N times, and the flops count the positive decisions (dec = 1). After the N-th the bit under
+// test is cleared when MORE than N/2 of them were positive; a tie keeps it, as one decision
+// that is not positive does at N = 1. Then the next bit goes on trial. The count is a sign
+// test on the comparator's input: with Gaussian noise of sigma there, a bit's decision spreads
+// by about sigma sqrt(pi / (2 N)) for large N (against sigma for one decision).
+// avg = 0 (N = 1) is the one-decision search of before: same codes, same edges.
 //
 // Timing (clk 25 MHz):
 //   - code changes just after a rising edge of clk;
@@ -14,10 +24,12 @@
 // Reset: rst_n is active low and asynchronous; it may be the previous stage's
 // done (design review F5). One flop (run) takes the release onto the clock, so
 // a release near an edge can never leave the state half reset; the flop has a
-// whole period to settle. The search then takes six edges: done rises at the
-// seventh rising edge after rst_n, 240 to 280 ns at 25 MHz (limit 8 clocks).
+// whole period to settle. The search then takes 6 N edges: done rises at rising edge
+//     1 + 6 N
+// after rst_n's release, 40 (1 + 6 N) ns less up to one period at 25 MHz: N = 1, the seventh,
+// 240 to 280 ns (limit 8 clocks); N = 16, 3.84 to 3.88 us; N = 1024, 245.76 to 245.80 us.
 //
-// Reset state: code = 6'b100000 (mid-scale, bit 5 on trial), done = 0. The
+// Reset state: code = 6'b100000 (mid-scale, bit 5 on trial), done = 0, counts 0. The
 // comparator is clocked during reset, so the decision sampled at the first
 // search edge is the one made in the low half before it, with code at
 // mid-scale.
@@ -32,6 +44,7 @@ module sar_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       dec,
+    input  logic [3:0] avg,
     output logic [5:0] code,
     output logic       done,
     output logic       cmp_clk
@@ -41,6 +54,20 @@ module sar_cal (
   logic       clk_n;  // inverted clock, source of cmp_clk
   logic       run;    // reset release, taken onto the clock
   logic [5:0] trial;  // one-hot: the bit under test
+  logic [9:0] n_dec;  // decisions of the bit under test taken so far, 0 .. N - 1
+  logic [9:0] n_pos;  // of those, the positive ones (dec = 1)
+  logic [10:0] n_pos_next;  // with this edge's decision: 0 .. N
+  logic [3:0] log2n;  // avg, 11..15 taken as 10
+  logic [9:0] last;   // N - 1: n_dec at the bit's last decision
+  logic [10:0] half;  // N / 2 (0 at N = 1)
+  logic       clear;  // the bit under test is cleared: more than N / 2 positive
+
+  assign log2n = (avg > 4'd10) ? 4'd10 : avg;
+  assign last  = 10'((11'd1 << log2n) - 11'd1);
+  assign half  = (11'd1 << log2n) >> 1;
+  // The comparator's decision enters the count here, and only here.
+  assign n_pos_next = {1'b0, n_pos} + {10'd0, dec};
+  assign clear = n_pos_next > half;
 
   assign clk_n = ~clk;
 
@@ -70,12 +97,21 @@ module sar_cal (
       code  <= 6'b100000;
       trial <= 6'b100000;
       done  <= 1'b0;
+      n_dec <= 10'd0;
+      n_pos <= 10'd0;
     end else if (run && !done) begin
-      // Keep the bit under test unless the output is still positive, and put
-      // the next bit on trial.
-      code  <= (dec ? (code & ~trial) : code) | (trial >> 1);
-      trial <= trial >> 1;
-      done  <= trial[0];
+      if (n_dec >= last) begin
+        // The bit's last decision: keep the bit under test unless more than half of its N
+        // decisions said the output is still positive, and put the next bit on trial.
+        code  <= (clear ? (code & ~trial) : code) | (trial >> 1);
+        trial <= trial >> 1;
+        done  <= trial[0];
+        n_dec <= 10'd0;
+        n_pos <= 10'd0;
+      end else begin
+        n_dec <= n_dec + 10'd1;
+        n_pos <= n_pos_next[9:0];
+      end
     end
   end
 
