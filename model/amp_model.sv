@@ -24,6 +24,20 @@
 // (outp - outn) + cmp_vos after cmp_delay; dec holds that decision (its SR latch) until
 // the next evaluation.
 //
+// Noise: the stage's input-referred noise vn (V/rtHz, the noise deck's density at 10 MHz on
+// the transistors) as a Gaussian source added to vid at the pair's input, so that the
+// model's own poles shape it:
+//
+//   vid_pair = vid + vos + n_k,   n_k independent, mean 0, variance vn^2 / (2 DT)
+//
+// one sample a step: white with one-sided density vn^2 up to the step's Nyquist frequency
+// 1/(2 DT); the trapezoidal step takes the input as (n_k + n_k+1)/2, a cos^2(pi f DT) roll-off,
+// so the source's -3 dB band is 1/(4 DT). The bench's noise_bw (the band that holds 99 % of the
+// transistors' output noise power of the stage) must lie inside it, or the run stops. The
+// noise is off unless the bench calls set_noise(seed, 1); each instance has its own seed
+// (the standard's $dist_normal). A file without the noise lines loads; set_noise(..., 1)
+// then stops the run.
+//
 // Parameters come from a text file written by the model bench (tools/model_bench.py) at
 // one corner: "name value" lines, "sweep vid vod" lines (vid ascending, volts) and
 // "trim code current" lines (64, amperes). The file is given by +amp_params=FILE.
@@ -52,48 +66,82 @@ module amp_model #(
   int  nsweep;
   real a0_sweep;              // the sweep's own slope at zero, V/V
   real i_trim[64];            // DAC differential current per code, A (sunk at dp less dn)
+  real noise_vn, noise_bw;    // input-referred density (V/rtHz) and its band (Hz); -1 if absent
 
   // ---- mismatch of this instance ----
   real vos = 0.0;             // raw input-referred offset, V
   real cmp_vos = 0.0;         // comparator input offset, V
   real bit_err[6] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0};  // relative error of each bit's weight
 
+  // ---- noise of this instance ----
+  bit noise_on = 1'b0;
+  integer rng = 0;                // $dist_normal's seed, carried from call to call
+  real n_sigma = 0.0;             // per-step sigma, vn / sqrt(2 DT), V
+  real n_now = 0.0;               // this step's sample, V
+
   // ---- state ----
   real v1, v2, u_prev;
   real p11, p12, p21, p22, q1, q2;  // trapezoidal update v' = P v + Q (u + u_prev)
   logic ready = 1'b0;
+  int seg = 0;                      // the sweep's segment of the last shape() call
+  logic [5:0] code_held = 6'bxxxxxx;  // the code whose trim current i_code holds
+  real i_code = 0.0;
 
-  // s(x): the transfer sweep, linear between its points, held at its ends, unit slope at 0
-  function automatic real shape(input real x);
-    int lo, hi, mid;
+  // The step's functions are static: Icarus allocates a frame for each call of an automatic
+  // one, which was most of a step's time.
+
+  // s(x): the transfer sweep, linear between its points, held at its ends, unit slope at 0.
+  // From step to step x moves by little, so the segment is searched from the last one.
+  function real shape(input real x);
     real y;
     if (x <= sweep_x[0]) y = sweep_y[0];
     else if (x >= sweep_x[nsweep-1]) y = sweep_y[nsweep-1];
     else begin
-      lo = 0;
-      hi = nsweep - 1;
-      while (hi - lo > 1) begin
-        mid = (lo + hi) / 2;
-        if (sweep_x[mid] <= x) lo = mid;
-        else hi = mid;
-      end
-      y = sweep_y[lo] + (sweep_y[hi] - sweep_y[lo]) * (x - sweep_x[lo]) / (sweep_x[hi] - sweep_x[lo]);
+      while (seg > 0 && sweep_x[seg] > x) seg--;
+      while (seg < nsweep - 2 && sweep_x[seg+1] <= x) seg++;
+      y = sweep_y[seg] + (sweep_y[seg+1] - sweep_y[seg]) * (x - sweep_x[seg]) /
+          (sweep_x[seg+1] - sweep_x[seg]);
     end
     return y / a0_sweep;
   endfunction
 
   // trim current per code with this instance's bit errors on the nominal bit weights
-  function automatic real trim_current(input logic [5:0] c);
+  function real trim_current(input logic [5:0] c);
     real i;
     i = i_trim[c];
     for (int b = 0; b < 6; b++) if (c[b]) i += bit_err[b] * (i_trim[1 << b] - i_trim[0]);
     return i;
   endfunction
 
-  // current sunk at node 1 (half-circuit)
-  function automatic real sink(input real vid);
-    return 0.5 * gm_pair * shape(vid + vos) + 0.5 * trim_current(code);
+  // current sunk at node 1 (half-circuit), with this step's noise sample at the pair's input;
+  // the trim current is recomputed when the code (or the mismatch) has changed
+  function real sink(input real vid);
+    if (code !== code_held) begin
+      i_code = trim_current(code);
+      code_held = code;
+    end
+    return 0.5 * gm_pair * shape(vid + vos + n_now) + 0.5 * i_code;
   endfunction
+
+  // a standard normal deviate: the standard's $dist_normal (IEEE 1364, section 17.9.2, whose
+  // C code the standard gives, so a seed gives the same samples in any simulator that follows
+  // it), scaled from integers of 1e-6 sigma
+  function real gauss();
+    return $dist_normal(rng, 0, 1000000) * 1.0e-6;
+  endfunction
+
+  // the bench turns this instance's noise on or off; seed: a fixed, named seed per instance
+  task automatic set_noise(input integer seed, input bit on);
+    if (on && !(noise_vn > 0 && noise_bw > 0))
+      $fatal(1, "amp_model: noise asked for, but the parameter file has no noise_vn and noise_bw lines");
+    if (on && noise_bw > 1.0 / (4.0 * DT_NS * 1.0e-9))
+      $fatal(1, "amp_model: step %.3f ns: the source's band 1/(4 DT) = %.3g Hz is below noise_bw = %.3g Hz",
+             DT_NS, 1.0 / (4.0 * DT_NS * 1.0e-9), noise_bw);
+    rng = seed;
+    noise_on = on;
+    n_sigma = on ? noise_vn / $sqrt(2.0 * DT_NS * 1.0e-9) : 0.0;
+    n_now = 0.0;
+  endtask
 
   task automatic set_mismatch(input real vos_v, input real cmp_vos_v, input real e0,
                               input real e1, input real e2, input real e3, input real e4,
@@ -101,6 +149,7 @@ module amp_model #(
     vos = vos_v;
     cmp_vos = cmp_vos_v;
     bit_err = '{e0, e1, e2, e3, e4, e5};
+    code_held = 6'bxxxxxx;  // the trim current again, with these errors
   endtask
 
   task automatic read_params();
@@ -113,7 +162,7 @@ module amp_model #(
     nsweep = 0;
     for (int k = 0; k < 64; k++) i_trim[k] = 1.0e99;
     gm_pair = -1; g1 = -1; c1 = -1; gm_t = -1; g2 = -1; c2 = -1; gf = -1; cf = -1;
-    vocm = -1; cmp_delay_ns = -1;
+    vocm = -1; cmp_delay_ns = -1; noise_vn = -1; noise_bw = -1;
     while (!$feof(fd)) begin
       if ($fgets(line, fd) == 0) break;
       if (line.len() < 2 || line[0] == "#") continue;
@@ -140,6 +189,8 @@ module amp_model #(
       else if (key == "cf") cf = a;
       else if (key == "vocm") vocm = a;
       else if (key == "cmp_delay_ns") cmp_delay_ns = a;
+      else if (key == "noise_vn") noise_vn = a;
+      else if (key == "noise_bw") noise_bw = a;
       // other lines of the file (the bench's records) are not the model's
     end
     $fclose(fd);
@@ -200,10 +251,24 @@ module amp_model #(
     ready = 1'b1;
   end
 
-  // the timed update
+  // the timed update (sink() and shape() written out: a call costs more than the arithmetic)
   always #(DT_NS) if (ready) begin : step
-    real u, n1, n2;
-    u = sink(inp - inn);
+    real u, n1, n2, x, y;
+    if (noise_on) n_now = n_sigma * $dist_normal(rng, 0, 1000000) * 1.0e-6;
+    if (code !== code_held) begin
+      i_code = trim_current(code);
+      code_held = code;
+    end
+    x = inp - inn + vos + n_now;
+    if (x <= sweep_x[0]) y = sweep_y[0];
+    else if (x >= sweep_x[nsweep-1]) y = sweep_y[nsweep-1];
+    else begin
+      while (seg > 0 && sweep_x[seg] > x) seg--;
+      while (seg < nsweep - 2 && sweep_x[seg+1] <= x) seg++;
+      y = sweep_y[seg] + (sweep_y[seg+1] - sweep_y[seg]) * (x - sweep_x[seg]) /
+          (sweep_x[seg+1] - sweep_x[seg]);
+    end
+    u = 0.5 * gm_pair * y / a0_sweep + 0.5 * i_code;   // = sink(inp - inn)
     n1 = p11 * v1 + p12 * v2 + q1 * (u + u_prev);
     n2 = p21 * v1 + p22 * v2 + q2 * (u + u_prev);
     v1 = n1;

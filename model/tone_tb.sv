@@ -6,6 +6,8 @@
 // t = 0 of the record. Comparators idle. Parameters from +amp_params=FILE. Plusargs (defaults in brackets):
 //   +f_hz [10e6]  +amp_v [1e-3] (peak, differential)  +t_end_ns [1000]  +ts_ns [0.05]
 //   +stages [1]  +out [model_wave.txt]
+//   +noise_seed=S  the noise of each stage in use on (amp_model's set_noise), stage k seeded
+//                  S + k - 1; without it the stages are quiet (the gain and HD3 runs)
 // Used by tools/model_bench.py (gain at 10 MHz) and tools/model_records.py (HD3, spectra).
 `timescale 1ns / 1ps
 
@@ -14,6 +16,7 @@ module tone_tb;
 
   real f_hz = 10.0e6, amp_v = 1.0e-3, t_end_ns = 1000.0, ts_ns = 0.05;
   int stages = 1;
+  int noise_seed;
   string out = "model_wave.txt";
 
   real i1p, i1n, o1p, o1n, o2p, o2n, o3p, o3n;
@@ -58,6 +61,11 @@ module tone_tb;
     void'($value$plusargs("stages=%d", stages));
     void'($value$plusargs("out=%s", out));
     if (stages < 1 || stages > 3) $fatal(1, "tone_tb: stages must be 1 to 3");
+    if ($value$plusargs("noise_seed=%d", noise_seed)) begin
+      s1.set_noise(noise_seed, 1'b1);
+      if (stages > 1) s2.set_noise(noise_seed + 1, 1'b1);
+      if (stages > 2) s3.set_noise(noise_seed + 2, 1'b1);
+    end
     i1p = 0.6;
     i1n = 0.6;
     if (stages > 1) search();
