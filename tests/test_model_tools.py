@@ -130,3 +130,116 @@ def test_mismatch_file_must_be_whole(tmp_path):
         model_records.read_mismatch(str(f))
     f.write_text("vos 1e-3 # a\ncmp_vos 2e-3\n" + "".join(f"bit{b} 0.01\n" for b in range(6)))
     assert model_records.read_mismatch(str(f))["cmp_vos"] == 2e-3
+
+
+# ---- the noise term, the bandwidth figure and the calibration under noise ---------------------
+
+def test_band_power_and_share_known_answer():
+    f = np.linspace(0.0, 1e9, 1001)
+    d = np.full_like(f, 2e-9)                  # white, 2 nV/rtHz
+    assert model_bench.band_power(f, d, 1e8, 6e8) == pytest.approx(4e-18 * 5e8, rel=1e-9)
+    assert model_bench.share_band(f, d, 0.98) == pytest.approx(0.98e9, rel=1e-6)
+    # a first-order roll-off at 100 MHz: integral to f is d0^2 fc atan(f / fc)
+    f = np.logspace(3, 10, 3501)
+    d = 1e-8 / np.sqrt(1 + (f / 1e8) ** 2)
+    assert model_bench.band_power(f, d, 1e3, 1e10) == pytest.approx(1e-16 * 1e8 * math.atan(100), rel=1e-3)
+    with pytest.raises(SystemExit):
+        model_bench.band_power(f, d, 1e2, 1e9)   # below the curve
+
+
+def test_fall_crossing_known_answer_and_unbracketed():
+    freqs = [100e6, 200e6, 400e6]
+    gains = [20.0, 18.0, 14.0]   # falls 2 dB an octave from 100 to 200 MHz
+    assert model_bench.fall_crossing(freqs, gains, 19.0) == pytest.approx(100e6 * math.sqrt(2))
+    with pytest.raises(SystemExit):
+        model_bench.fall_crossing(freqs, gains, 25.0)
+    with pytest.raises(SystemExit):
+        model_bench.fall_crossing(freqs, [20.0, 21.0, 22.0], 17.0)   # rising: no fall
+
+
+def test_noise_curve_reader_refuses_garbled(tmp_path):
+    f = tmp_path / "n.txt"
+    rows = "".join(f"{x:.6e} {1e-8:.6e} {1e-9:.6e}\n" for x in np.logspace(3, 9, 60))
+    f.write_text(" frequency onoise inoise\n" + rows)
+    fr, on, inn = model_bench.read_noise_curve(str(f))
+    assert len(fr) == 60 and on[0] == pytest.approx(1e-8)
+    f.write_text(rows + "1e10 nan-ish 1e-9\n")
+    with pytest.raises(SystemExit):
+        model_bench.read_noise_curve(str(f))
+    with pytest.raises(SystemExit):
+        model_bench.read_noise_curve(str(tmp_path / "missing.txt"))
+
+
+def test_decision_sigma_known_answer(monkeypatch):
+    # a first-order stage G = A0 / (1 + j f / fc): integral |G|^2 = A0^2 pi fc / 2,
+    # integral |G|^4 = A0^4 pi fc / 4
+    a0, fc, vn = 10.0, 200e6, 5e-9
+    p = dict(P, noise_vn=vn)
+    monkeypatch.setattr(model_records, "model_gain", lambda p_, f: a0 / (1 + 1j * f / fc))
+    monkeypatch.setattr(model_records, "a0", lambda p_: a0)
+    s1 = model_records.decision_sigma(p, 1, fmax=1e12, npts=20000)
+    s2 = model_records.decision_sigma(p, 2, fmax=1e12, npts=20000)
+    assert s1 == pytest.approx(vn * math.sqrt(math.pi * fc / 2), rel=0.01)
+    assert s2 == pytest.approx(vn * math.sqrt(math.pi * fc / 2 + a0 ** 2 * math.pi * fc / 4) , rel=0.01)
+    with pytest.raises(ValueError):
+        model_records.decision_sigma(dict(P), 1)   # no noise lines
+
+
+def test_vote_sigma_size_avg_and_time():
+    assert model_records.vote_sigma(1e-3, 0) == 1e-3
+    assert model_records.vote_sigma(1e-3, 4) == pytest.approx(math.sqrt(math.pi / 2) * 1e-3 / 4)
+    # room: 2 - 0.25 - 3 * 0.2 = 1.15 mV; 3 * 1.2533 * sigma / sqrt(N) <= 1.15 mV:
+    # sigma 7.7 mV needs N >= 633 (avg 10), 5 mV N >= 267 (avg 9)
+    assert model_records.size_avg(7.7e-3, 0.2e-3) == 10
+    assert model_records.size_avg(5e-3, 0.2e-3) == 9
+    assert model_records.size_avg(0.08e-3, 0.2e-3) == 0
+    assert model_records.size_avg(50e-3, 0.2e-3) is None
+    assert model_records.cal_time_ns(0) == pytest.approx(280.0)
+    assert model_records.cal_time_ns(10) == pytest.approx((1 + 6 * 1024) * 40.0)
+
+
+def test_own_offsets_and_failures():
+    p = dict(P)
+    a = model_records.a0(p)
+    avgs = [0, 3, 10]
+    d1 = 280.0
+    d2 = d1 + model_records.cal_time_ns(3)
+    d3 = d2 + model_records.cal_time_ns(10)
+    good = [1, d1, d2, d3, 30, 33, 35, 0, 0, 0, 0.2e-3 * a, -1.5e-3 * a, 0.7e-3 * a]
+    (seed, d, codes, off, why), = model_records.own_offsets(p, [good], avgs)
+    assert why == [] and off[0] == pytest.approx(0.2e-3) and off[1] == pytest.approx(-1.5e-3)
+    far = list(good)
+    far[11] = -2.5e-3 * a
+    late = list(good)
+    late[3] = d3 + 100.0
+    res = model_records.own_offsets(p, [far, late], avgs)
+    assert res[0][4] == ["stage 2 offset beyond 2 mV"]
+    assert res[1][4] == ["stage 3 late"]
+
+
+def test_model_noise_source_known_answer_and_missing_lines(tmp_path):
+    """The model stage's output noise rms against vn * sqrt(integral |G|^2) of its own
+    equations (Icarus; two microseconds at 0.05 ns); a file without the noise lines runs quiet
+    and stops when the noise is asked for."""
+    base = [ln for ln in open(os.path.join(ROOT, "model", "params_tt.txt"))
+            if not ln.startswith("noise_")]
+    quiet = tmp_path / "quiet.txt"
+    quiet.write_text("".join(base))
+    noisy = tmp_path / "noisy.txt"
+    noisy.write_text("".join(base) + "noise_vn 5e-09\nnoise_bw 7.5e8\n")
+    vvp = str(tmp_path / "tone.vvp")
+    model_records.compile_tb("tone_tb", [os.path.join(ROOT, "model", "amp_model.sv"),
+                                         os.path.join(ROOT, "model", "tone_tb.sv")], vvp,
+                             ["-Ptone_tb.DT_NS=0.05"])
+    args = ["+amp_v=0", "+t_end_ns=4000", "+ts_ns=1"]
+    model_records.run_vvp(vvp, [f"+amp_params={quiet}", f"+out={tmp_path / 'q.txt'}"] + args, str(tmp_path))
+    assert np.std(np.loadtxt(tmp_path / "q.txt")[:, 2]) < 1e-12
+    with pytest.raises(RuntimeError):
+        model_records.run_vvp(vvp, [f"+amp_params={quiet}", "+noise_seed=5",
+                                    f"+out={tmp_path / 'q2.txt'}"] + args, str(tmp_path))
+    model_records.run_vvp(vvp, [f"+amp_params={noisy}", "+noise_seed=5",
+                                f"+out={tmp_path / 'n.txt'}"] + args, str(tmp_path))
+    rms = np.std(np.loadtxt(tmp_path / "n.txt")[200:, 2])
+    p = model_records.read_params(str(noisy))
+    want = model_records.decision_sigma(p, 1) * model_records.a0(p)
+    assert rms == pytest.approx(want, rel=0.1)
