@@ -181,7 +181,13 @@ chain-cal: sar layout
 #   make model-records  on the model, records/model_hd3.csv (HD3 against output amplitude),
 #                       records/model_spectra.csv (the chain's long spectrum) and
 #                       records/model_cal.csv (the chain's calibration over 200 seeds at slow)
-.PHONY: model-params model-corners model-mismatch model-records
+#   make model-cal-noise the chain's calibration with each stage's noise on, 200 seeds at slow:
+#                       one decision a bit, then the avg straps sized from the noise at each
+#                       stage's comparator (the three corners' parameters, make model-corners);
+#                       records/model_cal_noise.csv, figures offset_mv_worst and failures;
+#                       fails when a stage's offset at its own input is beyond 2 mV (two cores,
+#                       some 40 minutes)
+.PHONY: model-params model-corners model-mismatch model-records model-cal-noise
 model-params: layout
 	signoff sim signoff/amp.toml model --corner tt --out build/model-tt
 	cp build/model-tt/spec/model/tt/params.txt model/params_tt.txt
@@ -198,6 +204,9 @@ model-records: sar
 	$(PYTHON) tools/model_records.py hd3
 	$(PYTHON) tools/model_records.py spectra
 	$(PYTHON) tools/model_records.py cal
+
+model-cal-noise: sar
+	$(PYTHON) tools/model_records.py cal-noise
 
 # ---- the datasheet ----
 #   make datasheet DS_SPEC=<a signoff run's spec folder> DS_LABEL="<that run's name>"

@@ -8,6 +8,8 @@ kept in. The measurements are functions with tests (tests/test_model_tools.py).
   python3 tools/model_records.py hd3                     HD3 against output amplitude
   python3 tools/model_records.py spectra                 long spectrum of the three-stage chain
   python3 tools/model_records.py cal                     200 seeds of the chain's calibration
+  python3 tools/model_records.py cal-noise               the same with each stage's noise on,
+                                                         one decision a bit, then avg sized
 """
 import math
 import os
@@ -20,6 +22,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from dac import parse as parse_dac_codes  # noqa: E402
 from model_bench import a0_equations as a0  # noqa: E402
+from model_bench import response  # noqa: E402
 from spectrum import hd_dbc  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,7 +34,15 @@ CAL_SEED = 20261225
 CAL_SEEDS = 200
 CAL_CORNER = "slow"       # the specification's mismatch condition: ss, 1.08 V, -20 C
 OFFSET_LIMIT_V = 2e-3     # the offset row's limit, input-referred
-JOBS = 4                  # parallel model runs (one process each)
+JOBS = 2                  # parallel model runs (one process each; two cores at most)
+
+# the calibration under noise (make model-cal-noise)
+NOISE_SEED = 20261227     # fixed, named base of the stages' noise seeds (stage k of seed n: + 3 n + k)
+CAL_NOISE_DT_NS = 0.25    # the model's step in the long record (docs/design.md, section 12.2)
+LSB_V = 0.5e-3            # the trim step at a stage's own input
+SIGMA_COVER = 3.0         # sigmas of the noise error and of the comparator offset in the budget
+AVG_MAX = 10              # the SAR's largest avg (N = 1024)
+CLOCK_NS = 40.0           # 25 MHz
 
 
 def params_path(corner):
@@ -278,6 +289,178 @@ def cal():
     print(f"written {os.path.relpath(out, ROOT)}")
 
 
+# ---- the chain's calibration under noise -------------------------------------------------------
+
+def decision_sigma(p, k, fmax=20e9, npts=4000):
+    """Input-referred sigma (V) of one decision of stage k's comparator (k = 1, 2, 3): the noise
+    at stage k's output, from its own source and those of the stages before it (each white
+    at noise_vn at its pair's input, shaped by the model's response H), over the stage's gain.
+        sigma_k^2 = vn^2 / A0^2 * integral of sum_{j=1..k} |A0 H(f)|^(2j) ... written out as
+        vn^2 * integral of sum_{j=1..k} |G(f)|^(2j) df / A0^2,  G = vod/vid"""
+    if "noise_vn" not in p:
+        raise ValueError("the parameters lack noise_vn (the model bench's noise lines)")
+    f = np.concatenate([[0.0], np.logspace(3, math.log10(fmax), npts)])
+    g = np.array([abs(model_gain(p, x)) for x in f])
+    dens = sum(g ** (2 * j) for j in range(1, k + 1))
+    power = p["noise_vn"] ** 2 * float(np.sum(np.diff(f) * (dens[1:] + dens[:-1]) / 2))
+    return math.sqrt(power) / a0(p)
+
+
+def model_gain(p, f):
+    """vod/vid of the model stage at f (half-circuit: vod = 2 v2, u = gm_pair vid / 2)."""
+    return response(p, f) * p["gm_pair"]
+
+
+def vote_sigma(sigma, avg):
+    """Sigma of the majority of N = 2**avg decisions, referred to the input (V): one decision is
+    the sign itself; a majority of many loses sqrt(pi/2) against the mean of N samples."""
+    n = 2 ** avg
+    return sigma if n == 1 else math.sqrt(math.pi / 2) * sigma / math.sqrt(n)
+
+
+def size_avg(sigma, cmp_sigma_in, limit=OFFSET_LIMIT_V, lsb=LSB_V, cover=SIGMA_COVER):
+    """The smallest avg whose vote leaves room: cover * vote sigma + half an LSB + cover *
+    the comparator's offset at the stage's input within the limit. None if even N = 1024 misses."""
+    room = limit - lsb / 2 - cover * cmp_sigma_in
+    for avg in range(AVG_MAX + 1):
+        if cover * vote_sigma(sigma, avg) <= room:
+            return avg
+    return None
+
+
+def cal_time_ns(avg):
+    """From a stage's release to its done: 1 + 6 N clock edges, the last one on time."""
+    return (1 + 6 * 2 ** avg) * CLOCK_NS
+
+
+def own_offsets(p, rows, avgs):
+    """Per seed: each stage's offset left at its own input (its output after the last done over
+    the stage's gain), the done times and codes, and failures. rows as refer()'s."""
+    a = a0(p)
+    out = []
+    for r in rows:
+        seed, d, codes, va = int(r[0]), r[1:4], [int(c) for c in r[4:7]], r[10:13]
+        off = [va[k] / a for k in range(3)]
+        why = []
+        if any(x < 0 for x in d):
+            why.append("a stage never done")
+        else:
+            starts = [0.0, d[0], d[1]]
+            for k in range(3):
+                if d[k] - starts[k] > cal_time_ns(avgs[k]) + CLOCK_NS:
+                    why.append(f"stage {k + 1} late")
+        if any(c in (0, 63) for c in codes):
+            why.append("trim at an end code")
+        for k in range(3):
+            if abs(off[k]) > OFFSET_LIMIT_V:
+                why.append(f"stage {k + 1} offset beyond 2 mV")
+        out.append((seed, d, codes, off, why))
+    return out
+
+
+def run_chain(vvp, pfile, draws, work, tag, plusargs):
+    procs = []
+    for j in range(JOBS):
+        sf = os.path.join(work, f"seeds_{tag}_{j}.txt")
+        with open(sf, "w") as f:
+            for i in range(j, len(draws), JOBS):
+                f.write(f"{i + 1} " + " ".join(f"{x:.9e}" for x in draws[i]) + "\n")
+        of = os.path.join(work, f"out_{tag}_{j}.txt")
+        procs.append((subprocess.Popen(["vvp", "-n", vvp, f"+amp_params={pfile}", f"+seeds={sf}",
+                                        f"+out={of}"] + plusargs, cwd=work, stdout=subprocess.PIPE,
+                                       stderr=subprocess.STDOUT, text=True), of))
+    rows = []
+    for pr, of in procs:
+        text, _ = pr.communicate()
+        if pr.returncode != 0 or "FATAL" in text:
+            raise RuntimeError(f"model run failed: {text[-500:]}")
+        rows += read_rows(of)
+    rows.sort(key=lambda r: r[0])
+    if len(rows) != len(draws):
+        raise RuntimeError(f"{len(rows)} of {len(draws)} seeds came back")
+    return rows
+
+
+def cal_noise():
+    pfile = params_path(CAL_CORNER)
+    p = read_params(pfile)
+    m = read_mismatch(os.path.join(ROOT, "model", "mismatch.txt"))
+    # the sizing: each stage's decision sigma at its own input and the comparator's offset
+    # there, at each corner (the straps are one for all): the largest avg that a corner needs
+    sizing = {}
+    for c in CORNERS:
+        pc = read_params(params_path(c))
+        sg = [decision_sigma(pc, k) for k in (1, 2, 3)]
+        ci = m["cmp_vos"] / a0(pc)
+        sizing[c] = (sg, ci, [0] + [size_avg(x, ci) for x in sg[1:]])
+        if any(x is None for x in sizing[c][2]):
+            raise RuntimeError(f"{c}: no avg up to {AVG_MAX} meets the budget: sigmas {sg}")
+    avgs = [max(sizing[c][2][k] for c in CORNERS) for k in range(3)]
+    print(f"model-cal-noise: {CAL_SEEDS} seeds (seed {CAL_SEED}, noise seed {NOISE_SEED}) at "
+          f"{CAL_CORNER}, step {CAL_NOISE_DT_NS} ns")
+    print(f"  budget: {SIGMA_COVER:.0f} sigma of the vote + half an LSB of {LSB_V * 1e3:.2f} mV + "
+          f"{SIGMA_COVER:.0f} sigma of the comparator offset within {OFFSET_LIMIT_V * 1e3:.0f} mV")
+    for c in CORNERS:
+        sg, ci, av = sizing[c]
+        pc = read_params(params_path(c))
+        print(f"  {c}: noise_vn {pc['noise_vn'] * 1e9:.3f} nV/rtHz, noise_bw {pc['noise_bw'] / 1e6:.0f} MHz, "
+              f"gain {a0(pc):.3f}, comparator offset at a stage's input {ci * 1e3:.3f} mV sigma; "
+              f"decision sigma at each stage's own input "
+              + " / ".join(f"{x * 1e3:.3f}" for x in sg) + f" mV; avg {av[0]}/{av[1]}/{av[2]}")
+    sig = sizing[CAL_CORNER][0]
+    for k in range(3):
+        print(f"  stage {k + 1}: avg {avgs[k]} (N = {2 ** avgs[k]}), vote sigma at {CAL_CORNER} "
+              f"{vote_sigma(sig[k], avgs[k]) * 1e3:.3f} mV, time {cal_time_ns(avgs[k]) / 1e3:.3f} us")
+    print(f"  chain's calibration time {sum(cal_time_ns(x) for x in avgs) / 1e3:.3f} us (25 MHz)")
+    draws = draw_seeds(m, CAL_SEEDS, CAL_SEED)
+    work = os.path.join(ROOT, "build", "model-cal-noise")
+    os.makedirs(work, exist_ok=True)
+    vvp = os.path.join(work, "chain_cal_tb.vvp")
+    compile_tb("chain_cal_tb", [os.path.join(ROOT, "model", "amp_model.sv"),
+                                os.path.join(ROOT, "model", "chain_cal_tb.sv"),
+                                os.path.join(ROOT, "rtl", "sar_cal.sv"),
+                                os.path.join(ROOT, "build", "sar", "kit_cells.v")], vvp,
+               [f"-Pchain_cal_tb.DT_NS={CAL_NOISE_DT_NS}"])
+    runs = {"before": [0, 0, 0], "after": avgs}
+    res = {}
+    for tag, av in runs.items():
+        rows = run_chain(vvp, pfile, draws, work, tag,
+                         [f"+noise_seed={NOISE_SEED}"] + [f"+avg{k + 1}={av[k]}" for k in range(3)])
+        res[tag] = own_offsets(p, rows, av)
+    out = os.path.join(ROOT, "records", "model_cal_noise.csv")
+    with open(out, "w") as f:
+        f.write(header(out, f"three-stage chain calibrated by its SARs with each stage's noise on, "
+                       f"{CAL_SEEDS} seeds (seed {CAL_SEED}, noise seed {NOISE_SEED}) at {CAL_CORNER}, "
+                       f"step {CAL_NOISE_DT_NS} ns; before: one decision a bit, after: avg "
+                       f"{avgs[0]}/{avgs[1]}/{avgs[2]}",
+                       f"{os.path.relpath(pfile, ROOT)} and model/mismatch.txt"))
+        f.write("run,seed,avg1,avg2,avg3,code1,code2,code3,done1_ns,done2_ns,done3_ns,"
+                "offset1_mv,offset2_mv,offset3_mv,failure\n")
+        for tag, av in runs.items():
+            for seed, d, codes, off, why in res[tag]:
+                f.write(f"{tag},{seed}," + ",".join(str(x) for x in av) + ","
+                        + ",".join(str(c) for c in codes) + ","
+                        + ",".join(f"{x:.1f}" for x in d) + ","
+                        + ",".join(f"{x * 1e3:.4f}" for x in off) + ","
+                        + ("; ".join(why) if why else "") + "\n")
+    for tag, av in runs.items():
+        r = res[tag]
+        fails = [x for x in r if x[4]]
+        print(f"  {tag} (avg {av[0]}/{av[1]}/{av[2]}): {len(fails)} of {len(r)} seeds failed")
+        for k in range(3):
+            o = np.array([x[3][k] for x in r]) * 1e3
+            n_out = int(np.sum(np.abs(o) > OFFSET_LIMIT_V * 1e3))
+            print(f"    stage {k + 1} offset at its own input: {o.min():.3f} to {o.max():.3f} mV "
+                  f"(sigma {o.std(ddof=1):.3f} mV), {n_out} beyond 2 mV")
+        d3 = np.array([x[1][2] for x in r])
+        print(f"    third done after reset release: {d3.min():.1f} to {d3.max():.1f} ns")
+    after = np.array([x[3] for x in res["after"]]) * 1e3
+    print(f"offset_mv_worst = {np.abs(after).max():.4f}")
+    print(f"failures = {sum(1 for x in res['after'] if x[4])}")
+    print(f"written {os.path.relpath(out, ROOT)}")
+    return 1 if any(x[4] for x in res["after"]) else 0
+
+
 # ---- HD3 against output amplitude ------------------------------------------------------------
 
 HD3_F = 20e6
@@ -377,7 +560,7 @@ def spectra():
 
 
 def main(argv):
-    if len(argv) < 2 or argv[1] not in ("mismatch", "hd3", "spectra", "cal"):
+    if len(argv) < 2 or argv[1] not in ("mismatch", "hd3", "spectra", "cal", "cal-noise"):
         print(__doc__)
         return 2
     if argv[1] == "mismatch":
@@ -385,6 +568,8 @@ def main(argv):
             print("usage: model_records.py mismatch SPEC_DIR [LABEL]")
             return 2
         mismatch(argv[2], os.path.join(ROOT, "model", "mismatch.txt"), argv[3] if len(argv) == 4 else None)
+    elif argv[1] == "cal-noise":
+        return cal_noise()
     else:
         {"hd3": hd3, "spectra": spectra, "cal": cal}[argv[1]]()
     return 0
