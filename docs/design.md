@@ -486,7 +486,23 @@ g1 = 0, so the model keeps it. s(x) is the stage's closed-loop DC transfer from 
 sweep, centred on the pair's own zero and scaled to unit slope: it carries the compression and
 leaves the small-signal gain to the equations. The comparator decides the sign of the output
 plus its offset at each rising edge of cmp_clk, after the decision time of its block run.
-Integration is trapezoidal at a fixed step (5 ps for the gain, 20 to 50 ps in the longer runs).
+Integration is trapezoidal at a fixed step (5 ps for the gain, 20 to 50 ps in the longer runs,
+250 ps in the calibration under noise, 12.2).
+
+Noise (design review R9): the stage's input-referred density vn, the noise deck's figure at
+10 MHz on the transistors, is a seeded Gaussian source added to vid at the pair's input, so
+that the model's own poles shape it: one sample a step of variance vn^2/(2 DT), white with
+one-sided density vn^2 to the step's Nyquist frequency; the trapezoidal step takes the input
+as the mean of two samples (a cos^2(pi f DT) roll-off), so the source's -3 dB band is 1/(4 DT).
+noise_bw, the band below which 98 % of the transistors' output noise power lies (1 kHz to
+20 GHz), must lie inside it, or the model stops the run. Each instance has its own seed, set
+by the bench (set_noise; the standard's $dist_normal, whose C code IEEE 1364 gives, so that a
+seed gives the same samples in any simulator that follows it); off unless a bench turns it on,
+and a parameter file without the two noise lines still loads (the SAR bench's). What the
+source leaves out: the transistors' input-referred density is not white: 7.8 nV/rtHz at
+1 MHz (flicker, corner near 3 MHz at tt), 5.09 at 10 MHz, 4.8 from 30 to 300 MHz, rising
+above (the pair's gain falls); the model takes 5.09 flat, hence its 5 to 6 % more output noise
+than the transistors' below, and it has no flicker term (12.2).
 
 The model bench (`model`, tools/model_bench.py, every corner; CI runs it) simulates the blocks
 through signoff's header and netlist (the extracted core, the other blocks' schematics):
@@ -499,31 +515,52 @@ through signoff's header and netlist (the extracted core, the other blocks' sche
   trim DAC's differential current at all 64 codes (zero-volt ammeters into dp and dn).
 - benches/model_cmp.sp: the StrongARM's decision time at 1 mV.
 - benches/model_gain.sp: the transistor gain at 10 MHz of one `amp` (a run of its own).
+- benches/model_bw.sp: the bw bench's set-up as a run of its own (stage 2 driven by stage 1,
+  loaded by stage 3, 1 pF and the wire on every output, codes by the shared trim search): the
+  transistors' -3 dB bandwidth, a figure the 10 MHz Y-parameters were not fitted to (R13).
+- benches/model_noise.sp: the noise bench's set-up, .noise: vn at 10 MHz (noise_vn) and the
+  output density from 1 kHz to 20 GHz, 50 points a decade (noise_bw, and the band integral of
+  the check below). noise_vn and noise_bw go into params.txt.
 
-Then it runs the model (model/tone_tb.sv, 1 mV at 10 MHz, Icarus) and prints gain_err_db.
-Figures of `make model-corners` at f0333f0 (signoff sim, extracted core, amp's wire estimates
-on the stage's nets; the tt run is the one that wrote model/params_tt.txt; CI's run at the
-same commit gave the same gain_err_db):
+Then it runs the model (model/tone_tb.sv, Icarus): 1 mV at 10 MHz (gain_err_db); 1 mV at nine
+frequencies from 0.8 to 1.2 times the equations' -3 dB frequency, 80 ns at 5 ps steps, ten
+whole periods each, and takes the crossing of its 10 MHz gain less 3 dB, interpolated in log f
+(the bw bench's definition): bw_err_pct, the model's bandwidth less the transistors', in per
+cent of theirs (the project's row model_bw, +-10 %); and one stage with quiet inputs and its
+noise on (seed 20261226, 20 us at 50 ps steps, output sampled each ns): its output rms against
+the transistors' output noise integrated over the same band, 1/T = 50 kHz to 1/(4 DT) = 5 GHz.
+Figures of `make model-corners` (signoff sim, extracted core, amp's wire estimates on the
+stage's nets, at d6ea2a2 with the model's changes of this section; the tt run is the one that
+wrote model/params_tt.txt):
 
 | figure | tt 27 C | slow -20 C | fast 85 C |
 |---|---|---|---|
-| model gain at 10 MHz (dB) | 20.392 | 20.077 | 20.311 |
+| model gain at 10 MHz (dB) | 20.392 | 20.079 | 20.309 |
 | transistors, separate run (dB) | 20.394 | 20.079 | 20.312 |
-| gain_err_db | -0.0016 | -0.0018 | -0.0008 |
-| A0 by the equations / slope of the sweep (dB) | 20.390 / 20.391 | 20.074 / 20.075 | 20.311 / 20.310 |
+| gain_err_db | -0.0018 | -0.0001 | -0.0028 |
+| model's -3 dB, its tone runs (MHz) | 230.8 | 214.1 | 249.8 |
+| transistors, model_bw.sp (MHz) | 220.5 | 206.3 | 238.6 |
+| bw_err_pct (row model_bw, +-10 %) | +4.65 | +3.80 | +4.66 |
+| noise_vn at 10 MHz (nV/rtHz); noise_bw (MHz) | 5.090; 756 | 5.056; 685 | 5.293; 897 |
+| one stage's output noise, 50 kHz to 5 GHz: model / transistors (mV rms) | 0.865 / 0.819 | 0.799 / 0.763 | 0.923 / 0.870 |
+| the same, model less transistors | +5.6 % | +4.6 % | +6.1 % |
+| A0 by the equations / slope of the sweep (dB) | 20.390 / 20.391 | 20.076 / 20.075 | 20.308 / 20.310 |
 | gm_pair (mS) | 3.974 | 3.451 | 4.454 |
 | gm_t (mS), T = gm_t/g2 | 3.496, 13.7 | 3.038, 14.3 | 4.003, 13.1 |
-| Rf (kOhm), cf with Cgd (fF) | 3.519, 24.5 | 3.839, 26.3 | 3.206, 22.6 |
-| c1, c2 (fF) | 405, 1526 | 361, 1526 | 410, 1528 |
+| Rf (kOhm), cf with Cgd (fF) | 3.519, 22.9 | 3.840, 25.7 | 3.205, 20.2 |
+| c1, c2 (fF) | 407, 1527 | 361, 1527 | 413, 1531 |
 | output CM (V) | 0.670 | 0.697 | 0.658 |
-| model's -3 dB (MHz); its poles (a complex pair, MHz) | 230.3; 215.5 | 214.2; 200.1 | 248.7; 244.8 |
+| the equations' -3 dB (MHz); their poles (a complex pair, MHz) | 231.1; 215.6 | 214.4; 200.2 | 250.1; 244.8 |
 | comparator decision at 1 mV (ns) | 2.67 | 3.40 | 2.50 |
 | output at code 100000, model / op (mV) | 2.706 / 2.721 | 2.649 / 2.651 | 2.599 / 2.614 |
 
-The bw bench at tt 27 C gave 220.5 MHz (transistors, the stage driven by a stage): the model's
-230 MHz is 4 % high; bandwidth is not a figure the model is held to. The last line checks the
-trim's sign and scale: the model's output at the reset code from the DAC's current alone
-agrees with the stage's operating point within 0.6 %.
+The model's bandwidth is 3.8 to 4.7 % above the transistors' at the three corners, inside the
+row's +-10 %; the model's tone runs agree with its own equations' -3 dB within 0.2 %. Where
+the 4 % comes from was not looked into (the pair's current is taken in phase, Re Y, and the
+node capacitances at 10 MHz; either would do it). The noise check agrees within 6.1 %, on
+the high side for the reason above. The last line checks the trim's sign and scale: the
+model's output at the reset code from the DAC's current alone agrees with the stage's
+operating point within 0.6 %.
 
 ### 12.1 Records on the model (make model-records)
 
@@ -566,6 +603,89 @@ from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten se
   -0.93 to +0.34 mV after (sigma 0.25 mV); codes 23 to 39 (stage 1), 21 to 53 (stages 2 and 3,
   which trim the residue of the stages before them); the third done 800 to 840 ns after
   reset release.
+
+### 12.2 The chain's calibration under noise (make model-cal-noise)
+
+model/chain_cal_tb.sv with each stage's noise on during the searches (noise seed 20261227:
+stage k of seed n seeded 20261227 + 3 n + k) and off once the third stage is done, so that the
+outputs read 300 ns later are the offsets the searches left, not one noise sample; the
+mismatch draws of 12.1 (seed 20261225, model/mismatch.txt); the slow corner's parameters
+(`make model-corners`); the SAR of rtl/sar_cal.sv with its avg straps (N = 2**avg decisions a
+bit, the bit cleared when more than N/2 are positive, done 1 + 6 N edges after release). The
+figure is each stage's offset left at its own input: its output after the last done over the
+stage's gain, the residue of its own search as its own input sees it (stage k's SAR trims the
+residue of the stages before it too). Failures: a stage never done, or later than 1 + 6 N
+edges and a clock after the stage before, a code at 0 or 63, or a stage's offset beyond 2 mV.
+
+Sizing (tools/model_records.py, size_avg). The noise at stage k's comparator, referred to its
+own input: each stage's source (noise_vn white at its pair's input) through the model's
+response G(f) = vod/vid, sigma_k^2 = vn^2 * integral of sum_{j=1..k} |G|^(2j) df / A0^2 (to
+20 GHz), at each corner:
+
+| corner | gain | stage 1 | stage 2 | stage 3 (mV rms a decision) | comparator offset at a stage's input |
+|---|---|---|---|---|---|
+| tt 27 C | 10.459 | 0.082 | 0.765 | 7.624 | 0.182 mV sigma |
+| slow -20 C | 10.088 | 0.078 | 0.706 | 6.785 | 0.189 mV sigma |
+| fast 85 C | 10.361 | 0.088 | 0.803 | 7.815 | 0.184 mV sigma |
+
+(the transistors' integrated noise of the review, R9, at tt: 0.08 / 0.77 / 7.7 mV.) A majority
+of N independent decisions (40 ns apart against a noise correlation time near 1 ns) behaves as
+a comparison of the mean with sigma sqrt(pi/2) sigma_k / sqrt(N): the sign loses 2/pi of the
+samples' information. Budget: 3 sigma of the vote + half an LSB (0.25 mV) + 3 sigma of the
+comparator offset referred to the stage's input (0.57 mV) within the 2 mV limit, which leaves
+1.18 mV for the vote at slow; the smallest avg that meets it at each corner, and the largest of
+the three (the straps are one for every corner):
+
+| stage | avg (tt / slow / fast) | avg taken, N | vote sigma at slow | time from its release (25 MHz) |
+|---|---|---|---|---|
+| 1 | 0 / 0 / 0 | 0, 1 | 0.078 mV | 7 edges, 240 to 280 ns |
+| 2 | 3 / 3 / 3 | 3, 8 | 0.313 mV | 49 edges, 1.96 us |
+| 3 | 10 / 9 / 10 | 10, 1024 | 0.266 mV | 6145 edges, 245.8 us |
+
+The chain calibrates in 248.0 us from reset release (stage 3 at N = 1024 is 99 % of it), against
+under 1 us with one decision a bit; stage 1 keeps avg = 0 and its own time row. These are the
+avg values for the transistor benches' ties: 0 / 3 / 10.
+
+Results (`make model-cal-noise`, 200 seeds at slow, the same draws and noise seeds in both
+runs; records/model_cal_noise.csv, a row per run and seed; 35.5 minutes on two cores, 71
+CPU-minutes, nearly all of it the second run's stage 3):
+
+| offset left at its own input (mV) | before: one decision a bit | after: avg 0 / 3 / 10 |
+|---|---|---|
+| stage 1 | -1.250 to +0.351 (sigma 0.282) | -1.250 to +0.351 (sigma 0.282) |
+| stage 2 | -2.028 to +1.871 (sigma 0.626), 1 seed beyond 2 mV | -1.210 to +0.717 (sigma 0.379) |
+| stage 3 | -11.929 to +14.206 (sigma 4.493), 124 seeds beyond 2 mV | -1.065 to +0.471 (sigma 0.335) |
+| seeds failed | 125 of 200 | 0 of 200 |
+| third done after reset release | 800 to 840 ns | 248.000 to 248.040 us |
+
+Before, stage 3 decides its lower bits on stage 2's output noise (6.8 mV rms at its input
+against a 0.5 mV LSB) and lands anywhere within some +-3 sigma of it; stage 2 just reaches the
+limit once. After, every stage is inside +-1.25 mV; the worst (-1.250 mV, stage 1, seed 35) is
+the comparator's offset and the LSB, not noise (stage 1 runs the same search in both). The
+make target prints offset_mv_worst = 1.2501 and failures = 0, and fails when a
+stage's offset is beyond 2 mV in the second run.
+
+The step, 0.25 ns. At N = 1024 stage 3's search is 245.8 us, some a million steps a stage at
+0.25 ns (21 s a seed in Icarus; some 100 s at 0.05 ns, est.). It stays accurate because (a) the
+poles, a complex pair near 200 MHz at slow, are 0.31 rad a step, where the trapezoidal rule's
+frequency warping is (w h)^2/12 = 0.8 %, against a settling that has 20 ns (a half clock) for
+about 1 ns of time constant; (b) the noise source's band 1/(4 DT) = 1 GHz covers noise_bw
+(685 MHz at slow, 897 MHz at fast; the model refuses a step that does not), and one stage's
+output noise at tt in scratch runs (40 us, seed 7) was 0.841 mV rms at 0.25 ns against 0.852
+at 0.1 ns (-1.3 %; the bench's run at 0.05 ns, 20 us, another seed: 0.865); (c) without noise
+the same 200 draws calibrated at 0.05 and at 0.25 ns (one decision a bit, a scratch run) gave
+the same three codes in all 200 seeds.
+
+What the model leaves out (estimates, not run): flicker noise, which the source does not have.
+From the transistors' output density at slow, the stage's own flicker over 4 to 24 kHz (above
+1/250 us, which the search trims as offset, and below 1/41 us, which one bit's 1024 decisions
+cannot average) is 0.078 mV rms at stage 1's output, 0.79 mV rms at stage 3's input with stage
+2's own (est.): beside the vote's 0.27 mV it would widen stage 3's residue, to about 2.5 mV at
+3 sigma. It drifts after the calibration too (1.6 mV rms at stage 3's input from 1 kHz to
+1 MHz, est.), so no start-up search holds stage 3's input inside +-2 mV at every instant; a
+flicker term in the model (a few first-order processes a decade apart) is the next step. The
+comparator's own noise is not modelled either (its input-referred noise, over the stage's
+gain, adds little beside the stages' at stages 2 and 3; not run).
 
 ## 13. The logic: its bench, reset test and flow
 

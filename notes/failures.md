@@ -454,3 +454,36 @@ Fix: cells/amp.spice holds them as one subcircuit, amp_wires, which amp and the 
 instantiate on the same nets. At tt 27 C (signoff sim): loop's PM 76.79 / 78.49 deg (was 76.87
 / 78.59), peaking 0.172 dB (0.169), cmloop 76.36 / 86.53 deg (76.50 / 86.49), the model's
 gain_err_db -0.00162 (-0.00160); bw unchanged (220.544 MHz).
+
+## The chain's calibration decided on noise (one decision a bit)
+Symptom: on the model with each stage's noise on (make model-cal-noise, 200 seeds at slow, one
+comparator decision a bit, the SAR of before), stage 3's offset left at its own input spread
+from -11.9 to +14.2 mV (sigma 4.5 mV): 124 of the 200 seeds beyond +-2 mV; stage 2's reached
+-2.03 mV in one seed. The noise-free model (records/model_cal.csv) and the transistor chain
+(make chain-cal, a transient with silent devices) could not show it.
+Cause: each bit is one decision on the stage's output, where the noise of the stages before
+it, referred to the stage's own input, is 0.08 / 0.71 / 6.8 mV rms at slow (stages 1 / 2 / 3)
+against a 0.5 mV LSB.
+Fix: counted decisions (rtl/sar_cal.sv, avg strap, N = 2**avg a bit, majority), sized from
+the model's noise at each stage's comparator: avg 0 / 3 / 10 (docs/design.md, section 12.2).
+
+## The model's step was slow in Icarus
+Symptom: one model stage took about 20 us of CPU a step (three stages: 75 s for 20 us of
+simulated time at 20 ps steps); the chain's calibration with N = 1024 (250 us) would have
+taken some 3 CPU-hours a seed.
+Cause: each step called automatic functions (sink, shape, trim_current), for each of which
+Icarus allocates a frame; shape() bisected 600 points; the trim current was summed over the
+bits every step. A 64-bit splitmix64 generator for the noise cost another 6 us a sample.
+Fix: the step's arithmetic written out in the always block, the sweep's segment kept from the
+last step, the trim current recomputed only when the code or the mismatch changes, the noise
+from the standard's $dist_normal: 4.7 us a stage-step quiet, 7 with noise. The model bench at
+tt gave gain_err_db -0.00179 dB against -0.00181 dB before the change (its 10 MHz window is now
+exactly five periods); the HD3 and spectra records were not rerun.
+
+## chain_cal_tb's time-out never fired
+Symptom: reading chain_cal_tb over for the longer searches: `wait (done1 === 1'b1 ||
+$realtime - t_rel > 3000)` is re-evaluated only when done1 or t_rel changes, never because time
+passes, so a stage that never finished would have hung the run instead of being recorded.
+Cause: a wait's condition has no sensitivity to time.
+Fix: fork a wait on done against a delay to the stage's deadline (6 N + 3 clocks after the
+stage before), join_any, disable fork.
