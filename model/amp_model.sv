@@ -32,11 +32,12 @@
 //
 // one sample a step: white with one-sided density vn^2 up to the step's Nyquist frequency
 // 1/(2 DT); the trapezoidal step takes the input as (n_k + n_k+1)/2, a cos^2(pi f DT) roll-off,
-// so the source's -3 dB band is 1/(4 DT). The bench's noise_bw (the band that holds 99 % of the
+// so the source's -3 dB band is 1/(4 DT). The bench's noise_bw (the band that holds 98 % of the
 // transistors' output noise power of the stage) must lie inside it, or the run stops. The
-// noise is off unless the bench calls set_noise(seed, 1); each instance has its own seed
-// (the standard's $dist_normal). A file without the noise lines loads; set_noise(..., 1)
-// then stops the run.
+// noise is off unless the bench calls set_noise(seed, 1); each instance has its own seed, and
+// the samples are the standard's $dist_normal (IEEE 1364, probabilistic distribution
+// functions, whose C code the standard gives) in integers of 1e-6 sigma. A file without the
+// noise lines loads; set_noise(..., 1) then stops the run.
 //
 // Parameters come from a text file written by the model bench (tools/model_bench.py) at
 // one corner: "name value" lines, "sweep vid vod" lines (vid ascending, volts) and
@@ -121,13 +122,6 @@ module amp_model #(
       code_held = code;
     end
     return 0.5 * gm_pair * shape(vid + vos + n_now) + 0.5 * i_code;
-  endfunction
-
-  // a standard normal deviate: the standard's $dist_normal (IEEE 1364, section 17.9.2, whose
-  // C code the standard gives, so a seed gives the same samples in any simulator that follows
-  // it), scaled from integers of 1e-6 sigma
-  function real gauss();
-    return $dist_normal(rng, 0, 1000000) * 1.0e-6;
   endfunction
 
   // the bench turns this instance's noise on or off; seed: a fixed, named seed per instance
@@ -251,7 +245,8 @@ module amp_model #(
     ready = 1'b1;
   end
 
-  // the timed update (sink() and shape() written out: a call costs more than the arithmetic)
+  // the timed update (sink() and shape() written out: a call costs more than the arithmetic;
+  // the noise sample is n_sigma times a standard normal deviate from $dist_normal)
   always #(DT_NS) if (ready) begin : step
     real u, n1, n2, x, y;
     if (noise_on) n_now = n_sigma * $dist_normal(rng, 0, 1000000) * 1.0e-6;
