@@ -8,16 +8,26 @@ chain_cal: three stages cascaded DC-coupled, each calibrated in turn by its own 
 * side, at common mode during the calibration (no source offset: what each SAR trims is
 * the chain's own mismatch). The supply ramps over 10 ns through 1 ohm, as in the cal bench;
 * stage 1's rst_n rises 1 us after the supply reaches 90 % (design review F8). After the
-* last done (three searches, within 960 ns by F5, 1 us allowed) the inputs stay quiet for
-* 2.2 us (0.2 us, then the 2 us offset window), then a 10 MHz tone of 0.2 mV peak
-* differential runs for 1 us: 0.2 V peak at the third output at 60 dB, the 0.4 Vpp
-* differential output swing of the specification.
+* last done (the three searches, tcal below) the inputs stay quiet for 2.2 us (0.2 us, then
+* the 2 us offset window), then a 10 MHz tone of 0.2 mV peak differential runs for 1 us:
+* 0.2 V peak at the third output at 60 dB, the 0.4 Vpp differential output swing of the
+* specification.
+* Decisions a bit (design review R9; the design notes, section 12.2): a chain straps avg = 0 / 3 / 10
+* (N = 1 / 8 / 1024). Here stages 1 and 2 are strapped as the chain is; stage 3 counts one
+* decision a bit, since its 1024 would make this transient 246 us long. ngspice's devices are
+* silent in a transient, so in this run one decision finds the code that 1024 find (the
+* noise that needs them is shown on the model over 200 seeds and, for stage 2, on transistors
+* by the noise_cal bench).
 * tools/chain_cal.py prints, per stage, code, done_ns, offset_pre_mv, own_offset_pre_mv,
 * offset_mv, metastable and stage_gain_db, then chain_done_ns and chain_gain_db.
 .param tramp=10n
+.param avg1=0 avg2=3 avg3=0
+* each search ends at rising edge 1 + 6 N after its release, one period of slack each
+.param tcal={40n * (3 + 6 * (pow(2, avg1) + pow(2, avg2) + pow(2, avg3)) + 3)}
 .param trst={0.9*tramp + 1u}
-.param tsig={0.9*tramp + 1u + 1u + 2.2u}
-.param tend={0.9*tramp + 1u + 1u + 2.2u + 1u}
+.param tsig={trst + tcal + 2.2u}
+.param tend={tsig + 1u}
+.func strap(n, k) {vdd * (floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1)))}
 .csparam tend={tend}
 .csparam tsig={tsig}
 * all three stages are calibrated (tools/chain_cal.py measures each)
@@ -39,22 +49,27 @@ x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 amp
 x3 vdd 0 o2p o2n o3p o3n vcm3 vcm4 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 amp
 * their SARs: done1 is stage 2's rst_n, done2 is stage 3's (one net each, from a buf_2
 * output to a buf_1 input)
-* Each stage's count of decisions a bit, N = 2**avg (rtl/sar_cal.sv), set here and only here:
-* the last three lines of xsar, each stage's four straps LSB first, tied by kit tie cells on
-* the IP's supply (avlo low, avhi high). Placeholders until sized from the noise at each
-* stage's comparator:
-*   stage 1: avg = 0  (0000, N = 1)
-*   stage 2: avg = 4  (0100, N = 16)
-*   stage 3: avg = 10 (1010, N = 1024)
+* Each stage's straps (avg, LSB first, the last three lines of xsar): from bench sources
+* into the harness's kit input buffers, in binary from avg1..avg3 above
 xsar vdd 0 clk rst1_n done1 done2 dec1 dec2 dec3
 + b10 b11 b12 b13 b14 b15 done1 cmp_clk1
 + b20 b21 b22 b23 b24 b25 done2 cmp_clk2
 + b30 b31 b32 b33 b34 b35 done3 cmp_clk3
-+ avlo avlo avlo avlo
-+ avlo avlo avhi avlo
-+ avlo avhi avlo avhi sar_chain_harness
-xavlo avlo vdd 0 sg13g2_tielo
-xavhi avhi vdd 0 sg13g2_tiehi
++ av10 av11 av12 av13
++ av20 av21 av22 av23
++ av30 av31 av32 av33 sar_chain_harness
+vav10 av10 0 {strap(avg1, 0)}
+vav11 av11 0 {strap(avg1, 1)}
+vav12 av12 0 {strap(avg1, 2)}
+vav13 av13 0 {strap(avg1, 3)}
+vav20 av20 0 {strap(avg2, 0)}
+vav21 av21 0 {strap(avg2, 1)}
+vav22 av22 0 {strap(avg2, 2)}
+vav23 av23 0 {strap(avg2, 3)}
+vav30 av30 0 {strap(avg3, 0)}
+vav31 av31 0 {strap(avg3, 1)}
+vav32 av32 0 {strap(avg3, 2)}
+vav33 av33 0 {strap(avg3, 3)}
 * 25 MHz bench clock, 100 ps edges, through 100 ohm; rst1_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rclk clk_s clk 100

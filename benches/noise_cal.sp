@@ -22,7 +22,7 @@ noise_cal: a stage fed through a stage, calibrated by its counted search with se
 * tools/chain_cal.py prints each calibrated stage's code, offsets, decisions_per_bit,
 * split_bits (bits whose decisions the noise flipped) and positive (each bit's count).
 .param tramp=10n
-.param avg2=4
+.param avg2=3
 .param nscale=1
 .param ts_noise=0.2n
 .param sig_noise={nscale * 5.056e-9 / (2 * sqrt(ts_noise))}

@@ -35,13 +35,18 @@ The datasheet is docs/datasheet.md.
                   |         | trim_dac  |------------------+    +-----------+         |
                   |         | 6 bit     |<-- b0..b5 --+         | cmfb      |<--------+
                   v         +-----------+             |         +-----------+         |
-            +-------------+                           |               ^ vcm           |
-            | vcm_replica |--> vcm (first stage's     |   +-----------+               |
-            +-------------+     input bias) ----------|---+                           |
+            +-------------+                           |               ^ vref (the next|
+            | vcm_replica |--> vcm (this pair's input |               |  stage's vcm) |
+            +-------------+     common mode: the      |                               |
+                                first stage's bias,   |                               |
+                                the previous stage's  |                               |
+                                vref)                 |                               |
                                                  +-----------+   dec  +-----------+   |
-                                  clk, rst_n --->| sar_cal   |<-------| strongarm |<--+
-                                                 | (SV, ICG) |------->|           |
-                                                 +-----------+cmp_clk +-----------+
+                      clk, rst_n, avg[3:0] ----->| sar_cal   |<-------| strongarm |<--+
+                                                 | (SV; clk  |------->|           |
+                                                 | stopped at|cmp_clk +-----------+
+                                                 | its pin)  |
+                                                 +-----------+
 ```
 
 One block a file in cells/ (hand-written SPICE): cgm_bias, gm_pair, tia, cmfb, trim_dac, strongarm,

@@ -6,8 +6,8 @@ SG13G2, sg13_lv devices, one 1.2 V supply. Gain 20 dB, -3 dB bandwidth of 200 MH
 to a device ratio over an rppd resistor and the transimpedance stages feed back through the
 same rppd unit, so the gain is a ratio of geometries and resistors and holds over process,
 supply and temperature. A 6-bit SAR (synthesised logic, kit standard cells) trims the offset
-once at start-up and then stops its own clocks, so that the stage makes no line of its own
-after calibration: it is meant for the readout of a resonant microcantilever gas sensor, whose
+once at start-up and then stops the clock at its own clock pin's first gate, so that the stage
+makes no line of its own after calibration: it is meant for the readout of a resonant microcantilever gas sensor, whose
 modes must not be confused with the amplifier's harmonics or spurs.
 
 Every figure below names its run and its view: **extracted** (the drawn signal core's Magic
@@ -21,11 +21,13 @@ extraction, C only, with the other blocks' schematics and estimated wire loads),
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V; one stage draws 2.1 mA at 1.2 V, 27 C, typical (with its SAR, clock running) |
 | inp, inn | in | differential input. The first stage's inputs are biased from its own vcm (through the source's resistance); a later stage takes its common mode from the stage before it. During calibration the inputs must sit at common mode: turn the sensor's drive off until done |
-| outp, outn | out | differential output, drives 1 pF and the next stage directly; output common mode 0.63 to 0.72 V over corners and temperature, held at the replica's vcm, the centre of the next pair's input window |
-| vcm | out | the input common mode the pair wants (replica); bias the first stage's inputs from it. In every bench it carries no DC current (the first stage's gates, through the source's 50 Ohm a side); the current it can source is not characterised |
-| clk | in | calibration clock, 25 MHz at the bench; the comparator evaluates in its low half. Stopped inside the stage at done |
+| outp, outn | out | differential output, drives 1 pF and the next stage directly; output common mode held at vref, 0.63 to 0.72 V over corners and temperature (nominal devices) |
+| vcm | out | the input common mode this stage's pair wants (replica). Bias the first stage's inputs from it; tie the previous stage's vref to it. In every bench it carries no DC current (gates only); the current it can source is not characterised |
+| vref | in | the output common mode the stage's loop holds (a gate, no current): tie it to the NEXT stage's vcm, so that each pair of a chain sits where its own replica puts it; the last stage ties it to its load's vcm if the load is a stage, else to its own vcm |
+| clk | in | calibration clock, 25 MHz at the bench; the comparator evaluates in its low half. After done the clock stops at the pin's first gate inside the logic (a kit and2 whose enable falls with done): only that gate's input still toggles while the host keeps the clock running |
 | rst_n | in | active low, asynchronous. Release it at least 1 us after vdd reaches 90 % (the trim reference and bias settle within that). In a cascade, each stage's done (through a buffer) is the next stage's rst_n, so that the stages calibrate in order, each trimming what the stages before it leave |
-| done | out | high once the search has ended (seventh rising clk edge after release, 240 to 280 ns at 25 MHz); the code is then held without a clock |
+| avg[3:0] | in | static straps (tie cells): N = 2**avg comparator decisions a bit, the bit decided by their majority. A single stage, and the first of a chain, ties 0; in a three-stage chain stage 2 ties 3 and stage 3 ties 10 (sized from the noise at each stage's comparator; Calibration, below) |
+| done | out | high once the search has ended: rising clk edge 1 + 6 N after release (avg = 0: the seventh, 240 to 280 ns at 25 MHz); the code is then held without a clock |
 
 Inside the stage (cells/amp.spice): cmp_clk, dec and b0..b5 run between the SAR
 (rtl/sar_cal.sv), the StrongARM comparator and the trim DAC.

@@ -525,3 +525,33 @@ passes, so a stage that never finished would have hung the run instead of being 
 Cause: a wait's condition has no sensitivity to time.
 Fix: fork a wait on done against a delay to the stage's deadline (6 N + 3 clocks after the
 stage before), join_any, disable fork.
+
+## margins with mismatch: an operating point that failed every aid
+Symptom: the margins bench with ten seeds at slow (signoff sim, -20 and 85 C) gave no value at
+-20 C, seed 4: stage 1's trial of bit 4 (the third op of the trim search) failed dynamic and
+true gmin stepping, source stepping and the transient op ("timestep too small"), every node
+nan; the run went on with an empty plot.
+Cause: a from-scratch operating point of four high-gain stages DC-coupled, three of them driven
+to their rails by the first stage's trial code; ngspice's stepping lost it. The trim search
+would have decided the bit on whatever the failed op left (design review, lesser remarks).
+Fix: every op of the search and of the dac bench is benches/op_checked.inc, which fails the run
+when an op makes no new plot (an empty plot fails it at the first read); and the search's ops run
+with rshunt = 1 GOhm in place of 1 TOhm, which converged that trial (scratch copy of the run,
+plain ngspice) and gave the nominal slow -20 C margins within 0.01 mV. Tried first and dropped:
+method=gear with reltol=1e-4 mended that trial and then failed the nominal run's last op; gmin
+= 1e-10 and method=gear alone did not mend it.
+
+## Headroom under mismatch: a stage's load against the next stage's vcm
+Symptom: margins with ten seeds at slow 85 C, each stage's loop on the next stage's vcm: headroom
+25.9 to 67.8 mV, 10 of 30 stage values under 50 mV (stage 3 of seed 9 at 25.9 mV: its load at
+the output's peak swing); the windows stayed at 53.1 mV or more.
+Cause: each stage's output sits at the next stage's vcm, and vcm moves with that stage's Iref:
+a scratch run of the reference and the replica alone (20 seeds, slow 85 C, schematic) gave vcm
+sigma 14.9 mV, 0.90 correlated with Iref (sigma 4.5 %; 0.29 V of vcm per unit of relative Iref,
+6.2 mV left when Iref's part is taken out: the replica's pair unit, its amplifier's offset,
+3.5 mV sigma). A stage whose next stage wants a high input common mode keeps 1.08 - vcm - 0.1 V
+- Vdsat for its load, 57 mV nominally at slow 85 C. The same spread sat on each stage's own
+output before (it followed its own vcm); no bench looked at the headroom with mismatch.
+Fix: not made; the row headroom_mismatch stands in signoff/pending with this attempt. The
+reference's Iref spread is set by its M1/M2 units (one and four units of 8u/0.3u over Iref Rb
+~0.1 V); larger units at the same density (Rb and Rf scaled with them) would cut it.
