@@ -16,6 +16,8 @@
 #   make layout-png docs/amp_core_layout.png from that GDS (KLayout)
 #   make flow       rtl/sar_cal.sv through the stock OpenROAD flow (flow/run.sh, outputs in
 #                   build/flow/): route violations, setup and hold slack at slow and fast
+#   make sar-gl     the flow again, then its final netlist as kit cells in SPICE
+#                   (cells/sar_cal_gl.spice, tools/gl2spice.py), which the spur bench runs
 
 PDK_ROOT ?= /opt/pdk
 # This IP is on IHP SG13G2, whatever PDK the shell names.
@@ -150,7 +152,10 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 #   make chain-cal    the three-stage chain calibrated by its own three SARs in sequence (one
 #                     d_cosim instance, rtl/sar_chain.sv), ten mismatch seeds at slow
 #                     (records/chain_cal.toml); each seed's figures in its run folder's post.log
-.PHONY: crossings chain-seeds chain-cal
+#   make spur         the chain with each stage's SAR at transistor level (its gate-level
+#                     netlist, cells/sar_cal_gl.spice): the lines after done with the clock
+#                     running and with it stopped (records/spur.toml), at SPUR_CORNER (tt)
+.PHONY: crossings chain-seeds chain-cal sar-gl spur
 # Nominal devices (--samples 0): one run a bench and crossing; comp then prints one offset, not sigma
 CROSS_BENCHES = chain margins bw loop cmloop hd3 noise dac comp startup
 crossings: sar layout
@@ -210,3 +215,21 @@ datasheet:
 	[ -x build/venv-ds/bin/python ] || python3 -m venv build/venv-ds
 	build/venv-ds/bin/pip install -q --disable-pip-version-check numpy matplotlib
 	build/venv-ds/bin/python tools/datasheet.py $(DS_SPEC) "$(DS_LABEL)"
+
+# ---- the logic at transistor level ----
+# The stock flow's final netlist (and its DEF, for the physical-only cells) as kit cells in SPICE.
+# The netlist is committed: `make spur` runs it without the flow.
+GL_DIR = build/flow/results/ihp-sg13g2/sar_cal/base
+STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+sar-gl:
+	flow/run.sh
+	$(PYTHON) tools/gl2spice.py $(GL_DIR)/6_final.v $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  $(STDCELL)/verilog/sg13g2_stdcell.v cells/sar_cal_gl.spice --def $(GL_DIR)/6_final.def \
+	  --name sar_cal_gl --command "make sar-gl"
+
+# One corner a run (over an hour at tt on one core); the figures in the run folder's post.log.
+SPUR_CORNER ?= tt
+spur: layout
+	{ signoff sim records/spur.toml spur --corner $(SPUR_CORNER) --out build/spur-$(SPUR_CORNER); \
+	  echo $$? > build/spur-$(SPUR_CORNER).rc; } 2>&1 | tee build/spur-$(SPUR_CORNER).log; \
+	  exit $$(cat build/spur-$(SPUR_CORNER).rc)
