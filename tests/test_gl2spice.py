@@ -86,6 +86,18 @@ def test_faults(kit, old, new, message):
         convert(kit, text)
 
 
+def test_open_output_gets_its_own_node(kit):
+    # a clock-tree load cell as CTS writes it: the output pin is not in the instance
+    text = read(CASE_V).replace(" assign y", " sg13g2_inv_1 clkload0 (.A(gclk));\n assign y")
+    out = convert(kit, text)
+    assert "xclkload0 nc_clkload0_Y gclk vdd vss sg13g2_inv_1" in out.splitlines()
+    assert "1 outputs left open by the netlist" in out and "clkload0.Y" in out
+    # an input left open is still an error
+    with pytest.raises(gl2spice.NetlistError, match="unconnected"):
+        convert(kit, read(CASE_V).replace(" assign y", " sg13g2_inv_1 c1 (.Y(q2));\n assign y")
+                .replace(" wire n1;", " wire n1;\n wire q2;"))
+
+
 def test_case_blind_names_collide(kit):
     text = read(CASE_V).replace(" wire n1;", " wire n1;\n wire Gclk;").replace(
         " .Q(\\st[0] ),", " .Q(\\st[0] ),").replace("sg13g2_buf_1 out0 (.A(\\st[0] ),",

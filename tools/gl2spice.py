@@ -19,8 +19,11 @@ device (a decap, on vdd and vss) and left out when it holds none (the kit's fill
 empty subcircuits), each counted in the output's header; every other cell type must occur the
 same number of times in both.
 
-Errors (exit 1, nothing written): a cell the kit's SPICE does not have; a pin of an instance
-left unconnected or connected to a constant; a pin the cell does not have; a net read by a
+An output pin that the netlist leaves open (the clock tree's load cells, clkload*, whose output
+drives nothing) gets a node of its own, nc_INSTANCE_PIN, and is listed in the header.
+
+Errors (exit 1, nothing written): a cell the kit's SPICE does not have; an input pin of an
+instance left unconnected, or any pin connected to a constant; a pin the cell does not have; a net read by a
 cell input or a module output that nothing drives, or driven twice; a concatenation or
 anything else the reader does not know; two names that SPICE (case-blind) would merge.
 """
@@ -313,6 +316,7 @@ def convert(v_text, kit_spice, kit_dirs, def_text=None, subckt=None, source="", 
             raise NetlistError(f"port {pb[0]}: inout is not read")
     lines = []
     used = Counter()
+    open_outputs = []
     for cell, inst, pins in mod["insts"]:
         if cell not in kit_spice:
             raise NetlistError(f"{inst}: cell {cell} is not in the kit's SPICE library")
@@ -333,6 +337,13 @@ def convert(v_text, kit_spice, kit_dirs, def_text=None, subckt=None, source="", 
                 continue
             if p == "VSS":
                 nodes.append("vss")
+                continue
+            if pins.get(p) is None and kit_dirs[cell][p] == "output":
+                # an output the netlist leaves open (the clock tree's load cells, clkload*):
+                # its own node, named after the instance and pin, and listed in the header
+                node = (f"nc_{spice_name(inst)}_{p}", None)
+                open_outputs.append(f"{inst}.{p}")
+                nodes.append(node)
                 continue
             if p not in pins:
                 raise NetlistError(f"{inst}: pin {p} of {cell} unconnected")
@@ -415,6 +426,9 @@ def convert(v_text, kit_spice, kit_dirs, def_text=None, subckt=None, source="", 
         f"* {len(lines)} cells: " + ", ".join(f"{k} {c}" for c, k in sorted(used.items())) + ".",
     ]
     head += [f"* {n}." for n in phys_note]
+    if open_outputs:
+        head.append(f"* {len(open_outputs)} outputs left open by the netlist, each on a node of its "
+                    "own (nc_INSTANCE_PIN): " + ", ".join(open_outputs) + ".")
     head.append("* Ports: " + " ".join(ports_out))
     return "\n".join(head + [f".subckt {name} {' '.join(ports_out)}"] + body + [f".ends {name}", ""])
 
