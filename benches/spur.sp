@@ -7,12 +7,16 @@ spur: the clock after done, with the logic at transistor level, at stage 1 and a
 * Stage k's done (a buf_2 output) is stage k+1's rst_n (the netlist's own input cells).
 * The first stage's inputs sit at its vcm through 50 ohm a side (no source offset).
 *
-* Supply: a 10 ns ramp through 1 ohm, as in the cal and chain_cal benches (a short ramp keeps
-* the run short; the 10 us ramp only lengthens it); stage 1's rst_n rises 1 us after the
-* supply reaches 90 % (design review F8).
+* Supply: at DC from the start, through 1 ohm. The run starts from the operating point, whose
+* bias is the settled one (at tt it converged with the bias on: nbias 0.309 V, 6.52 mA for the
+* three stages and their logic), so the 1 us that design review F8 allows the bias after the
+* supply's ramp has nothing to wait for: stage 1's rst_n rises 0.2 us in, after five clock
+* periods with the logic held in reset. The ramp and the 1 us would add 0.8 us of clocked
+* transistor-level logic to a run of over an hour; start-up from a ramp is the subject of the
+* cal, chain_cal and startup benches, not of this one.
 * After the last done (three searches, about 0.8 us; 1 us allowed) two quiet windows:
-*   A: the external 25 MHz clock still running (100 ps edges, through 100 ohm), 3.2 us from
-*      stage 1's release: 0.2 us after the last done, then two whole microseconds;
+*   A: the external 25 MHz clock still running (100 ps edges, through 100 ohm), to 3.2 us
+*      after stage 1's release: 0.2 us after the last done, then two whole microseconds;
 *   B: the clock held low by the host (the source's pulses end, in a low half), then 0.2 us
 *      and two whole microseconds;
 * then a 10 MHz tone of 0.2 mV peak differential for 0.6 us, whose last five periods give
@@ -22,8 +26,7 @@ spur: the clock after done, with the logic at transistor level, at stage 1 and a
 * the input: stage 1's line over stage 1's gain, the chain's over the chain's gain), their
 * frequencies spur1_mhz and spur_chain_mhz, the same in window B (..._stopped_...), and
 * gain1_db and chain_gain_db.
-.param tramp=10n
-.param trst={0.9*tramp + 1u}
+.param trst=0.2u
 * the host's clock: pulses from 10 ns, period 40 ns; np of them, so that the last one ends
 * (falls at 30 ns into its period) before tclkstop and the source then stays low
 .param tclkstop={trst + 3.2u}
@@ -37,7 +40,7 @@ spur: the clock after done, with the logic at transistor level, at stage 1 and a
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 .include $ROOT/benches/sar_gl_harness.inc
-vsup vsup 0 pwl(0 0 {tramp} {vdd})
+vsup vsup 0 dc {vdd}
 rsup vsup vdd 1
 * signal source: common mode until tsig, then the tone, 0.2 mV peak differential
 vsp sp vcm1 dc 0 sin(0 0.1m 10e6 {tsig})
@@ -58,7 +61,7 @@ rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
 rrst rst_s rst1_n 1k
 * load stage at mid code, comparator parked, on a supply of its own
-vsup4 vdd4 0 pwl(0 0 {tramp} {vdd})
+vsup4 vdd4 0 dc {vdd}
 x4 vdd4 0 o3p o3n o4p o4n vcm4 vcm4 lo dec4 lo lo lo lo lo hi amp
 xlo lo vdd4 0 sg13g2_tielo
 xhi hi vdd4 0 sg13g2_tiehi
@@ -71,6 +74,9 @@ c3n o3n 0 1p
 c4p o4p 0 1p
 c4n o4n 0 1p
 .options method=gear reltol=1e-4
+* KLU: a fifth less time than Sparse on the gate-level SAR's transistors (200 ns of one SAR
+* of 381 cells alone: 118 s against 153 s); this deck has no .noise, which KLU breaks
+.options klu
 * Writes spur_events.txt and spur_wave.txt (t, vi, vo1, vo3, clk, dec1..dec3, b10..b15,
 * b20..b25, b30..b35) for tools/spur.py.
 .control
@@ -84,18 +90,15 @@ let tstop = tend
 tran 0.1n $&tstop 0 0.2n
 let vdd_end = v(vdd)[length(v(vdd)) - 1]
 * events: a failed meas must not leave a value, so each starts at an impossible one
-let t_sup90 = -1
 let t_rst1 = -1
 let t_done1 = -1
 let t_done2 = -1
 let t_done3 = -1
-meas tran t_sup90 when v(vdd)=0.9*$&vdd_end rise=1
 meas tran t_rst1 when v(rst1_n)=0.5*$&vdd_end rise=1
 meas tran t_done1 when v(done1)=0.5*$&vdd_end rise=1
 meas tran t_done2 when v(done2)=0.5*$&vdd_end rise=1
 meas tran t_done3 when v(done3)=0.5*$&vdd_end rise=1
 echo "event vdd_end $&vdd_end" >> spur_events.txt
-echo "event t_sup90 $&t_sup90" >> spur_events.txt
 echo "event t_rst1 $&t_rst1" >> spur_events.txt
 echo "event t_done1 $&t_done1" >> spur_events.txt
 echo "event t_done2 $&t_done2" >> spur_events.txt
