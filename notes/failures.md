@@ -454,3 +454,11 @@ Fix: cells/amp.spice holds them as one subcircuit, amp_wires, which amp and the 
 instantiate on the same nets. At tt 27 C (signoff sim): loop's PM 76.79 / 78.49 deg (was 76.87
 / 78.59), peaking 0.172 dB (0.169), cmloop 76.36 / 86.53 deg (76.50 / 86.49), the model's
 gain_err_db -0.00162 (-0.00160); bw unchanged (220.544 MHz).
+
+## The gate-level netlist's clock-tree load cells
+Symptom: tools/gl2spice.py stopped on the flow's netlist of the counted-decision logic with
+"clkload0: pin Y of sg13g2_inv_1 unconnected" (today's logic converted without it).
+Cause: clock tree synthesis adds inverters as dummy loads that balance the tree's leaves
+(clkload0 to clkload5); their outputs drive nothing, and the netlist leaves the pin out.
+Fix: an output pin left open gets a node of its own (nc_INSTANCE_PIN), listed in the generated
+file's header; an open input is still an error (tests/test_gl2spice.py has both).
