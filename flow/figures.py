@@ -6,7 +6,10 @@ and the fast corner, each corner alone in OpenSTA (flow/sta_corner.tcl) with the
 prints
     route_violations = N
     setup_slack_ns = X   hold_slack_ns = Y   (slow, then fast; one line each)
-and exits non-zero when a report is missing or can't be read: nothing is read as zero.
+with a comment line before each corner's pair giving the clock gates' own setup and hold
+slacks (within those worst slacks). It first checks that the routed netlist keeps the clock
+pin on the clock gate's input alone, and exits non-zero when that fails or a report is
+missing or can't be read: nothing is read as zero.
 """
 import os
 import re
@@ -20,9 +23,12 @@ KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 # The flow's corners (flow/config.mk): slow ss 1.08 V 125 C, fast ff 1.32 V -40 C.
 CORNERS = [("slow", "sg13g2_stdcell_slow_1p08V_125C.lib"),
            ("fast", "sg13g2_stdcell_fast_1p32V_m40C.lib")]
-# Kit clock-gate instances of rtl/sar_cal.sv that the routed netlist must hold.
-ICG_CELL = "sg13g2_lgcp_1"
-ICG_COUNT = 2
+# rtl/sar_cal.sv's clock pin: the routed netlist must keep clk on one cell's input only, the
+# clock gate's B (the kit's and2, any drive), so that nothing else toggles after done.
+CLK_NET = "clk"
+CLK_GATE = ("u_clk_gate", "B", re.compile(r"^sg13g2_and2_\d+$"))
+# The clock gates' enable pins, each with a setup (max) and a hold (min) check in the SDC.
+GATE_PINS = ("u_clk_gate/A", "u_cmp_gate/B")
 
 
 class FigureError(Exception):
@@ -95,8 +101,61 @@ def sta_slacks(text):
     return vals["max"], vals["min"]
 
 
-def icg_instances(netlist_text):
-    return len(re.findall(r"^\s*" + ICG_CELL + r"\s+\S+\s*\(", netlist_text, re.M))
+_INSTANCE = re.compile(r"^\s*(\w+)\s+(\\\S+|\w+)\s*\((.*?)\);", re.M | re.S)
+_PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+
+
+def net_loads(netlist_text, net):
+    """(cell, instance, pin) of every instance pin on NET in a flat gate-level netlist; an
+    assign that reads NET is an unread netlist (its loads could not be counted)."""
+    if re.search(r"^\s*assign\b[^;]*=[^;]*\b" + re.escape(net) + r"\b", netlist_text, re.M):
+        raise FigureError(f"netlist: an assign reads {net}")
+    loads = []
+    for m in _INSTANCE.finditer(netlist_text):
+        cell, inst, body = m.groups()
+        if cell in ("module", "input", "output", "wire", "inout", "assign"):
+            continue
+        for pin, conn in _PIN.findall(body):
+            if conn == net:
+                loads.append((cell, inst, pin))
+    return loads
+
+
+def check_clock_pin(netlist_text):
+    """The clock pin drives exactly one pin: the clock gate's clock input."""
+    loads = net_loads(netlist_text, CLK_NET)
+    inst, pin, cell_re = CLK_GATE
+    if len(loads) != 1 or loads[0][1:] != (inst, pin) or not cell_re.match(loads[0][0]):
+        got = ", ".join(f"{c} {i}/{p}" for c, i, p in loads) or "nothing"
+        raise FigureError(f"netlist: {CLK_NET} drives {got}, not {inst}/{pin} alone")
+    return loads[0]
+
+
+_GATE = re.compile(r"^gate check (\S+) (max|min) (\S+)\s*$")
+
+
+def gate_slacks(text):
+    """{(pin, 'max'|'min'): slack} of the clock gates' checks from flow/sta_corner.tcl's output;
+    every gate pin needs both, each a number."""
+    vals = {}
+    for line in text.splitlines():
+        m = _GATE.match(line.strip())
+        if not m:
+            continue
+        pin, mm, v = m.groups()
+        if (pin, mm) in vals:
+            raise FigureError(f"STA: two 'gate check {pin} {mm}' lines")
+        if v == "missing":
+            raise FigureError(f"STA: no {'setup' if mm == 'max' else 'hold'} check at {pin}")
+        try:
+            vals[(pin, mm)] = float(v)
+        except ValueError:
+            raise FigureError(f"STA: unread gate slack '{v}'") from None
+    for pin in GATE_PINS:
+        for mm in ("max", "min"):
+            if (pin, mm) not in vals:
+                raise FigureError(f"STA: gate check {pin} {mm} missing")
+    return vals
 
 
 def read(path):
@@ -114,9 +173,7 @@ def main(work):
     logs = os.path.join(work, "logs", sub)
     here = os.path.dirname(os.path.abspath(__file__))
 
-    n_icg = icg_instances(read(os.path.join(results, "6_final.v")))
-    if n_icg != ICG_COUNT:
-        raise FigureError(f"routed netlist holds {n_icg} {ICG_CELL}, the RTL {ICG_COUNT}")
+    check_clock_pin(read(os.path.join(results, "6_final.v")))
 
     lines = [f"route_violations = {route_violations(read(os.path.join(reports, '5_route_drc.rpt')), read(os.path.join(logs, '5_2_route.log')))}"]
     for corner, lib in CORNERS:
@@ -136,7 +193,10 @@ def main(work):
         if re.search(r"^(Error|\[ERROR)", p.stdout + p.stderr, re.M):
             raise FigureError(f"STA {corner}: error, see {log}")
         setup, hold = sta_slacks(p.stdout)
-        lines += [f"# {corner} corner ({os.path.basename(log)})",
+        gates = gate_slacks(p.stdout)
+        lines += [f"# {corner} corner ({os.path.basename(log)}); clock gates' checks (ns): "
+                  + ", ".join(f"{pin} setup {gates[(pin, 'max')]:.3f} hold {gates[(pin, 'min')]:.3f}"
+                              for pin in GATE_PINS),
                   f"setup_slack_ns = {setup:.3f}", f"hold_slack_ns = {hold:.3f}"]
     # Printed only once every figure is read.
     print("\n".join(lines))
