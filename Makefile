@@ -153,8 +153,9 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 #                     d_cosim instance, rtl/sar_chain.sv), ten mismatch seeds at slow
 #                     (records/chain_cal.toml); each seed's figures in its run folder's post.log
 #   make spur         the chain with each stage's SAR at transistor level (its gate-level
-#                     netlist, cells/sar_cal_gl.spice): the lines after done with the clock
-#                     running and with it stopped (records/spur.toml), at SPUR_CORNER (tt)
+#                     netlist, cells/sar_cal_gl.spice): the lines after done with the host's
+#                     clock running (bench spur) and held low (spur_stopped), records/spur.toml,
+#                     at SPUR_CORNER (tt); the figures in each run folder's post.log
 .PHONY: crossings chain-seeds chain-cal sar-gl spur
 # Nominal devices (--samples 0): one run a bench and crossing; comp then prints one offset, not sigma
 CROSS_BENCHES = chain margins bw loop cmloop hd3 noise dac comp startup
@@ -227,9 +228,9 @@ sar-gl:
 	  $(STDCELL)/verilog/sg13g2_stdcell.v cells/sar_cal_gl.spice --def $(GL_DIR)/6_final.def \
 	  --name sar_cal_gl --command "make sar-gl"
 
-# One corner a run (over an hour at tt on one core); the figures in the run folder's post.log.
+# Both benches side by side at one corner (-j 2: one core each; over an hour at tt).
 SPUR_CORNER ?= tt
 spur: layout
-	{ signoff sim records/spur.toml spur --corner $(SPUR_CORNER) --out build/spur-$(SPUR_CORNER); \
+	{ signoff sim records/spur.toml spur spur_stopped --corner $(SPUR_CORNER) -j 2 --out build/spur-$(SPUR_CORNER); \
 	  echo $$? > build/spur-$(SPUR_CORNER).rc; } 2>&1 | tee build/spur-$(SPUR_CORNER).log; \
 	  exit $$(cat build/spur-$(SPUR_CORNER).rc)
