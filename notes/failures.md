@@ -462,3 +462,14 @@ Cause: clock tree synthesis adds inverters as dummy loads that balance the tree'
 (clkload0 to clkload5); their outputs drive nothing, and the netlist leaves the pin out.
 Fix: an output pin left open gets a node of its own (nc_INSTANCE_PIN), listed in the generated
 file's header; an open input is still an error (tests/test_gl2spice.py has both).
+
+## The logic at transistor level is slow to simulate
+Symptom: 200 ns of one gate-level SAR alone (the counted-decision logic, 381 cells, 2,966
+transistors) took 153 s in ngspice; the first spur run (three SARs of today's 68 cells, the
+10 ns ramp and 1 us before reset, 7.06 us in all) took 55 minutes at tt.
+Cause: device evaluation: in a 40 ns run of that SAR, 15.7 of 17.5 s of transient time was
+loading the matrix (PSP103 through OSDI, some 4 us a transistor and iteration), and the clock's
+100 ps edges hold the step near 0.1 ns while the logic switches.
+Fix: KLU (118 s against 153 s for the 200 ns); the supply at DC from the operating point and
+stage 1's reset released 0.2 us in (no ramp, no 1 us wait); the clock-running and
+clock-stopped cases as two benches side by side on two cores (make spur), 4.05 us each.
