@@ -158,7 +158,12 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 #                     netlist, cells/sar_cal_gl.spice): the lines after done with the host's
 #                     clock running (bench spur) and held low (spur_stopped), records/spur.toml,
 #                     at SPUR_CORNER (tt); the figures in each run folder's post.log
-.PHONY: crossings chain-seeds chain-cal sar-gl spur
+#   make noise-cal    stage 2 fed through stage 1 and calibrated by its counted search with
+#                     seeded noise at the chain's input (records/noise_cal.toml, slow, nominal
+#                     devices): avg2 = 3 with the noise off and on (the codes must agree), and
+#                     one decision a bit with the noise on (avg2 = 0, the contrast); the figures
+#                     in each run folder's post.log
+.PHONY: crossings chain-seeds chain-cal sar-gl spur noise-cal
 # Nominal devices (--samples 0): one run a bench and crossing; comp then prints one offset, not sigma
 CROSS_BENCHES = chain margins bw loop cmloop hd3 noise dac comp startup
 crossings: sar layout
@@ -180,6 +185,15 @@ chain-seeds: sar layout
 chain-cal: sar layout
 	{ signoff sim records/chain_cal.toml chain_cal --corner slow --samples 10 -j 3 --out build/chain-cal; \
 	  echo $$? > build/chain-cal.rc; } 2>&1 | tee build/chain-cal.log; exit $$(cat build/chain-cal.rc)
+
+# Three ngspice runs, one core each: nscale 0 and 1 at avg2 = 3, then nscale 1 at avg2 = 0.
+noise-cal: sar layout
+	{ rc=0; \
+	  signoff sim records/noise_cal.toml noise_cal --corner slow --samples 0 -j 2 \
+	    --out build/noise-cal || rc=1; \
+	  signoff sim records/noise_cal.toml noise_cal --corner slow --samples 0 --at nscale=1 \
+	    --at avg2=0 --out build/noise-cal-one || rc=1; \
+	  echo $$rc > build/noise-cal.rc; } 2>&1 | tee build/noise-cal.log; exit $$(cat build/noise-cal.rc)
 
 # ---- the model (model/amp_model.sv) ----
 #   make model-params   the model bench at tt; its parameters become model/params_tt.txt

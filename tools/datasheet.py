@@ -67,7 +67,7 @@ VIEWS = {
     "chain": "extracted", "bw": "extracted", "hd3": "extracted", "noise": "extracted",
     "loop": "extracted", "cmloop": "extracted", "dac": "extracted", "func": "extracted",
     "cal": "extracted", "idd": "extracted", "comp": "schematic", "startup": "schematic",
-    "margins": "schematic (leaf cells)", "model": "model against extracted",
+    "margins": "schematic (amp, schematic core)", "model": "model against extracted",
     "sar_tb": "logic and model (Icarus)", "sar_reset": "logic (Icarus)",
     "sar_flow": "logic (OpenROAD, OpenSTA)",
 }

@@ -85,20 +85,50 @@ section 6.1. The calibration's result stays inside its own row (offset after cal
 
 ## Calibration
 
-- The search: 6 bits, MSB first, one bit a clock; done at the seventh rising clk edge after
-  reset release: 240 to 280 ns at 25 MHz (sar_tb over 75 cases, logic and model; cal and func,
-  extracted core). The whole three-stage chain is done 801 ns after the first release
-  (make chain-cal, ten seeds at slow, extracted core).
+- The search: 6 bits, MSB first. Each bit takes N = 2**avg comparator decisions (avg[3:0], a
+  static strap; avg 11 to 15 act as 10) and is cleared when more than N/2 were positive; done
+  comes at rising clk edge 1 + 6 N after reset release. A single stage, and the first of a
+  chain, ties avg = 0: done at the seventh edge, 240 to 280 ns at 25 MHz (sar_tb; cal and func,
+  extracted core).
+- Why counted decisions: in a DC-coupled chain each stage decides on the noise of the stages
+  before it. Referred to each stage's own input at its comparator, 0.078 / 0.71 / 6.8 mV rms
+  for stages 1 / 2 / 3 at slow -20 C (the model's noise term, sized from the noise bench), against
+  a 0.5 mV LSB. A three-stage chain ties avg = 0 / 3 / 10 (N = 1 / 8 / 1024), sized so that
+  3 sigma of the vote, half an LSB and 3 sigma of the comparator's offset stay within 2 mV at
+  every corner (docs/design.md, section 12.2).
+- Calibration time at 25 MHz, from each stage's own release: stage 1 (avg 0) 240 to 280 ns;
+  stage 2 (avg 3) 1.96 us; stage 3 (avg 10) 245.8 us. The three-stage chain is done 248.0 us
+  after stage 1's release (model, `make model-cal-noise`: 248.000 to 248.040 us over 200 seeds).
+  Keep the sensor's drive off for that time.
 - Reach +-15.8 mV or more input-referred at every corner (trim_span), so a raw offset of up to
   7 sigma (1.48 mV, ten seeds at slow) is trimmed.
-- After calibration: within -0.45 to +0.06 mV in the cal bench's ten seeds (one stage) and
-  -0.80 to +0.06 mV in the transistor chain's 30 stages; on the model, 200 seeds of the chain,
-  stage 1's residue -0.93 to +0.34 mV (records/model_cal.csv). The residue leans negative by
-  about half an LSB (the search ends on the highest code whose output is not positive).
-- After done the stage makes no line of its own: the largest output line from 1 to 100 MHz in
-  2 us after done, inputs at common mode, is 0.0003 to 0.0021 uV input-referred (func, tt,
-  slow, fast, extracted core; switching feed-through only: ngspice's devices make no noise in
-  a transient).
+- After calibration, one stage: -0.45 to +0.06 mV in the cal bench's ten seeds (slow, extracted
+  core); -0.25 mV at fast on the 10 ns supply ramp (`signoff sim signoff/amp.toml cal --corner
+  fast --samples 0`, nominal devices, extracted core, code 31, done 241 ns). The residue leans
+  negative by about half an LSB (the search ends on the highest code whose output is not
+  positive).
+- After calibration, the chain with each stage's noise (model, `make model-cal-noise`, 200
+  mismatch seeds at slow, records/model_cal_noise.csv), each stage's offset left at its own
+  input: stage 1 -1.250 to +0.351 mV, stage 2 -1.210 to +0.717 mV, stage 3 -1.065 to +0.471 mV;
+  no seed beyond +-2 mV. With one decision a bit the same seeds put stage 3 at -11.9 to
+  +14.2 mV (125 of 200 seeds beyond 2 mV).
+- On transistors with noise (`make noise-cal`: stage 2 fed through stage 1, slow -20 C, nominal
+  devices, stage 1's input-referred noise, 5.056 nV/rtHz, put in at the chain's input as
+  seeded trrandom sources, since ngspice's devices are silent in a transient): with avg2 = 3,
+  stage 2 ends on code 36 with the noise on, the code of the same run without noise, though
+  the noise split three of its bits' eight decisions (2, 7 and 5 of 8 positive); offset left
+  at its input -0.365 mV (-0.335 mV without noise). With one decision a bit and the same noise,
+  stage 2 ends three codes off, on 39, at +1.208 mV.
+- The rewired chain (`signoff sim records/chain_cal.toml chain_cal --corner slow --samples 0`,
+  nominal devices, straps 0 / 3 / 0, stage 3 at one decision a bit to keep the transient short):
+  all three stages calibrated, offsets -0.262 / -0.334 / -0.046 mV at their own inputs, the
+  three done 2.48 us after stage 1's release, chain gain 60.18 dB.
+- Not in these figures: flicker noise (the model's noise is white) and the comparator's own
+  noise. From the transistors' noise density, stage 3's flicker would widen its residue to some
+  2.5 mV at 3 sigma and moves its input by some 1.6 mV rms from 1 kHz to 1 MHz after the
+  calibration (estimates, not run): a chain whose third stage must hold +-2 mV at its input
+  at every instant needs a slower offset loop than a start-up search.
+@@SPUR@@
 - Comparator: input offset sigma 1.87 mV (20 seeds, slow, schematic), decision in 2.5 to 3.4 ns
   at 1 mV (model bench's block runs, the three corners).
 

@@ -769,12 +769,14 @@ after reset release:
 | 7 | 128 | 30.72 to 30.76 us |
 | 10 (to 15) | 1024 | 245.76 to 245.80 us |
 
-The strap values are the benches': stage_sar.inc ties avg = 0; chain_cal.sp ties 0 / 4 / 10
-for stages 1 / 2 / 3 as placeholders, in one block beside its SAR instance, until the model's
-noise runs size them. chain_cal.sp's windows still assume the three searches done within
-1 us (quiet window and tone from 1 us after stage 1's release): with N = 16 and 1024 its tone
-would start before stage 3 is done, so its timing must follow the chosen N before `make
-chain-cal` runs again (not run here).
+The strap values are the benches': stage_sar.inc ties avg = 0 (one stage, the sar_time row);
+chain_cal.sp sets them by parameter (avg1 avg2 avg3, bench sources into the harness's kit input
+buffers) at 0 / 3 / 0 and sizes its windows from them (each search ends at edge 1 + 6 N after
+its release): stages 1 and 2 as a chain straps them (section 12.2), stage 3 at one decision a
+bit, because its N = 1024 would make the transient 246 us long and ngspice's devices are silent
+in a transient, where one decision finds the code that 1024 find. The noise that needs the
+counts is shown on the model (section 12.2) and, for stage 2 fed through stage 1, on
+transistors (section 13.2).
 
 The clock stopped at its pin. Before, clk entered an inverter and two sg13g2_lgcp_1, whose
 latches kept toggling after done at 25 MHz (lines at 25, 50, 75 MHz on the stage's supply,
@@ -792,6 +794,37 @@ checks (OpenSTA infers none here: notes/failures.md), and flow/figures.py fails 
 routed netlist keeps clk on u_clk_gate's B alone. In the d_cosim benches the harness's kit
 input buffer on clk (benches/sar_harness.inc) stands for the pin's load and still toggles after
 done; the gate-level netlist has no such buffer.
+
+### 13.2 Counted decisions on transistors, with noise put in (make noise-cal)
+
+benches/noise_cal.sp: stage 2 fed through stage 1, both calibrated in sequence by their SARs
+(rtl/sar_chain.sv behind d_cosim, stage 3's SAR held in reset, stage 3 the load at its reset
+code), at slow -20 C, 1.08 V, nominal devices, the drawn core's extraction. ngspice's devices
+are silent in a transient, so stage 1's input-referred noise goes in at the chain's input: two
+independent seeded Gaussian sources in series with the 50 Ohm source (trrandom, one a side, a
+new value every 0.2 ns, sigma 178.8 uV a side, so that their difference has the noise bench's
+5.056 nV/rtHz at slow -20 C, flat within 0.3 % to the stage's bandwidth; ngspice's generator
+seeded by signoff's .option seed, 1 for nominal devices). Referred to stage 2's input this is
+about 0.8 mV rms (stage 1's 0.08 mV at its own comparator). Three runs, `make noise-cal`
+(the records/noise_cal.toml configuration; about 25 minutes each, on three cores):
+
+| run | stage 1: code, offset | stage 2: code | stage 2's decisions a bit (positive of N, MSB first) | stage 2's offset at its input |
+|---|---|---|---|---|
+| avg2 = 3, noise off | 31, -0.262 mV | 36 | 0 8 8 0 8 8 | -0.335 mV |
+| avg2 = 3, noise on | 31, -0.265 mV | 36 | 0 8 8 2 7 5 (three bits split) | -0.365 mV |
+| avg2 = 0, noise on | 31, -0.260 mV | 39 | 0 1 1 0 0 0 | +1.208 mV |
+
+With the noise on, three of stage 2's six bits see both signs among their eight decisions and
+each majority still gives the noise-free run's bit: the counted search ends on the right code,
+36. One decision a bit with the same noise ends three codes (1.5 mV) away, on 39. Stage 2
+is done 1.96 us after stage 1's done (edge 49, N = 8).
+
+The rewired chain itself (benches/chain_cal.sp, each stage's vref on the next stage's vcm,
+straps 0 / 3 / 0: section 13.1) ran once, nominal devices at slow (`signoff sim
+records/chain_cal.toml chain_cal --corner slow --samples 0`): codes 31 / 36 / 38, offsets
+-0.262 / -0.334 / -0.046 mV at each stage's input, the third done 2.48 us after stage 1's
+release, chain gain 60.18 dB. `make chain-cal` (ten seeds) was not rerun with the new straps
+and wiring; its figures in section 14 are of the earlier SAR and wiring.
 
 ## 14. The chain calibrated by its own SARs (design review R6)
 
