@@ -327,6 +327,9 @@ def main():
     if not (folder and header and netlist):
         fail("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run by signoff)")
     subst = {"$SIGNOFF_HEADER": header, "$SIGNOFF_NETLIST": netlist, "$ROOT": root}
+    # the decks' own text gets $ROOT above; the files they include (coded_stage.inc includes
+    # benches/code_pins.inc) are read by ngspice, which takes $ROOT from the environment
+    os.environ["ROOT"] = root
 
     write_deck(os.path.join(root, "benches", "model_params.sp"),
                os.path.join(folder, "model_params.sp"), subst)

@@ -574,3 +574,14 @@ loading the matrix (PSP103 through OSDI, some 4 us a transistor and iteration), 
 Fix: KLU (118 s against 153 s for the 200 ns); the supply at DC from the operating point and
 stage 1's reset released 0.2 us in (no ramp, no 1 us wait); the clock-running and
 clock-stopped cases as two benches side by side on two cores (make spur), 4.05 us each.
+
+## The model bench failed in CI: $ROOT in an included file
+Symptom: the first CI run after the model's and the common-mode work were merged (835081c)
+ended SIGNOFF FAIL: model_gain and model_bw gave no value at the three corners, "Cannot read
+environmental variable ROOT" in model_gain.log.
+Cause: tools/model_bench.py writes its decks with $ROOT replaced in their own text, but
+benches/coded_stage.inc, which model_gain.sp and model_bw.sp include, had come to include
+benches/code_pins.inc through $ROOT, which ngspice reads from the environment; the model
+bench's runs on its own branch predate that include, and the bench was not rerun after the merge.
+Fix: the model bench sets ROOT in its environment before it runs ngspice (signoff sim model at
+tt: gain_err_db -0.0018, bw_err_pct +4.65, as before).
