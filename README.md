@@ -137,16 +137,20 @@ OPEN means that everything that failed stands in signoff/pending.
 `.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/ beside
 `make test`, and prints signoff/pending (23 minutes on 8 cores at f0333f0). `make signoff` runs the sign-off
 alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit gm/Id
-sweep that docs/design.md uses. Records outside CI: `make crossings`, `make chain-seeds` and
-`make chain-cal` (transistors); `make model-corners`, `make model-records` and `make
-model-params` (the model; model/params_tt.txt is the last's output); `make datasheet` (the
-datasheet's curves and table from a signoff run's folder).
+sweep that docs/design.md uses. Records outside CI: `make crossings`, `make chain-seeds`,
+`make chain-cal`, `make noise-cal` (stage 2 calibrated through stage 1 with noise put in) and
+`make spur` (the lines after done with the logic at transistor level; `make sar-gl` makes its
+netlist from the flow) on transistors; `make model-corners`, `make model-records`, `make
+model-cal-noise` and `make model-params` (the model; model/params_tt.txt is the last's
+output); `make datasheet` (the datasheet's curves and table from a signoff run's folder).
 
 ## Where things are
 
 - cells/: the blocks; benches/: one ngspice deck a bench, named as the locked limits name them;
   tools/: measurement scripts (HD3, trim DAC, whole-stage run, the chain's calibration, the
-  model's bench and records, the datasheet, gm/Id sweep) with tests in tests/.
+  spur after done, the model's bench and records, the datasheet, gm/Id sweep) and
+  gl2spice.py (the flow's gate-level netlist as kit cells in SPICE), with tests in tests/.
+  cells/sar_cal_gl.spice is gl2spice's output (generated, `make sar-gl`).
 - model/: amp_model.sv (the stage's timed real-number model), tone_tb.sv (a stage or a chain
   under a tone), chain_cal_tb.sv (three stages calibrated by three SARs, seed after seed),
   params_tt.txt (the model bench's tt parameters, generated), mismatch.txt (the seeds' sigmas,
@@ -162,7 +166,8 @@ datasheet's curves and table from a signoff run's folder).
   derate, port budgets), the track and global-route settings, figures.py (OpenSTA one corner at
   a time, the router's report; tested in tests/). Outputs in build/flow/.
 - records/: configurations for the records outside CI (crossings, the chain's ten seeds, the
-  chain's calibration) and the model's records (model_*.csv, generated).
+  chain's calibration, the calibration with noise, the spur after done) and the model's
+  records (model_*.csv, generated).
 - tb/sar_tb.sv: the SAR's self-checking bench around the stage's model (`make sar-tb`, bench
   sar_tb); tests/cases/sar_reset_tb.sv: the Icarus reset check (`make sar-reset`, bench
   sar_reset, also run by `make test`); tests/faults/: the planted faults.

@@ -128,17 +128,30 @@ section 6.1. The calibration's result stays inside its own row (offset after cal
   2.5 mV at 3 sigma and moves its input by some 1.6 mV rms from 1 kHz to 1 MHz after the
   calibration (estimates, not run): a chain whose third stage must hold +-2 mV at its input
   at every instant needs a slower offset loop than a start-up search.
-@@SPUR@@
+- After done the clock stops at the clk pin's first gate and the comparator parks: the stage
+  makes no line of its own. Largest line from 1 to 100 MHz in 2 us after the last done,
+  input-referred, with the logic's routed netlist at transistor level on the stage's supply
+  (`make spur`, three stages, tt, extracted core): host's 25 MHz running on 0.000121 uV at
+  stage 1's output and 0.000241 uV at the chain's (both at 75 MHz); host's clock held low
+  0.0000033 uV (no clock line). The host may leave the clock running. func's figure with the
+  logic through d_cosim (no supply current of the logic): 0.0003 to 0.0021 uV (tt, slow,
+  fast). ngspice's devices make no noise in a transient: these are switching feed-through only.
 - Comparator: input offset sigma 1.87 mV (20 seeds, slow, schematic), decision in 2.5 to 3.4 ns
   at 1 mV (model bench's block runs, the three corners).
 
 ## Margins
 
-- Headroom of every device in the signal path at the output's peak swing: 56.8 mV or more
-  (limit of the project's row 50 mV; schematic leaf cells, nine points).
+- Headroom of every device in the signal path at the output's peak swing: 56.7 mV or more
+  (limit of the project's row 50 mV; schematic core, nine points).
 - Each pair's input common mode inside its window by 60.9 mV or more (nine points).
-- Phase margin of each TIA loop 74.2 deg or more, peaking 0.25 dB or less; both common-mode
-  loops 75.0 deg or more (extracted core).
+- With mismatch (ten seeds at slow, -20 and 85 C, each stage's vref on the next stage's vcm):
+  each pair's window 53.3 mV or more; the headroom falls to 26.0 mV at slow 85 C (10 of 30
+  stage values under the 50 mV of the project's row, which stands open): the TIA load's
+  headroom follows the next stage's vcm, which Iref's spread moves by 14.9 mV sigma (CI's
+  signoff run at 835081c, schematic core; docs/design.md, sections 5.1 and 11.5).
+- Phase margin of each TIA loop 74.4 deg or more, peaking 0.57 dB or less on one side (the
+  load stage's common mode through the stage's vref: docs/design.md, section 11.5); both
+  common-mode loops 73.3 deg or more (extracted core).
 - Start-up: the reference and the trim reference settle within 613 ns of the supply reaching
   90 %, on 10 ns and 10 us ramps (schematic).
 - At the crossings beyond the three corners (make crossings, nominal devices): every block
@@ -151,7 +164,11 @@ model/amp_model.sv: the stage as its differential half-circuit (the pair's curre
 two node equations, Rf || Cf between them), with the DC transfer curve of the transistor sweep,
 the trim DAC's current per code, output common mode and the comparator. Its parameters come from
 block runs at each corner (the model bench); its gain at 10 MHz agrees with a separate
-transistor run within 0.002 dB at tt, slow and fast (limit 0.3 dB). Its HD3 at 20 MHz is 2.6 to
+transistor run within 0.003 dB at tt, slow and fast (limit 0.3 dB), and its -3 dB bandwidth, a
+figure its 10 MHz parameters were not fitted to, lies +3.8 to +4.7 % above the bw bench's
+set-up on transistors (row model_bw, +-10 %). A seeded white noise term at each stage's input
+(density and band from the stage's .noise at the corner) gives the stage's integrated output
+noise within 4.6 to 6.1 % of the transistors'; it has no flicker part. Its HD3 at 20 MHz is 2.6 to
 7 dB below the transistors' (it carries the static curve only: at 2 MHz the transistors give
 -61.4 dBc at 0.4 Vpp, the model -61.8 dBc), so the HD3 curve below is the model's static part,
 with the transistors' figure at 0.4 Vpp marked beside it.

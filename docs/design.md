@@ -493,6 +493,43 @@ The gain moves more with mismatch (-1.1 to +0.6 dB about the nominal 20.08 dB) t
 nine points. Not yet traced: the lowest stage (seed 6, stage 1) also has the lowest output CM
 (0.668 V against ~0.70 V), which points at the mismatch of its CM loop or of its bleeds.
 
+### 11.5 Margins with mismatch, each stage's loop on the next pair's vcm (design review R10)
+
+The margins bench (benches/margins.sp: three stages from cells/amp.spice, with the schematic
+core where it reads devices by name, each stage's vref on the next stage's vcm, the last on its
+load's) with ten mismatch seeds at slow, -20 and 85 C: rows headroom_mismatch and
+cm_window_mismatch (>= 50 mV). Figures of CI's signoff run at 835081c (the schematic core):
+
+| row | slow -20 C | slow 85 C | values under 50 mV |
+|---|---|---|---|
+| headroom_mismatch (each stage's least Vds - Vdsat at the peak swing) | 67.9 to 89.0 mV | 26.0 to 67.8 mV | 10 of 30 at 85 C |
+| cm_window_mismatch (each pair's input CM inside its window) | 67.9 to 93.9 mV | 53.3 to 77.3 mV | none |
+
+The windows hold: each pair now sits where its own replica puts it. Before the change (each
+loop on its own stage's vcm; a scratch run of the same ten seeds at slow 85 C) the least window
+was 41.8 mV. The headroom does not: the TIA load keeps vdd - vcm(next) - 0.1 V - Vdsat, 57 mV at
+slow 85 C without mismatch, and vcm moves 0.29 V per unit of its stage's relative Iref, whose
+sigma is 4.5 % at slow 85 C (scratch run of the reference and replica, 20 seeds: vcm sigma
+14.9 mV, 0.90 correlated with Iref). The row stands in the pending list with its first attempt
+and the analysis (failures: headroom under mismatch).
+
+Side effect on the loop bench. With the stage under test's loop on the load stage's vcm, the
+loop bench's per-side closed-loop peaking at slow 85 C is 0.567 dB on side p and 0.008 dB on
+side n (CI's run at 835081c; before the change 0.249 dB was the worst of the nine points):
+the two sides' gains at 10 MHz differ by 0.66 dB. Scratch runs at slow 85 C (the loop bench's
+deck with probes): in the small-signal run the load stage's differential output is some 1000
+times the drive, 0.3 % of it appears at its own vcm (3.0 per volt of drive), which is now the
+stage under test's vref, and the stage under test's output common mode follows it (2.1 per
+volt, against 103.5 differential). With the loop on the stage's own vcm the same deck gives
+0.04 and 0.06 dB and equal sides. At the chain's real swing (0.4 Vpp at stage 3) that path
+leaves about 1 mV of common mode at the previous stage's outputs, which the next pair rejects.
+The loop that the new wiring closes between stages (the stage's output common mode, the load
+stage, its vcm, back to the stage's vref), broken at vref by voltage injection (scratch runs,
+nominal devices), has a gain of -47.7 dB at 1 MHz, -31.9 dB at 10 MHz and at most -17.3 dB up
+to 10 GHz at slow -20 C (slow 85 C, tt 27 C and fast 85 C within 1.7 dB of it): it does not reach 0 dB, so it sets no
+stability limit. The output common-mode loop's own margin (cmloop, broken at pcm) is 73.3 deg
+or more at the nine points (75.0 before).
+
 ## 12. The model (model/amp_model.sv)
 
 One stage as its differential half-circuit: node 1 is the TIA input (dp), node 2 its output.
@@ -825,6 +862,36 @@ records/chain_cal.toml chain_cal --corner slow --samples 0`): codes 31 / 36 / 38
 -0.262 / -0.334 / -0.046 mV at each stage's input, the third done 2.48 us after stage 1's
 release, chain gain 60.18 dB. `make chain-cal` (ten seeds) was not rerun with the new straps
 and wiring; its figures in section 14 are of the earlier SAR and wiring.
+
+### 13.3 The clock after done with the logic at transistor level (make spur)
+
+In the d_cosim benches the logic draws no supply current, so func's spur figure sees only the
+harness's input buffer. benches/spur.sp and spur_stopped.sp (one netlist, benches/spur.inc):
+three stages cascaded as the chain_cal bench has them (each vref on the next vcm, a fourth
+stage as the load, 1 pF on every output), each stage's SAR the flow's routed netlist as kit
+standard cells at transistor level (cells/sar_cal_gl.spice, 348 cells, by tools/gl2spice.py
+from the flow's 6_final.v: `make sar-gl`), on the IP's supply through 1 ohm; stage k's done is
+stage k+1's rst_n; avg tied 0 on all three (one decision a bit: the transient is noiseless, and
+after done the logic is static whatever avg is). The supply starts at DC from the operating
+point, stage 1's rst_n rises 0.2 us in. After the last done: 0.2 us, then the two-microsecond
+quiet window (0.5 MHz bins), the largest line from 1 to 100 MHz at stage 1's output over stage
+1's gain and at the third output over the chain's gain, then a 10 MHz tone for the gains.
+`make spur` at tt (the drawn core's extraction; 80 and 87 minutes on one core each):
+
+| host's 25 MHz after done | codes (stages 1 / 2 / 3) | chain done after release | largest line, stage 1, input-referred | largest line, chain, input-referred |
+|---|---|---|---|---|
+| running (spur) | 31 / 36 / 39 | 810.7 ns | 0.000121 uV at 75 MHz | 0.000241 uV at 75 MHz |
+| held low from 1 us after release (spur_stopped) | 31 / 36 / 39 | 810.7 ns | 0.0000033 uV at 1 MHz | 0.0000031 uV at 1 MHz |
+
+Gains 20.39 dB (stage 1) and 61.14 dB (chain) at 10 MHz; no metastable decision. With the
+clock running, the line is the clock's third harmonic: the only node of the logic that still
+toggles is u_clk_gate's B input (the run does not separate the paths by which its edges reach
+the outputs: the gate's supply current through the shared 1 ohm, the ground); 0.12 nV input-referred, against some 3.5 uV of the
+stage's own noise in one 0.5 MHz bin (5 nV/rtHz). With the clock held low the largest line
+sits at the band's lower edge, the settling that is left in the window, not a clock line.
+Either way the datasheet allows the host to leave the clock running. Not run: other corners
+(a run is some 1.5 hours a case), and the supply's own impedance beyond the 1 ohm (a shared
+on-chip supply with bond wires would carry the same current spikes to other blocks).
 
 ## 14. The chain calibrated by its own SARs (design review R6)
 

@@ -19,7 +19,7 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | F3 output CM step and the next pair's window | bleed = 5 pbias units = half the tail (10 nbias units, same unit fingers as the reference); set current from nref (V0/R0) sunk at the TIA input, the DAC's standing current counted in the step | chain prints out_cm_v and step_mv, margins window_mv; own row cm_window (>= 50 mV) | window 60.9 mV (slow 85 C) to 78.1 mV at the nine points; output CM 0.627 to 0.719 V (signoff run): met | see R2, R3 |
 | F4 trim step window with Iu from nbias | Iu = I0/13 from nref, I0 = V0/R0, R0 a string of Rb's rppd unit, V0 = Vgs + PTAT part (flat within 0.5 % from -20 to 85 C at tt) | dac at 3 corners x 3 temperatures and ten seeds (signoff run) | span 15.76 to 16.66 mV: met; step 0.501 to 0.533 mV, seeds 0.576 to 1.005 mV: missed, pending with three attempts | see R5 |
 | F5 three stages calibrated together | SAR leaves reset on rst_n, which can be the previous stage's done; done 241 to 280 ns after reset (within 8 clocks); the chain's three SARs behind one d_cosim instance (rtl/sar_chain.sv), each done through a kit buffer to the next stage's rst_n (R6) | cal (ten seeds, slow), func (3 corners) (signoff run); make chain-cal (ten seeds, slow, transistors, extracted core); make model-records (records/model_cal.csv, 200 seeds on the model, slow) | single stage: inside +-0.45 mV; transistor chain: every stage of ten seeds calibrated, offsets after -0.80 to +0.06 mV, the chain done 801 ns after stage 1's release (960 ns budget); model: no failure in 200 seeds, stage 1's residue -0.93 to +0.34 mV (docs/design.md, sections 12.1 and 14) | the search's residue leans negative (between -1 LSB and 0, mean -0.27 mV in the ten seeds): recorded, not changed |
-| F6 SAR clock running after calibration | the SAR gates its own clock and the comparator's with two sg13g2_lgcp_1 at done, comparator parked in precharge; the supply through 1 ohm in func | func prints spur_uv (largest line 1 to 100 MHz in 2 us after done, input-referred); the datasheet states it | 0.0003 to 0.0021 uV at tt, slow, fast (signoff run) | ngspice's devices are silent in transient: this is the switching feed-through only, not noise |
+| F6 SAR clock running after calibration | first the SAR gated its own clock and the comparator's with two sg13g2_lgcp_1 at done; now the clock stops at the pin's first cell (see R12); comparator parked in precharge; the supply through 1 ohm in func | func prints spur_uv (largest line 1 to 100 MHz in 2 us after done, input-referred); the datasheet states it | 0.0003 to 0.0021 uV at tt, slow, fast (signoff run; the logic through d_cosim, which draws no supply current: see R12 for the logic at transistor level) | ngspice's devices are silent in transient: this is the switching feed-through only, not noise |
 | F7 start-up row passing a dead reference | on-state from a separate .op forced by nodeset and range-checked; no figure unless the transient current passes half of it; start-up branch share printed | startup at both ramps, 3 corners (signoff run); planted fault startup_open | 526 to 613 ns on the 10 ns ramp, settled before the supply reaches 90 % on the 10 us ramp; branch 0.19 to 0.21 % of Iref: met. The fault (injector's drain on a misspelt node) is caught by the startup row (signoff run, faults) | |
 | F8 whole-circuit run passing with broken calibration; reset order | rst_n released 1 us after the supply reaches 90 % on the 10 us ramp; the source carries a deliberate 4 mV offset; gain printed only if done rose and the offset after done is inside +-2 mV (tools/func.py, tested); the planted logic fault comparator_sense (tests/faults/comparator_sense.patch) inverts the decision's use in rtl/sar_cal.sv | func at tt, slow, fast (signoff run); the fault reruns sar_bench (tb/sar_tb.sv) | code 23 at all three (the 4 mV trimmed), offset after done -0.29 to -0.41 mV, gain 20.38 / 20.06 / 20.30 dB: function_tt and function met; comparator_sense caught by sar_bench (failures 168 with the fault, 0 without) |  |
 | F9 offset budget at the comparator's limit | StrongARM with a 16u/1u input pair and a NOR SR latch that holds through precharge, skewed to power up with outp low; metastable decisions counted | comp (20 seeds, slow), cal (ten seeds, slow) (signoff run) | comparator sigma 1.87 mV (limit 8, target 3; 0.4 mV ramp steps); 0 metastable decisions in ten seeds: met | |
@@ -40,5 +40,14 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | R6 three-stage calibration never on transistors | rtl/sar_chain.sv: three sar_cal behind one d_cosim instance (benches/sar_chain_harness.inc), each done through a bridge and a kit buffer back in as the next stage's rst_n; benches/chain_cal.sp from power-up, tools/chain_cal.py (tested) | make chain-cal: ten seeds at slow, extracted core (docs/design.md, section 14) | all ten seeds calibrated, 30 stage offsets after -0.80 to +0.06 mV, codes 19 to 44, stage gains 19.00 to 20.70 dB, chain 58.9 to 61.4 dB; stage 1 equals the cal bench's figures for the same seeds |  |
 | R7 hazards of the drawn core | layout/amp_core.tcl: pair ABBA with dummies, bleeds and loads of both sides in one centroid with dummies, Rf from Rb's rppd unit, dp/dn and outp/outn mirror twins; row dpdn_balance on the extracted core; planted fault rf_strap_off | core run; signoff run (gain rows on the extracted core) | DRC 0, LVS match, dp 69.1 / dn 69.6 fF (0.70 %, limit 3 %); gain 20.08 to 20.56 dB at the nine points on the extraction; the fault is caught by LVS | the raw offset from the bleeds' centroids is not yet measured on the extraction with mismatch |
 | R8 the loop cannot be broken in a drawn core | fbp/fbn ports of amp_core, strapped in amp; loop breaks them in the extracted core (differential Middlebrook) | loop at the nine points (signoff run) | PM 74.2 to 83.6 deg, peaking <= 0.249 dB: met | |
-| Lesser: make sar's warnings | make sar compiles only the kit cells the logic uses (sg13g2_lgcp_1) | make sar, make tt | no "sorry: ifnone" lines | |
+| R9 the chain's calibration decided on noise | a seeded white noise term in the model at each stage (noise_vn, noise_bw from .noise at the corner; model/amp_model.sv); rtl/sar_cal.sv decides each bit on N = 2**avg comparator decisions by majority (avg strap), sized from the noise at each stage's comparator: 0 / 3 / 10 for a three-stage chain; sar_tb covers counted decisions, minority flips and forced ties | make model-cal-noise (200 seeds, slow, records/model_cal_noise.csv); sar_tb, sar_reset, sar_flow (signoff run); make noise-cal (transistors, stage 2 through stage 1, stage 1's input-referred noise put in by trrandom, seed 1, slow) | model: before 125 of 200 seeds beyond 2 mV (stage 3 -11.9 to +14.2 mV), after none (each stage within -1.250 to +0.717 mV, chain done 248.0 us); sar_tb failures 0 (82 + 16 cases), cal_time_ns 280 at avg 0; transistors: with the noise on, stage 2 at avg 3 ends on code 36, the noise-free run's code, three of its bits split among their eight decisions (offset -0.365 mV); one decision a bit ends on 39 (+1.208 mV) (docs/design.md, sections 12.2, 13.2) | flicker noise and the comparator's own noise not modelled (est. 2.5 mV 3 sigma at stage 3's input with flicker); stage 3's counted search (N = 1024, 246 us) not run on transistors |
+| R10 each stage's output CM on its own replica | amp's port vref, the target of its loop: stage k's vref on stage k+1's vcm, the last stage's on its load's (or its own); every cascading bench wired so; margins takes the stage from cells/amp.spice (schematic core); project rows headroom_mismatch and cm_window_mismatch (ten seeds, slow, -20 and 85 C) | margins at the nine points and with ten seeds (CI's signoff run at 835081c) | cm_window_mismatch 53.3 mV or more: met (41.8 mV least with the old wiring, scratch run); headroom_mismatch 26.0 mV least at slow 85 C, 10 of 30 values under 50 mV: missed, pending with attempt 1 and its analysis; nominal rows unchanged (headroom 56.7, window 60.9 mV); cmloop 73.3 deg or more; the loop bench's per-side peaking 0.567 dB at slow 85 C from the load stage's leak into its vcm (docs/design.md, section 11.5) | headroom under mismatch (Iref's spread moves vcm 14.9 mV sigma) |
+| R12 the clock keeps running after done; the spur figure cannot see it | the clock stops at the pin's first cell (u_clk_gate, a kit and2 with its enable from a flop on the gated clock's falling edge; cmp_clk = nor(gated clock, done)); the SDC declares both gates' checks; the spur bench runs the flow's routed netlist at transistor level (tools/gl2spice.py, cells/sar_cal_gl.spice) on the stage's supply, three stages, clock running and held low | sar_tb and sar_flow (signoff run: after done cmp_clk never moves, gate checks' slacks printed); `make spur` at tt (extracted core; docs/design.md, section 13.3) | largest line 1 to 100 MHz after done, input-referred: clock running 0.000121 uV at stage 1, 0.000241 uV at the chain's output (75 MHz); held low 0.0000033 uV (no clock line) | run at tt only (some 1.5 hours a case); the supply modelled as 1 ohm |
+| R13 the model agrees only where fitted | the model bench also runs the model's -3 dB bandwidth against a transistor run of the bw bench's set-up (benches/model_bw.sp); project row model_bw (+-10 %) | model at tt, slow, fast (signoff run) | bw_err_pct +4.65 / +3.80 / +4.66 % (tt / slow / fast; `signoff sim signoff/amp.toml model` at each corner), model_gain within 0.003 dB: met; the noise term within 4.6 to 6.1 % of the transistors' integrated output noise | HD3 at 20 MHz: the model's static curve is 2.6 to 7 dB below the transistors' (datasheet, Model) |
+| Lesser: the stage never powered up on the 10 ns ramp at fast | cal bench (10 ns ramp, 1 us to reset release) at fast, nominal devices | `signoff sim signoff/amp.toml cal --corner fast --samples 0` (extracted core, at 7fd3585) | done 241 ns after release, code 31, offset after -0.25 mV, gain 20.31 dB | not with mismatch at fast |
+| Lesser: the trim search decided a bit on a failed op | benches/op_checked.inc: each op must make a new plot or the run fails; the search's ops at rshunt 1 GOhm (stated aid, then 1 TOhm again) | margins with ten seeds at slow -20 and 85 C (CI's signoff run at 835081c) | all 20 seeds' runs converged and gave figures | |
+| Lesser: margins built its own stage | margins includes cells/amp.spice; amp_sch (schematic pair and TIAs plus amp_rest) where it reads devices by name | margins (signoff run) | a change to amp reaches it (vref did) | |
+| Lesser: dac's span from the DAC's mid-code | tools/dac.py takes the reach from the stage's own zero to each end, min(trim at 63, -trim at 0); tests/test_dac.py | dac (signoff run) | span 15.76 mV or more at the nine points: met | |
+| Lesser: vmax warnings bury a real one | not handled | | | thousands of the resistor model's vmax warnings from the solver's stepping remain in each log |
+| Lesser: make sar's warnings | make sar compiles only the kit cells the logic uses (now sg13g2_and2_1 and sg13g2_nor2_1, the clock and comparator gates; tests/test_kit_cells.py) | make sar, make tt | no "sorry: ifnone" lines | |
 | Lesser: startup bench's 113 load devices | the loads as single devices of the summed width | startup (signoff run) | as F7 | |
