@@ -16,6 +16,8 @@ comp: StrongARM input offset from a slow differential ramp, up and down; decisio
 * +20 mV over 100 clocks (0.4 mV a clock) and back.
 * Clock: 25 MHz pulse through 100 Ohm into a kit sg13g2_buf_2 on the supply that drives clk.
 * Loads: outp and outn each drive one sg13g2_buf_1 input plus 5 fF of wiring.
+* No noise is put in: the bench measures the threshold that mismatch sets; the comparator's own
+* noise (which would blur the threshold) is not characterised.
 
 .param vcm=0.75 rs=300
 .param tper=40n t0=400n nramp=100 vstep=0.4m

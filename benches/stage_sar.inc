@@ -6,6 +6,10 @@
 * rst_n rises at the earliest allowed instant, 1 us after the supply reaches 90 % (design
 * review F8). The inputs sit at the stage's vcm through 50 ohm a side. After done the
 * inputs stay quiet (spur and offset window, design review F6), then a 10 MHz tone runs.
+* No noise is put in (ngspice's devices are silent in a transient): a single stage decides on
+* its own noise alone, 0.08 mV rms referred to its input at its comparator at slow (the model's
+* noise term, docs/design.md, section 12.2), a sixth of the 0.5 mV LSB, so one decision a bit
+* finds the code with or without it; the noise_cal bench puts noise in where it decides.
 .param trst={0.9*tramp + 1u}
 .param tsig={0.9*tramp + 1u + 0.4u + tquiet}
 .param tend={0.9*tramp + 1u + 0.4u + tquiet + ttone}

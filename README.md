@@ -107,12 +107,22 @@ source offset at every corner, done 250 ns after reset release, largest line aft
 input-referred; raw offset before trim (ten seeds, slow) -1.42 to +3.02 mV; the model's
 parameters at each corner (gm_pair 3.45 to 4.45 mS, Rf 3.21 to 3.84 kOhm, loop gain 13 to 14).
 
-Records outside CI (docs/design.md, sections 11 to 14): the crossings beyond the three corners,
-the chain's ten seeds and k and gain with supply; on the model, HD3 against output amplitude,
-the chain's long spectrum and its calibration by three SARs over 200 seeds (no failure; stage
-1's residue -0.93 to +0.34 mV); on transistors, the three-stage chain calibrated by its own
-three SARs from power-up, ten seeds at slow (`make chain-cal`: all calibrated, offsets after
--0.80 to +0.06 mV, chain 58.9 to 61.4 dB).
+Records outside CI (docs/design.md, sections 11 to 14):
+
+| record | run | view | figure |
+|---|---|---|---|
+| the chain's calibration with each stage's noise, 200 mismatch seeds at slow, each stage's offset left at its own input (+-2 mV; the target fails beyond it) | `make model-cal-noise` (records/model_cal_noise.csv) | model | avg 0 / 3 / 10: worst 1.2501 mV, 0 of 200 seeds failed, chain done 248.0 us after release; one decision a bit: 125 of 200 failed (stage 3 -11.9 to +14.2 mV) |
+| stage 2 calibrated through stage 1 with stage 1's input-referred noise put in, slow, nominal devices | `make noise-cal` | extracted core | avg2 3: code 36 with and without the noise (three bits split), -0.365 mV; avg2 0: code 39, +1.208 mV |
+| the lines after done, the logic's routed netlist at transistor level, three stages, tt | `make spur` | extracted core | clock running 0.000121 uV (stage 1) and 0.000241 uV (chain), 75 MHz; clock held low 0.0000033 uV |
+| the rewired chain calibrated by its SARs (straps 0 / 3 / 0), slow, nominal devices | `signoff sim records/chain_cal.toml chain_cal --corner slow --samples 0` | extracted core | offsets -0.262 / -0.334 / -0.046 mV, done 2.48 us after release, 60.18 dB |
+| the stage on the 10 ns ramp at fast, nominal devices | `signoff sim signoff/amp.toml cal --corner fast --samples 0` | extracted core | done 241 ns after release, offset -0.25 mV |
+
+Earlier records, not rerun with today's wiring and logic (docs/design.md names each one's
+run): the crossings beyond the three corners, the chain's ten seeds and k and gain with
+supply; on the model, HD3 against output amplitude, the chain's long spectrum and its noiseless
+calibration over 200 seeds (stage 1's residue -0.93 to +0.34 mV); on transistors, the
+three-stage chain calibrated by its own three SARs from power-up, ten seeds at slow (`make
+chain-cal`: all calibrated, offsets after -0.80 to +0.06 mV, chain 58.9 to 61.4 dB).
 
 ![The drawn signal core](docs/amp_core_layout.png)
 
