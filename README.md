@@ -57,7 +57,7 @@ logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cos
 ## Results
 
 Figures of the `signoff run signoff/amp.toml` that `.ci/run` made in a fresh clone of commit
-f0333f0 with an empty HOME (SIGNOFF OPEN, every failure on the pending list): every bench
+5b5c3ca with an empty HOME (SIGNOFF OPEN, every failure on the pending list): every bench
 that holds the signal core (the pair and both TIAs) simulates the drawn core's extraction
 (Magic, C only, fingers merged; "extracted"), the other blocks their schematics with estimated
 wire loads (kit models, sg13_lv, rppd, MIM, standard cells at transistor level, the SAR through
@@ -69,29 +69,32 @@ first figure is the model's.
 |---|---|---|---|---|---|---|
 | gain, each of three chained stages | chain | 18.5 to 21.5 dB | 20.39 dB | 20.08 / 20.56 dB (slow -20 C / fast -20 C) | extracted | met |
 | -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 220.5 MHz | 203.0 MHz (slow 85 C) | extracted | met (stretch 250 missed) |
-| HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -55.5 dBc | -54.3 dBc (tt -20 C) | extracted | met (stretch -55 missed at 2 points) |
+| HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -55.4 dBc | -54.1 dBc (tt -20 C) | extracted | met (stretch -55 missed at 2 points) |
 | noise at 10 MHz | noise | <= 8 nV/rtHz | 5.09 | 5.88 (slow 85 C) | extracted | met |
-| phase margin, each TIA loop | loop | >= 60 deg | 76.8 deg | 74.2 deg (fast -20 C) | extracted | met |
-| closed-loop peaking | loop | <= 1 dB | 0.17 dB | 0.249 dB (fast -20 C) | extracted | met |
-| offset after calibration, ten seeds | cal | +-2 mV | | -0.44 mV (slow, seed 6) | extracted | met |
+| phase margin, each TIA loop | loop | >= 60 deg | 78.3 deg | 74.4 deg (fast -20 C) | extracted | met |
+| closed-loop peaking, each side | loop | <= 1 dB | 0.10 dB | 0.567 dB (slow 85 C, side p) | extracted | met |
+| offset after calibration, ten seeds | cal | +-2 mV | | -0.65 mV (slow, seed 10) | extracted | met |
 | supply current, one stage with SAR | idd | <= 6 mA | 2.09 mA | (tt only) | extracted | met |
 | trim reach | dac | >= 15 mV | 16.30 mV | 15.76 mV (fast 27 C) | extracted | met |
 | trim step | dac | <= 0.5 mV | 0.520 mV | 0.533 mV (tt -20 C) | extracted | missed (pending, three attempts) |
-| trim step, ten seeds | dac | <= 0.5 mV | | 1.005 mV (slow, seed 10) | extracted | missed (pending, three attempts) |
+| trim step, ten seeds | dac | <= 0.5 mV | | 0.987 mV (slow, seed 10) | extracted | missed (pending, three attempts) |
 | comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.87 mV (slow) | schematic | met |
-| whole stage at typical | func | 18.5 to 21.5 dB | 20.38 dB | | extracted | met |
-| whole stage at every corner | func | 18.5 to 21.5 dB | 20.38 dB | 20.06 dB (slow) | extracted | met |
+| whole stage at typical | func | 18.5 to 21.5 dB | 20.39 dB | | extracted | met |
+| whole stage at every corner | func | 18.5 to 21.5 dB | 20.39 dB | 20.06 dB (slow) | extracted | met |
 | start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
-| model's gain at 10 MHz less the transistors' | model | +-0.3 dB | -0.0016 dB | -0.0018 dB (slow) | model against extracted | met |
-| failed checks of the SAR bench | sar_tb | <= 0 | 0 | (one run, 75 cases) | logic and model | met |
+| model's gain at 10 MHz less the transistors' | model | +-0.3 dB | -0.0018 dB | -0.0028 dB (fast) | model against extracted | met |
+| failed checks of the SAR bench | sar_tb | <= 0 | 0 | (one run, 82 cases and 16 forced) | logic and model | met |
 | reset release to done, 25 MHz | sar_tb | <= 1000 ns | 280 ns | | logic and model | met |
 | outputs unknown after reset | sar_reset | <= 0 | 0 | | logic (Icarus) | met |
 | violations after detailed routing | sar_flow | <= 0 | 0 | | logic (OpenROAD) | met |
-| worst setup / hold slack, 5 % derate | sar_flow | >= 0 ns | | 9.838 / 0.123 ns (slow / fast) | logic (OpenSTA) | met |
+| worst setup / hold slack, 5 % derate | sar_flow | >= 0 ns | | 7.665 / 0.133 ns (slow / fast) | logic (OpenSTA) | met |
 | trim reference start-up (project's row) | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
-| headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.8 mV (slow 85 C) | schematic | met |
+| headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.7 mV (slow 85 C) | schematic | met |
 | CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
-| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 76.4 deg | 75.0 deg (fast 85 C) | extracted | met |
+| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 87.4 deg | 73.3 deg (fast 85 C) | extracted | met |
+| headroom with mismatch, ten seeds (project's row) | margins | >= 50 mV | | 26.0 mV (slow 85 C, seed 9) | schematic | missed (pending, attempt 1) |
+| CM window with mismatch, ten seeds (project's row) | margins | >= 50 mV | | 53.3 mV (slow 85 C, seed 4) | schematic | met |
+| model's -3 dB bandwidth less the transistors' (project's row) | model | +-10 % | +4.65 % | +4.66 % (fast) | model against extracted | met |
 
 The planted faults each turn a passing row into a failing one in the same run: startup_open
 (the start-up injector's drain on a misspelt node: startup), rb_unit_missing (the reference's
@@ -104,7 +107,7 @@ The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGN
 dpdn_balance, limit 3 %), 24,729 um^2. Other figures of the same run: output common mode 0.627
 to 0.719 V over the nine points; k 1.068 to 1.095; calibration code 23 for the func bench's 4 mV
 source offset at every corner, done 250 ns after reset release, largest line after done 0.002 uV
-input-referred; raw offset before trim (ten seeds, slow) -1.42 to +3.02 mV; the model's
+input-referred; raw offset before trim (ten seeds, slow) -2.87 to +4.55 mV; the model's
 parameters at each corner (gm_pair 3.45 to 4.45 mS, Rf 3.21 to 3.84 kOhm, loop gain 13 to 14).
 
 Records outside CI (docs/design.md, sections 11 to 14):
@@ -145,7 +148,7 @@ OPEN means that everything that failed stands in signoff/pending.
     make test    # the tests: measurement scripts (pytest) and the SAR smoke test in ngspice
 
 `.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/ beside
-`make test`, and prints signoff/pending (23 minutes on 8 cores at f0333f0). `make signoff` runs the sign-off
+`make test`, and prints signoff/pending (24 minutes on 8 cores at 5b5c3ca). `make signoff` runs the sign-off
 alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit gm/Id
 sweep that docs/design.md uses. Records outside CI: `make crossings`, `make chain-seeds`,
 `make chain-cal`, `make noise-cal` (stage 2 calibrated through stage 1 with noise put in) and

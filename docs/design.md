@@ -498,7 +498,7 @@ nine points. Not yet traced: the lowest stage (seed 6, stage 1) also has the low
 The margins bench (benches/margins.sp: three stages from cells/amp.spice, with the schematic
 core where it reads devices by name, each stage's vref on the next stage's vcm, the last on its
 load's) with ten mismatch seeds at slow, -20 and 85 C: rows headroom_mismatch and
-cm_window_mismatch (>= 50 mV). Figures of CI's signoff run at 835081c (the schematic core):
+cm_window_mismatch (>= 50 mV). Figures of CI's signoff run at 5b5c3ca (the schematic core):
 
 | row | slow -20 C | slow 85 C | values under 50 mV |
 |---|---|---|---|
@@ -515,7 +515,7 @@ and the analysis (failures: headroom under mismatch).
 
 Side effect on the loop bench. With the stage under test's loop on the load stage's vcm, the
 loop bench's per-side closed-loop peaking at slow 85 C is 0.567 dB on side p and 0.008 dB on
-side n (CI's run at 835081c; before the change 0.249 dB was the worst of the nine points):
+side n (CI's run at 5b5c3ca; before the change 0.249 dB was the worst of the nine points):
 the two sides' gains at 10 MHz differ by 0.66 dB. Scratch runs at slow 85 C (the loop bench's
 deck with probes): in the small-signal run the load stage's differential output is some 1000
 times the drive, 0.3 % of it appears at its own vcm (3.0 per volt of drive), which is now the
@@ -529,6 +529,14 @@ nominal devices), has a gain of -47.7 dB at 1 MHz, -31.9 dB at 10 MHz and at mos
 to 10 GHz at slow -20 C (slow 85 C, tt 27 C and fast 85 C within 1.7 dB of it): it does not reach 0 dB, so it sets no
 stability limit. The output common-mode loop's own margin (cmloop, broken at pcm) is 73.3 deg
 or more at the nine points (75.0 before).
+
+Side effect on the raw offset. The cal bench's stage (its vref on its load stage's vcm) shows
+a larger raw offset before trim with mismatch: -2.87 to +4.55 mV over the ten seeds at slow,
+sigma 2.05 mV (CI's signoff run at 5b5c3ca), against sigma 1.48 mV with the loop on the
+stage's own vcm (CI's signoff run at c006017). Not traced: a likely path is the loop now
+moving the stage's outputs away from its own replica's level, which shifts the current in the
+trimmed bleeds, whose mismatch turns it into a differential error. The trim's reach (15.8 mV
+or more) still covers over 7 sigma, and every seed calibrated (offset after -0.65 to +0.04 mV).
 
 ## 12. The model (model/amp_model.sv)
 
