@@ -68,8 +68,10 @@ xhi hi vdd 0 sg13g2_tiehi
 c3p o3p 0 1p
 c3n o3n 0 1p
 .options method=gear reltol=1e-4
+* Every op whose values are read is benches/op_checked.inc: a failed operating point fails
+* the run and no value of an earlier point is reused.
 .control
-op
+.include $ROOT/benches/op_checked.inc
 let vocm = (v(outp) + v(outn)) / 2
 let vod0 = v(outp) - v(outn)
 echo "p vocm $&vocm"
@@ -117,8 +119,13 @@ let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
 wrdata model_sweep.txt vid vod
-* the trim DAC's differential current at every code, the stage closed around it
-op
+* the trim DAC's differential current at every code, the stage closed around it. Aid, as in
+* benches/trim_search.inc: these ops run at rshunt = 1 GOhm (1 nA a volt from every node to
+* ground, both ammeters' nodes alike; 0.05 % of an LSB of 1.8 uA at the worst): at slow the
+* op of code 41 failed gmin and source stepping at 1 TOhm and left a wrong current (11.78 uA
+* between 15.06 and 18.58) that the model took as its trim table.
+option rshunt=1e9
+.include $ROOT/benches/op_checked.inc
 let vv = v(vsup)
 set vhi = "$&vv"
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
@@ -130,9 +137,10 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
       alter vc$j dc = 0
     end
   end
-  op
+.include $ROOT/benches/op_checked.inc
   let it = i(vmp) - i(vmn)
   echo "trim $k $&it"
 end
+option rshunt=1e12
 .endc
 .end

@@ -6,10 +6,11 @@ Reads dac_codes.txt in $SIGNOFF_DIR (or the folder given as the first argument):
 Prints step_mv (largest |trim(c+1) - trim(c)|), step_code (its lower code c), span_mv (the
 reach from the stage's own zero, trim = 0, to each end: the smaller of trim(63) and -trim(0),
 which is the largest input offset of either sign that the codes can cancel; with mismatch the
-stage's own offset is in trim and uses up part of one end), lsb_mv (end-point LSB), gain_vv and bit0_err_pct .. bit5_err_pct: each bit's weight from a
-least-squares fit of trim(c) = a + sum_k w_k bit_k(c) over the 64 codes, against its ideal
-2^k LSB_fit, where LSB_fit = sum_k w_k / 63 (so the errors, weighted by 2^k, sum to zero:
-they show linearity, not the LSB's scale). Exits non-zero if the record is incomplete or
+stage's own offset is in trim and uses up part of one end), lsb_mv (end-point LSB), gain_vv
+and bit0_err_pct .. bit5_err_pct: each bit's weight from a least-squares fit of
+trim(c) = a + sum_k w_k bit_k(c) over the 64 codes, against its ideal 2^k LSB_fit, where
+LSB_fit = sum_k w_k / 63 (so the errors, weighted by 2^k, sum to zero: they show linearity,
+not the LSB's scale). Exits non-zero if the record is incomplete or
 holds a value that is not a finite number.
 """
 import math

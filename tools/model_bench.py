@@ -91,19 +91,26 @@ def parse_values(text):
     return real, cplx, trim
 
 
-def read_sweep(path):
+def read_columns3(path, what):
+    """The rows of three numbers of a wrdata file (wr_singlescale); a names line is skipped,
+    any other line fails the run."""
     if not os.path.exists(path):
-        fail(f"no sweep file {path}")
+        fail(f"no {what} {path}")
     rows = []
     with open(path) as f:
         for line in f:
             parts = line.split()
             if not parts or not re.fullmatch(NUM, parts[0]):
                 continue  # the names line
-            # wr_singlescale: the swept source, then vid and vod
             if len(parts) != 3 or not all(re.fullmatch(NUM, q) for q in parts):
-                fail(f"unread sweep line: {line.strip()}")
-            rows.append((float(parts[1]), float(parts[2])))
+                fail(f"unread {what} line: {line.strip()}")
+            rows.append([float(q) for q in parts])
+    return rows
+
+
+def read_sweep(path):
+    # wr_singlescale: the swept source, then vid and vod
+    rows = [r[1:] for r in read_columns3(path, "sweep file")]
     if len(rows) < 10:
         fail(f"the sweep has {len(rows)} points")
     return np.array(rows)
@@ -207,17 +214,7 @@ def sweep_slope(sweep):
 
 def read_noise_curve(path):
     """f (Hz), output density and input-referred density (V/rtHz) of model_noise_curve.txt."""
-    if not os.path.exists(path):
-        fail(f"no noise curve {path}")
-    rows = []
-    with open(path) as f:
-        for line in f:
-            parts = line.split()
-            if not parts or not re.fullmatch(NUM, parts[0]):
-                continue  # a names line
-            if len(parts) != 3 or not all(re.fullmatch(NUM, q) for q in parts):
-                fail(f"unread noise line: {line.strip()}")
-            rows.append([float(q) for q in parts])
+    rows = read_columns3(path, "noise curve")
     arr = np.array(rows)
     if len(arr) < 50 or np.any(np.diff(arr[:, 0]) <= 0) or np.any(arr[:, 1:] <= 0):
         fail(f"garbled noise curve {path}")

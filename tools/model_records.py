@@ -236,31 +236,8 @@ def cal():
     m = read_mismatch(os.path.join(ROOT, "model", "mismatch.txt"))
     draws = draw_seeds(m, CAL_SEEDS, CAL_SEED)
     work = os.path.join(ROOT, "build", "model-cal")
-    os.makedirs(work, exist_ok=True)
-    vvp = os.path.join(work, "chain_cal_tb.vvp")
-    compile_tb("chain_cal_tb", [os.path.join(ROOT, "model", "amp_model.sv"),
-                                os.path.join(ROOT, "model", "chain_cal_tb.sv"),
-                                os.path.join(ROOT, "rtl", "sar_cal.sv"),
-                                os.path.join(ROOT, "build", "sar", "kit_cells.v")], vvp)
-    procs = []
-    for j in range(JOBS):
-        sf = os.path.join(work, f"seeds_{j}.txt")
-        with open(sf, "w") as f:
-            for i in range(j, CAL_SEEDS, JOBS):
-                f.write(f"{i + 1} " + " ".join(f"{x:.9e}" for x in draws[i]) + "\n")
-        of = os.path.join(work, f"out_{j}.txt")
-        procs.append((subprocess.Popen(["vvp", "-n", vvp, f"+amp_params={pfile}", f"+seeds={sf}",
-                                        f"+out={of}"], cwd=work, stdout=subprocess.PIPE,
-                                       stderr=subprocess.STDOUT, text=True), of))
-    rows = []
-    for pr, of in procs:
-        text, _ = pr.communicate()
-        if pr.returncode != 0 or "FATAL" in text:
-            raise RuntimeError(f"model run failed: {text[-500:]}")
-        rows += read_rows(of)
-    rows.sort(key=lambda r: r[0])
-    if len(rows) != CAL_SEEDS:
-        raise RuntimeError(f"{len(rows)} of {CAL_SEEDS} seeds came back")
+    vvp = compile_chain_tb(work)
+    rows = run_chain(vvp, pfile, draws, work, "cal", [])
     res = refer(p, rows)
     out = os.path.join(ROOT, "records", "model_cal.csv")
     with open(out, "w") as f:
@@ -358,7 +335,21 @@ def own_offsets(p, rows, avgs):
     return out
 
 
+def compile_chain_tb(work, options=()):
+    """model/chain_cal_tb.sv with the model, the SAR and the kit cells it uses, into work."""
+    os.makedirs(work, exist_ok=True)
+    vvp = os.path.join(work, "chain_cal_tb.vvp")
+    compile_tb("chain_cal_tb", [os.path.join(ROOT, "model", "amp_model.sv"),
+                                os.path.join(ROOT, "model", "chain_cal_tb.sv"),
+                                os.path.join(ROOT, "rtl", "sar_cal.sv"),
+                                os.path.join(ROOT, "build", "sar", "kit_cells.v")], vvp,
+               list(options))
+    return vvp
+
+
 def run_chain(vvp, pfile, draws, work, tag, plusargs):
+    """The chain's calibration over the draws (seed n is draws[n - 1]), split over JOBS vvp
+    runs; the rows of every seed, in seed order."""
     procs = []
     for j in range(JOBS):
         sf = os.path.join(work, f"seeds_{tag}_{j}.txt")
@@ -414,13 +405,7 @@ def cal_noise():
     print(f"  chain's calibration time {sum(cal_time_ns(x) for x in avgs) / 1e3:.3f} us (25 MHz)")
     draws = draw_seeds(m, CAL_SEEDS, CAL_SEED)
     work = os.path.join(ROOT, "build", "model-cal-noise")
-    os.makedirs(work, exist_ok=True)
-    vvp = os.path.join(work, "chain_cal_tb.vvp")
-    compile_tb("chain_cal_tb", [os.path.join(ROOT, "model", "amp_model.sv"),
-                                os.path.join(ROOT, "model", "chain_cal_tb.sv"),
-                                os.path.join(ROOT, "rtl", "sar_cal.sv"),
-                                os.path.join(ROOT, "build", "sar", "kit_cells.v")], vvp,
-               [f"-Pchain_cal_tb.DT_NS={CAL_NOISE_DT_NS}"])
+    vvp = compile_chain_tb(work, [f"-Pchain_cal_tb.DT_NS={CAL_NOISE_DT_NS}"])
     runs = {"before": [0, 0, 0], "after": avgs}
     res = {}
     for tag, av in runs.items():

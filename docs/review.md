@@ -45,7 +45,7 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | R12 the clock keeps running after done; the spur figure cannot see it | the clock stops at the pin's first cell (u_clk_gate, a kit and2 with its enable from a flop on the gated clock's falling edge; cmp_clk = nor(gated clock, done)); the SDC declares both gates' checks; the spur bench runs the flow's routed netlist at transistor level (tools/gl2spice.py, cells/sar_cal_gl.spice) on the stage's supply, three stages, clock running and held low | sar_tb and sar_flow (signoff run: after done cmp_clk never moves, gate checks' slacks printed); `make spur` at tt (extracted core; docs/design.md, section 13.3) | largest line 1 to 100 MHz after done, input-referred: clock running 0.000121 uV at stage 1, 0.000241 uV at the chain's output (75 MHz); held low 0.0000033 uV (no clock line) | run at tt only (some 1.5 hours a case); the supply modelled as 1 ohm |
 | R13 the model agrees only where fitted | the model bench also runs the model's -3 dB bandwidth against a transistor run of the bw bench's set-up (benches/model_bw.sp); project row model_bw (+-10 %) | model at tt, slow, fast (signoff run) | bw_err_pct +4.65 / +3.80 / +4.66 % (tt / slow / fast; `signoff sim signoff/amp.toml model` at each corner), model_gain within 0.003 dB: met; the noise term within 4.6 to 6.1 % of the transistors' integrated output noise | HD3 at 20 MHz: the model's static curve is 2.6 to 7 dB below the transistors' (datasheet, Model) |
 | Lesser: the stage never powered up on the 10 ns ramp at fast | cal bench (10 ns ramp, 1 us to reset release) at fast, nominal devices | `signoff sim signoff/amp.toml cal --corner fast --samples 0` (extracted core, at 7fd3585) | done 241 ns after release, code 31, offset after -0.25 mV, gain 20.31 dB | not with mismatch at fast |
-| Lesser: the trim search decided a bit on a failed op | benches/op_checked.inc: each op must make a new plot or the run fails; the search's ops at rshunt 1 GOhm (stated aid, then 1 TOhm again) | margins with ten seeds at slow -20 and 85 C (CI's signoff run at 5b5c3ca) | all 20 seeds' runs converged and gave figures | |
+| Lesser: the trim search decided a bit on a failed op | benches/op_checked.inc: each op must make a new plot or the run fails; the search's ops at rshunt 1 GOhm (stated aid, then 1 TOhm again); the same for the dac bench and the model's trim table (benches/model_params.sp, whose code 41 at slow had taken a failed op: failures) | margins with ten seeds at slow -20 and 85 C (CI's signoff run at 5b5c3ca) | all 20 seeds' runs converged and gave figures | |
 | Lesser: margins built its own stage | margins includes cells/amp.spice; amp_sch (schematic pair and TIAs plus amp_rest) where it reads devices by name | margins (signoff run) | a change to amp reaches it (vref did) | |
 | Lesser: dac's span from the DAC's mid-code | tools/dac.py takes the reach from the stage's own zero to each end, min(trim at 63, -trim at 0); tests/test_dac.py | dac (signoff run) | span 15.76 mV or more at the nine points: met | |
 | Lesser: vmax warnings bury a real one | not handled | | | thousands of the resistor model's vmax warnings from the solver's stepping remain in each log |

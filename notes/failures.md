@@ -585,3 +585,19 @@ benches/code_pins.inc through $ROOT, which ngspice reads from the environment; t
 bench's runs on its own branch predate that include, and the bench was not rerun after the merge.
 Fix: the model bench sets ROOT in its environment before it runs ngspice (signoff sim model at
 tt: gain_err_db -0.0018, bw_err_pct +4.65, as before).
+
+## The model's trim table took a failed operating point at slow
+Symptom: reading the change over, a six-seed run of the model's chain calibration (the
+noiseless `make model-records` path, at today's slow parameters) failed two seeds: stage 2
+ended on code 41 with 1.5 and 2.3 mV left at its input, which stage 3 could not trim (codes 60
+and 63), whatever the count of decisions.
+Cause: benches/model_params.sp reads the trim DAC's current at each code from an operating
+point; at slow the op of code 41 failed gmin and source stepping, and the bench took what
+ngspice left: 11.78 uA between 15.06 and 18.58 uA. The trim search's fix (op_checked) had not
+been carried to this deck, which has the same loop of ops.
+Fix: its ops are benches/op_checked.inc, the trim sweep at rshunt = 1 GOhm as the trim search
+has it: code 41 reads 16.81 uA, the other codes move by 10 nA or less, the six seeds all
+calibrate, and the model rows are unchanged (model at tt, slow, fast). The committed records
+were not made with the glitch: in records/model_cal_noise.csv the stages that end on code 41
+leave -0.48 to +0.23 mV (after), as their neighbours do, and model/params_tt.txt's steps lie
+within 0.7 % of their mean.
