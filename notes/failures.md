@@ -598,6 +598,7 @@ been carried to this deck, which has the same loop of ops.
 Fix: its ops are benches/op_checked.inc, the trim sweep at rshunt = 1 GOhm as the trim search
 has it: code 41 reads 16.81 uA, the other codes move by 10 nA or less, the six seeds all
 calibrate, and the model rows are unchanged (model at tt, slow, fast). The committed records
-were not made with the glitch: in records/model_cal_noise.csv the stages that end on code 41
-leave -0.48 to +0.23 mV (after), as their neighbours do, and model/params_tt.txt's steps lie
-within 0.7 % of their mean.
+do not show the glitch: in records/model_cal_noise.csv the 20 stage-2 and stage-3 searches
+(after) that end on code 41 leave -1.12 to +0.70 mV, mean -0.07 mV, against a mean of -0.19 mV
+over all of them (a current 5 uA short at code 41 would move each by some -1.4 mV); and
+model/params_tt.txt's steps lie within 0.7 % of their mean.
