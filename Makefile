@@ -24,9 +24,9 @@ PDK_ROOT ?= /opt/pdk
 PDK      := ihp-sg13g2
 STDCELL_V = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 # The kit cells the logic instantiates (rtl/sar_cal.sv: the clock pin's gate and the
-# comparator's clock gate). Only these, with the
-# primitives they use, are compiled: the whole library makes iverilog print several hundred
-# "sorry: ifnone ..." lines for timing paths of cells the design never uses.
+# comparator's clock gate). Only these, with the primitives they use, are compiled: the whole
+# library makes iverilog print several hundred "sorry: ifnone ..." lines for timing paths of
+# cells the design never uses.
 KIT_CELLS = sg13g2_and2_1 sg13g2_nor2_1
 KIT_V     = build/sar/kit_cells.v
 IVERILOG  = iverilog -g2012

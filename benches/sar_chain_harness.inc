@@ -17,7 +17,8 @@
 * The stdcells give their own as/ad/ps/pd; this file adds no other device.
 *
 * avgK0..avgK3 (stage K, LSB first, last on the port list): stage K's count of decisions a
-* bit, N = 2**avg (rtl/sar_cal.sv), static straps: the deck ties each to a kit tie cell.
+* bit, N = 2**avg (rtl/sar_cal.sv), static straps: the deck ties each to a kit tie cell or
+* holds it at 0 or vdd from a bench source (chain_cal, noise_cal: avg set by parameter).
 *
 * Vectors follow the module's port order; Icarus maps a bus MSB first:
 *   in  [clk rst1_n rst2_n rst3_n dec1 dec2 dec3 avg1(3..0) avg2(3..0) avg3(3..0)]
