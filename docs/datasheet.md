@@ -107,8 +107,8 @@ calibration's result stays inside its own row (offset after calibration +-2 mV) 
 - Reach +-15.8 mV or more input-referred at every corner (trim_span), so a raw offset of up to
   7 sigma (sigma 2.05 mV over the cal bench's ten seeds at slow, CI's signoff run at 5b5c3ca;
   1.48 mV before each stage's vref went on the next stage's vcm) is trimmed.
-- After calibration, one stage: -0.45 to +0.06 mV in the cal bench's ten seeds (slow, extracted
-  core); -0.25 mV at fast on the 10 ns supply ramp (`signoff sim signoff/amp.toml cal --corner
+- After calibration, one stage: -0.65 to +0.04 mV in the cal bench's ten seeds (slow, extracted
+  core, CI's signoff run at 5b5c3ca); -0.25 mV at fast on the 10 ns supply ramp (`signoff sim signoff/amp.toml cal --corner
   fast --samples 0`, nominal devices, extracted core, code 31, done 241 ns). The residue leans
   negative by about half an LSB (the search ends on the highest code whose output is not
   positive).

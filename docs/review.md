@@ -18,7 +18,7 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | F2 headroom at 1.08 V, worst slow and hot | nbias unit 64u/1u (Vdsat 0.13 V) for the tail, pair in moderate inversion (gm/Id ~10 to 12), kit gm/Id sweep at nine points (make gmid, docs/design.md) | margins prints margin_mv for every stage; own row headroom (>= 50 mV) | 56.8 mV (slow 85 C) to 78.1 mV at the nine points (signoff run): met | see R2 |
 | F3 output CM step and the next pair's window | bleed = 5 pbias units = half the tail (10 nbias units, same unit fingers as the reference); set current from nref (V0/R0) sunk at the TIA input, the DAC's standing current counted in the step | chain prints out_cm_v and step_mv, margins window_mv; own row cm_window (>= 50 mV) | window 60.9 mV (slow 85 C) to 78.1 mV at the nine points; output CM 0.627 to 0.719 V (signoff run): met | see R2, R3 |
 | F4 trim step window with Iu from nbias | Iu = I0/13 from nref, I0 = V0/R0, R0 a string of Rb's rppd unit, V0 = Vgs + PTAT part (flat within 0.5 % from -20 to 85 C at tt) | dac at 3 corners x 3 temperatures and ten seeds (signoff run) | span 15.76 to 16.66 mV: met; step 0.501 to 0.533 mV, seeds 0.576 to 1.005 mV: missed, pending with three attempts | see R5 |
-| F5 three stages calibrated together | SAR leaves reset on rst_n, which can be the previous stage's done; done 241 to 280 ns after reset (within 8 clocks); the chain's three SARs behind one d_cosim instance (rtl/sar_chain.sv), each done through a kit buffer to the next stage's rst_n (R6) | cal (ten seeds, slow), func (3 corners) (signoff run); make chain-cal (ten seeds, slow, transistors, extracted core); make model-records (records/model_cal.csv, 200 seeds on the model, slow) | single stage: inside +-0.45 mV; transistor chain: every stage of ten seeds calibrated, offsets after -0.80 to +0.06 mV, the chain done 801 ns after stage 1's release (960 ns budget); model: no failure in 200 seeds, stage 1's residue -0.93 to +0.34 mV (docs/design.md, sections 12.1 and 14) | the search's residue leans negative (between -1 LSB and 0, mean -0.27 mV in the ten seeds): recorded, not changed |
+| F5 three stages calibrated together | SAR leaves reset on rst_n, which can be the previous stage's done; done 241 to 280 ns after reset (within 8 clocks); the chain's three SARs behind one d_cosim instance (rtl/sar_chain.sv), each done through a kit buffer to the next stage's rst_n (R6) | cal (ten seeds, slow), func (3 corners) (signoff run); make chain-cal (ten seeds, slow, transistors, extracted core); make model-records (records/model_cal.csv, 200 seeds on the model, slow) | single stage: inside +-0.45 mV (f0333f0), -0.65 to +0.04 mV with each stage's vref on the next vcm (CI's signoff run at 5b5c3ca); transistor chain (before that wiring): every stage of ten seeds calibrated, offsets after -0.80 to +0.06 mV, the chain done 801 ns after stage 1's release (960 ns budget); model: no failure in 200 seeds, stage 1's residue -0.93 to +0.34 mV (docs/design.md, sections 12.1 and 14) | the search's residue leans negative (between -1 LSB and 0, mean -0.27 mV in the ten seeds): recorded, not changed |
 | F6 SAR clock running after calibration | first the SAR gated its own clock and the comparator's with two sg13g2_lgcp_1 at done; now the clock stops at the pin's first cell (see R12); comparator parked in precharge; the supply through 1 ohm in func | func prints spur_uv (largest line 1 to 100 MHz in 2 us after done, input-referred); the datasheet states it | 0.0003 to 0.0021 uV at tt, slow, fast (signoff run; the logic through d_cosim, which draws no supply current: see R12 for the logic at transistor level) | ngspice's devices are silent in transient: this is the switching feed-through only, not noise |
 | F7 start-up row passing a dead reference | on-state from a separate .op forced by nodeset and range-checked; no figure unless the transient current passes half of it; start-up branch share printed | startup at both ramps, 3 corners (signoff run); planted fault startup_open | 526 to 613 ns on the 10 ns ramp, settled before the supply reaches 90 % on the 10 us ramp; branch 0.19 to 0.21 % of Iref: met. The fault (injector's drain on a misspelt node) is caught by the startup row (signoff run, faults) | |
 | F8 whole-circuit run passing with broken calibration; reset order | rst_n released 1 us after the supply reaches 90 % on the 10 us ramp; the source carries a deliberate 4 mV offset; gain printed only if done rose and the offset after done is inside +-2 mV (tools/func.py, tested); the planted logic fault comparator_sense (tests/faults/comparator_sense.patch) inverts the decision's use in rtl/sar_cal.sv | func at tt, slow, fast (signoff run); the fault reruns sar_bench (tb/sar_tb.sv) | code 23 at all three (the 4 mV trimmed), offset after done -0.29 to -0.41 mV, gain 20.38 / 20.06 / 20.30 dB: function_tt and function met; comparator_sense caught by sar_bench (failures 168 with the fault, 0 without) |  |
