@@ -21,9 +21,10 @@ chain_cal: three stages cascaded DC-coupled, each calibrated in turn by its own 
 * tools/chain_cal.py prints, per stage, code, done_ns, offset_pre_mv, own_offset_pre_mv,
 * offset_mv, metastable and stage_gain_db, then chain_done_ns and chain_gain_db.
 .param tramp=10n
-.param avg1=0 avg2=3 avg3=0
-* each search ends at rising edge 1 + 6 N after its release, one period of slack each
-.param tcal={40n * (3 + 6 * (pow(2, avg1) + pow(2, avg2) + pow(2, avg3)) + 3)}
+.param avg1=0 avg2=0 avg3=0
+.param set1=0 set2=8 set3=8
+* each search ends at rising edge 1 + 6 (S + N) after its release, one period of slack each
+.param tcal={40n * (3 + 6 * (set1 + set2 + set3 + pow(2, avg1) + pow(2, avg2) + pow(2, avg3)) + 3)}
 .param trst={0.9*tramp + 1u}
 .param tsig={trst + tcal + 2.2u}
 .param tend={tsig + 1u}
@@ -43,21 +44,26 @@ vsp sp vcm1 dc 0 sin(0 0.1m 10e6 {tsig})
 vsn sn vcm1 dc 0 sin(0 -0.1m 10e6 {tsig})
 rsp sp i1p 50
 rsn sn i1n 50
-* the three calibrated stages, on the IP's supply
-x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 amp
-x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 amp
-x3 vdd 0 o2p o2n o3p o3n vcm3 vcm4 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 amp
+* the three calibrated stages, on the IP's supply; stages 2 and 3 on the band-limited path
+xlo1 lo1 vdd 0 sg13g2_tielo
+xhi1 hi1 vdd 0 sg13g2_tiehi
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 lo1 amp
+x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 hi1 amp
+x3 vdd 0 o2p o2n o3p o3n vcm3 vcm4 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 hi1 amp
 * their SARs: done1 is stage 2's rst_n, done2 is stage 3's (one net each, from a buf_2
 * output to a buf_1 input)
-* Each stage's straps (avg, LSB first, the last three lines of xsar): from bench sources
-* into the harness's kit input buffers, in binary from avg1..avg3 above
+* Each stage's straps (avg, then settle, LSB first, the last six lines of xsar): from bench
+* sources into the harness's kit input buffers, in binary from the parameters above
 xsar vdd 0 clk rst1_n done1 done2 dec1 dec2 dec3
 + b10 b11 b12 b13 b14 b15 done1 cmp_clk1
 + b20 b21 b22 b23 b24 b25 done2 cmp_clk2
 + b30 b31 b32 b33 b34 b35 done3 cmp_clk3
 + av10 av11 av12 av13
 + av20 av21 av22 av23
-+ av30 av31 av32 av33 sar_chain_harness
++ av30 av31 av32 av33
++ se10 se11 se12 se13
++ se20 se21 se22 se23
++ se30 se31 se32 se33 sar_chain_harness
 vav10 av10 0 {strap(avg1, 0)}
 vav11 av11 0 {strap(avg1, 1)}
 vav12 av12 0 {strap(avg1, 2)}
@@ -70,6 +76,18 @@ vav30 av30 0 {strap(avg3, 0)}
 vav31 av31 0 {strap(avg3, 1)}
 vav32 av32 0 {strap(avg3, 2)}
 vav33 av33 0 {strap(avg3, 3)}
+vse10 se10 0 {strap(set1, 0)}
+vse11 se11 0 {strap(set1, 1)}
+vse12 se12 0 {strap(set1, 2)}
+vse13 se13 0 {strap(set1, 3)}
+vse20 se20 0 {strap(set2, 0)}
+vse21 se21 0 {strap(set2, 1)}
+vse22 se22 0 {strap(set2, 2)}
+vse23 se23 0 {strap(set2, 3)}
+vse30 se30 0 {strap(set3, 0)}
+vse31 se31 0 {strap(set3, 1)}
+vse32 se32 0 {strap(set3, 2)}
+vse33 se33 0 {strap(set3, 3)}
 * 25 MHz bench clock, 100 ps edges, through 100 ohm; rst1_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rclk clk_s clk 100
@@ -77,7 +95,7 @@ vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
 rrst rst_s rst1_n 1k
 * load stage at mid code, comparator parked, on a supply of its own
 vsup4 vdd4 0 pwl(0 0 {tramp} {vdd})
-x4 vdd4 0 o3p o3n o4p o4n vcm4 vcm4 lo dec4 lo lo lo lo lo hi amp
+x4 vdd4 0 o3p o3n o4p o4n vcm4 vcm4 lo dec4 lo lo lo lo lo hi lo amp
 xlo lo vdd4 0 sg13g2_tielo
 xhi hi vdd4 0 sg13g2_tiehi
 c1p o1p 0 1p

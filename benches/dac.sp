@@ -15,8 +15,8 @@ vsp sp vcm1 dc 0
 vsn sn vcm1 dc 0
 rsp sp i1p 50
 rsn sn i1n 50
-x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 lo dec1 b0 b1 b2 b3 b4 b5 amp
-x2 vdd 0 o1p o1n o2p o2n vcm2 vcm2 lo dec2 lo lo lo lo lo hi amp
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 lo dec1 b0 b1 b2 b3 b4 b5 lo amp
+x2 vdd 0 o1p o1n o2p o2n vcm2 vcm2 lo dec2 lo lo lo lo lo hi lo amp
 xlo lo vdd 0 sg13g2_tielo
 xhi hi vdd 0 sg13g2_tiehi
 xb0 b0 c0 vdd 0 sg13g2_buf_1

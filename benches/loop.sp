@@ -19,7 +19,7 @@ vsn sn vcm1 dc 0 ac 0.5 180
 rsp sp i1p 50
 rsn sn i1n 50
 * driver stage
-x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 lo dec1 lo lo lo lo lo hi amp
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 lo dec1 lo lo lo lo lo hi lo amp
 xlo lo vdd 0 sg13g2_tielo
 xhi hi vdd 0 sg13g2_tiehi
 c1p o1p 0 1p
@@ -30,7 +30,10 @@ xcore vdd 0 o1p o1n outp outn dp dn fbp fbn nbias pbias pcm nref amp_core
 * its output common-mode loop holds the outputs at the load stage's vcm (amp's vref)
 xcmfb vdd 0 outp outn vcm3 pcm nbias cmfb
 xdac vdd 0 dp dn lo lo lo lo lo hi nref trim_dac
-xcmp vdd 0 outp outn lo dec2 dec2b strongarm
+xlp vdd 0 outp outn cip cin lo cmp_lp
+cwcp cip 0 1.2f
+cwcn cin 0 1.2f
+xcmp vdd 0 cip cin lo dec2 dec2b strongarm
 xrep vdd 0 vcm2 vcm2 nbias pbias nref vcm_replica
 * amp's wire estimates on the same nets (cmp_clk and the code on the tie cells)
 xw2 0 dp dn outp outn nbias pbias nref pcm vcm2 vcm3 lo dec2 lo lo lo lo lo hi amp_wires
@@ -41,7 +44,7 @@ iin 0 fbn dc 0 ac 0 180
 c2p outp 0 1p
 c2n outn 0 1p
 * load stage
-x3 vdd 0 outp outn o3p o3n vcm3 vcm3 lo dec3 lo lo lo lo lo hi amp
+x3 vdd 0 outp outn o3p o3n vcm3 vcm3 lo dec3 lo lo lo lo lo hi lo amp
 c3p o3p 0 1p
 c3n o3n 0 1p
 .control

@@ -19,15 +19,15 @@ margins: DC margins of the chained stages, from the devices' operating points
 * amp_core joins them, feedback ends strapped as amp straps them), whose devices are read by
 * name below; the drawn core's extraction renames its devices.
 .include $ROOT/cells/amp.spice
-.subckt amp_sch vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
+.subckt amp_sch vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 lp
 xpair vdd vss inp inn dp dn nbias gm_pair
 xtiap vdd vss dp dp outp pbias pcm nref tia
 xtian vdd vss dn dn outn pbias pcm nref tia
-xrest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 amp_rest
+xrest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 lp amp_rest
 .ends amp_sch
 * the linear benches' wrapper around it, under the same instance names (xsK, xa, vcI)
 .subckt coded_stage vdd inp inn outp outn vcm vref
-xa vdd 0 inp inn outp outn vcm vref lo dec b0 b1 b2 b3 b4 b5 amp_sch
+xa vdd 0 inp inn outp outn vcm vref lo dec b0 b1 b2 b3 b4 b5 lo amp_sch
 .include $ROOT/benches/code_pins.inc
 .ends coded_stage
 vsup vsup 0 {vdd}

@@ -29,7 +29,10 @@ xcore vdd 0 inp inn outp outn dp dn dp dn nbias pbias pcm nref amp_core
 * its output common-mode loop holds the outputs at the load stage's vcm (amp's vref)
 xcmfb vdd 0 outp outn vcm3 pcm nbias cmfb
 xdac vdd 0 tp tn b0 b1 b2 b3 b4 b5 nref trim_dac
-xcmp vdd 0 outp outn lo dec decb strongarm
+xlp vdd 0 outp outn cip cin lo cmp_lp
+cwcp cip 0 1.2f
+cwcn cin 0 1.2f
+xcmp vdd 0 cip cin lo dec decb strongarm
 xrep vdd 0 vcm vcm nbias pbias nref vcm_replica
 xlo lo vdd 0 sg13g2_tielo
 * amp's wire estimates on the same nets (cells/amp.spice, amp_wires)
@@ -63,7 +66,7 @@ c2p outp 0 1p
 c2n outn 0 1p
 cw2p outp 0 6f
 cw2n outn 0 6f
-x3 vdd 0 outp outn o3p o3n vcm3 vcm3 lo dec3 lo lo lo lo lo hi amp
+x3 vdd 0 outp outn o3p o3n vcm3 vcm3 lo dec3 lo lo lo lo lo hi lo amp
 xhi hi vdd 0 sg13g2_tiehi
 c3p o3p 0 1p
 c3n o3n 0 1p

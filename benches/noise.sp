@@ -15,8 +15,8 @@ vsig sp sn dc 0 ac 1
 vref sn vcm1 dc 0
 rsp sp i1p 50 noisy=0
 rsn sn i1n 50 noisy=0
-x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 lo dec1 lo lo lo lo lo hi amp
-x2 vdd 0 o1p o1n o2p o2n vcm2 vcm2 lo dec2 lo lo lo lo lo hi amp
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 lo dec1 lo lo lo lo lo hi lo amp
+x2 vdd 0 o1p o1n o2p o2n vcm2 vcm2 lo dec2 lo lo lo lo lo hi lo amp
 xlo lo vdd 0 sg13g2_tielo
 xhi hi vdd 0 sg13g2_tiehi
 c1p o1p 0 1p

@@ -22,14 +22,15 @@ noise_cal: a stage fed through a stage, calibrated by its counted search with se
 * tools/chain_cal.py prints each calibrated stage's code, offsets, decisions_per_bit,
 * split_bits (bits whose decisions the noise flipped) and positive (each bit's count).
 .param tramp=10n
-.param avg2=3
+.param avg2=0
+.param set2=8
 .param nscale=1
 .param ts_noise=0.2n
 .param sig_noise={nscale * 5.056e-9 / (2 * sqrt(ts_noise))}
 * stage 2 is done 40 ns (1 + 6 N2) after stage 1's done (at most one more period); then 0.2 us
 * and the 1 us offset window, then 0.6 us of tone
 .param trst={0.9*tramp + 1u}
-.param tcal={280n + 40n * (2 + 6 * pow(2, avg2))}
+.param tcal={280n + 40n * (2 + 6 * (set2 + pow(2, avg2)))}
 .param tsig={trst + tcal + 1.2u}
 .param tend={tsig + 0.6u}
 .csparam tend={tend}
@@ -51,8 +52,8 @@ vnn snn sn dc 0 trrandom(2 {ts_noise} 0 {sig_noise} 0)
 rsp spn i1p 50
 rsn snn i1n 50
 * the two calibrated stages, on the IP's supply; stage 2 ties its vref to the load's vcm
-x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 amp
-x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 amp
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 lo amp
+x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 hi1 amp
 * their SARs: done1 is stage 2's rst_n; stage 3's SAR stays in reset (rst3_n low), its
 * outputs b30..b35, done3 and cmp_clk3 drive nothing
 xsar vdd 0 clk rst1_n done1 lo dec1 dec2 lo
@@ -61,13 +62,22 @@ xsar vdd 0 clk rst1_n done1 lo dec1 dec2 lo
 + b30 b31 b32 b33 b34 b35 done3 cmp_clk3
 + lo lo lo lo
 + av20 av21 av22 av23
++ lo lo lo lo
++ lo lo lo lo
++ se20 se21 se22 se23
 + lo lo lo lo sar_chain_harness
 * stage 2's straps, LSB first: avg2 in binary, from bench sources into the harness's buffers
 vav20 av20 0 {strap(avg2, 0)}
 vav21 av21 0 {strap(avg2, 1)}
 vav22 av22 0 {strap(avg2, 2)}
 vav23 av23 0 {strap(avg2, 3)}
+vse20 se20 0 {strap(set2, 0)}
+vse21 se21 0 {strap(set2, 1)}
+vse22 se22 0 {strap(set2, 2)}
+vse23 se23 0 {strap(set2, 3)}
 xlo lo vdd 0 sg13g2_tielo
+* stage 2's comparator path band-limited
+xhi1 hi1 vdd 0 sg13g2_tiehi
 * 25 MHz bench clock, 100 ps edges, through 100 ohm; rst1_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rclk clk_s clk 100
@@ -75,7 +85,7 @@ vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
 rrst rst_s rst1_n 1k
 * stage 2's load: a stage at its reset code, comparator parked, on a supply of its own
 vsup3 vdd3 0 pwl(0 0 {tramp} {vdd})
-x3 vdd3 0 o2p o2n o3p o3n vcm3 vcm3 lo3 dec3 lo3 lo3 lo3 lo3 lo3 hi3 amp
+x3 vdd3 0 o2p o2n o3p o3n vcm3 vcm3 lo3 dec3 lo3 lo3 lo3 lo3 lo3 hi3 lo3 amp
 xlo3 lo3 vdd3 0 sg13g2_tielo
 xhi3 hi3 vdd3 0 sg13g2_tiehi
 c1p o1p 0 1p

@@ -19,9 +19,12 @@
 * avgK0..avgK3 (stage K, LSB first, last on the port list): stage K's count of decisions a
 * bit, N = 2**avg (rtl/sar_cal.sv), static straps: the deck ties each to a kit tie cell or
 * holds it at 0 or vdd from a bench source (chain_cal, noise_cal: avg set by parameter).
+* setK0..setK3 (stage K, LSB first, after the avg straps): stage K's settling clocks a bit
+* (sar_cal's settle), static straps likewise.
 *
 * Vectors follow the module's port order; Icarus maps a bus MSB first:
-*   in  [clk rst1_n rst2_n rst3_n dec1 dec2 dec3 avg1(3..0) avg2(3..0) avg3(3..0)]
+*   in  [clk rst1_n rst2_n rst3_n dec1 dec2 dec3 avg1(3..0) avg2(3..0) avg3(3..0) set1(3..0)
+*        set2(3..0) set3(3..0)]
 *   out [code1(5..0) done1 cmp_clk1 code2(5..0) done2 cmp_clk2 code3(5..0) done3 cmp_clk3]
 
 .subckt sar_chain_harness vdd vss clk rst1_n rst2_n rst3_n dec1 dec2 dec3
@@ -29,6 +32,7 @@
 + b20 b21 b22 b23 b24 b25 done2 cmp_clk2
 + b30 b31 b32 b33 b34 b35 done3 cmp_clk3
 + avg10 avg11 avg12 avg13 avg20 avg21 avg22 avg23 avg30 avg31 avg32 avg33
++ set10 set11 set12 set13 set20 set21 set22 set23 set30 set31 set32 set33
 
 * Input buffers: each SAR input's real load (a minimum gate) and clean edges. One clock
 * buffer for the three SARs, as one clock pin of the compiled module.
@@ -51,21 +55,37 @@ xiav30 avg30_i avg30 vdd vss sg13g2_buf_1
 xiav31 avg31_i avg31 vdd vss sg13g2_buf_1
 xiav32 avg32_i avg32 vdd vss sg13g2_buf_1
 xiav33 avg33_i avg33 vdd vss sg13g2_buf_1
+xise10 set10_i set10 vdd vss sg13g2_buf_1
+xise11 set11_i set11 vdd vss sg13g2_buf_1
+xise12 set12_i set12 vdd vss sg13g2_buf_1
+xise13 set13_i set13 vdd vss sg13g2_buf_1
+xise20 set20_i set20 vdd vss sg13g2_buf_1
+xise21 set21_i set21 vdd vss sg13g2_buf_1
+xise22 set22_i set22 vdd vss sg13g2_buf_1
+xise23 set23_i set23 vdd vss sg13g2_buf_1
+xise30 set30_i set30 vdd vss sg13g2_buf_1
+xise31 set31_i set31 vdd vss sg13g2_buf_1
+xise32 set32_i set32 vdd vss sg13g2_buf_1
+xise33 set33_i set33 vdd vss sg13g2_buf_1
 
 * One threshold at mid-supply: a bridge that reads X between two thresholds would give
 * Verilog two posedges (0->x->1) on one clock edge.
 aiadc [clk_i rst1_i rst2_i rst3_i dec1_i dec2_i dec3_i
 +  avg13_i avg12_i avg11_i avg10_i avg23_i avg22_i avg21_i avg20_i
-+  avg33_i avg32_i avg31_i avg30_i]
++  avg33_i avg32_i avg31_i avg30_i
++  set13_i set12_i set11_i set10_i set23_i set22_i set21_i set20_i
++  set33_i set32_i set31_i set30_i]
 + [dclk drst1 drst2 drst3 ddec1 ddec2 ddec3
-+  dav13 dav12 dav11 dav10 dav23 dav22 dav21 dav20 dav33 dav32 dav31 dav30] chain_in
++  dav13 dav12 dav11 dav10 dav23 dav22 dav21 dav20 dav33 dav32 dav31 dav30
++  dse13 dse12 dse11 dse10 dse23 dse22 dse21 dse20 dse33 dse32 dse31 dse30] chain_in
 .model chain_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p
 
 * The logic; delay stands for the flops' clock-to-output (about 0.2 ns in the kit's cells
 * at tt), as in the one-stage harness.
 acal [dclk drst1 drst2 drst3 ddec1 ddec2 ddec3
-+  dav13 dav12 dav11 dav10 dav23 dav22 dav21 dav20 dav33 dav32 dav31 dav30]
++  dav13 dav12 dav11 dav10 dav23 dav22 dav21 dav20 dav33 dav32 dav31 dav30
++  dse13 dse12 dse11 dse10 dse23 dse22 dse21 dse20 dse33 dse32 dse31 dse30]
 + [d15 d14 d13 d12 d11 d10 ddone1 dcmp1
 +  d25 d24 d23 d22 d21 d20 ddone2 dcmp2
 +  d35 d34 d33 d32 d31 d30 ddone3 dcmp3] sar_chain_vvp

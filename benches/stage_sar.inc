@@ -27,10 +27,10 @@ vsp sp vcm1 dc {vos/2} sin({vos/2} 5m 10e6 {tsig})
 vsn sn vcm1 dc {-vos/2} sin({-vos/2} -5m 10e6 {tsig})
 rsp sp i1p 50
 rsn sn i1n 50
-x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk dec b0 b1 b2 b3 b4 b5 amp
-* The SAR's count of decisions a bit, N = 2**avg (rtl/sar_cal.sv): avg = 0 (one decision a
-* bit), its four straps (avg0..avg3, LSB first) tied low by a kit tie cell on the IP's supply.
-xsar vdd 0 clk rst_n dec b0 b1 b2 b3 b4 b5 done cmp_clk avlo avlo avlo avlo sar_harness
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk dec b0 b1 b2 b3 b4 b5 avlo amp
+* one decision a bit, no settling clocks, the comparator path bypassed: straps on a tie cell
+xsar vdd 0 clk rst_n dec b0 b1 b2 b3 b4 b5 done cmp_clk avlo avlo avlo avlo
++ avlo avlo avlo avlo sar_harness
 xavlo avlo vdd 0 sg13g2_tielo
 * 25 MHz bench clock, 100 ps edges, through 100 ohm; rst_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
@@ -39,7 +39,7 @@ vrst rst_s 0 pwl(0 0 {trst} 0 {trst + 0.2n} {vdd})
 rrst rst_s rst_n 1k
 * load stage, on a supply of its own so that the IP's supply current and spurs are its own
 vsup2 vdd2 0 pwl(0 0 {tramp} {vdd})
-x2 vdd2 0 o1p o1n o2p o2n vcm2 vcm2 lo dec2 lo lo lo lo lo hi amp
+x2 vdd2 0 o1p o1n o2p o2n vcm2 vcm2 lo dec2 lo lo lo lo lo hi lo amp
 xlo lo vdd2 0 sg13g2_tielo
 xhi hi vdd2 0 sg13g2_tiehi
 c1p o1p 0 1p

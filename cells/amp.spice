@@ -1,6 +1,6 @@
 * amp: one stage of the IP without its logic: bias, signal core, trim DAC, comparator and
 * the common-mode replica and loop.
-* Ports: vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
+* Ports: vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 lp
 *   vcm     : the input common mode this stage's pair wants (its replica); bias the first
 *             stage's inputs from it, and tie the previous stage's vref to it
 *   vref    : the output common mode this stage's loop holds its outputs at: the NEXT stage's
@@ -10,25 +10,30 @@
 *   cmp_clk : comparator clock from the SAR (evaluate while high, precharge while low)
 *   dec     : comparator decision, 1 when outp > outn
 *   b0..b5  : trim code from the SAR (b5 the MSB)
-.subckt amp vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
+*   lp      : static strap, high for a band-limited comparator path (a chain's later stages)
+.subckt amp vdd vss inp inn outp outn vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 lp
 * the drawn signal core; its feedback ends strapped to the TIA inputs (the loop bench breaks
 * them instead)
 xcore vdd vss inp inn outp outn dp dn dp dn nbias pbias pcm nref amp_core
 * the rest of the stage around it
-xrest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 amp_rest
+xrest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 lp amp_rest
 .ends amp
 
 * amp_rest: the blocks of one stage around its signal core, as amp joins them, so that a bench
 * that needs the core's devices by name (the margins bench: the drawn core's extraction renames
 * them) puts the schematic core beside this very netlist.
-* Ports: vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
-.subckt amp_rest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5
+* Ports: vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 lp
+.subckt amp_rest vdd vss outp outn dp dn nbias pbias nref pcm vcm vref cmp_clk dec b0 b1 b2 b3 b4 b5 lp
 xbias vdd vss nbias pbias nref cgm_bias
 * output common-mode loop: holds the outputs' mean at vref (the next pair's vcm) through the
 * trimmed bleeds' gate pcm
 xcmfb vdd vss outp outn vref pcm nbias cmfb
 xdac vdd vss dp dn b0 b1 b2 b3 b4 b5 nref trim_dac
-xcmp vdd vss outp outn cmp_clk dec decb strongarm
+xlp vdd vss outp outn cip cin lp cmp_lp
+* low pass to the comparator, ~10 um a side
+cwcp cip vss 1.2f
+cwcn cin vss 1.2f
+xcmp vdd vss cip cin cmp_clk dec decb strongarm
 * the replica's loop end strapped to its output (the cmloop bench breaks it instead)
 xrep vdd vss vcm vcm nbias pbias nref vcm_replica
 * the wire estimates of the nets between the blocks (amp_wires, below)

@@ -14,7 +14,7 @@ set_timing_derate -late 1.05
 set_max_fanout 8 [current_design]
 
 # Inputs: driven by kit cells of unit strength.
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n dec avg[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n dec avg[*] settle[*]}]
 
 # dec: the StrongARM evaluates while clk is low (cmp_clk high, from the falling edge of clk); its
 # decision at 1 mV takes up to 3.4 ns at the corners (the model bench's comparator run), its SR latch
@@ -31,6 +31,7 @@ set_input_delay -min 0.0 -clock clk [get_ports rst_n]
 # avg: the count of decisions a bit, a static strap (kit tie cells in the stage): it never
 # changes while the logic runs, so no path from it is timed.
 set_false_path -from [get_ports {avg[*]}]
+set_false_path -from [get_ports {settle[*]}]
 
 # The clock gates (rtl/sar_cal.sv). u_clk_gate: gclk = clk & en, en from a flop on gclk's falling
 # edge; en may change only while clk is low at the gate's B input: after its falling edge (hold),

@@ -43,9 +43,9 @@ module chain_cal_tb;
   amp_model #(.DT_NS(DT_NS)) s3 (.inp(o2p), .inn(o2n), .outp(o3p), .outn(o3n), .code(c3),
                                  .cmp_clk(k3), .dec(d3));
 
-  sar_cal u1 (.clk(clk), .rst_n(rst1_n), .dec(d1), .avg(a1), .code(c1), .done(done1), .cmp_clk(k1));
-  sar_cal u2 (.clk(clk), .rst_n(done1), .dec(d2), .avg(a2), .code(c2), .done(done2), .cmp_clk(k2));
-  sar_cal u3 (.clk(clk), .rst_n(done2), .dec(d3), .avg(a3), .code(c3), .done(done3), .cmp_clk(k3));
+  sar_cal u1 (.clk(clk), .rst_n(rst1_n), .dec(d1), .avg(a1), .settle(4'd0), .code(c1), .done(done1), .cmp_clk(k1));
+  sar_cal u2 (.clk(clk), .rst_n(done1), .dec(d2), .avg(a2), .settle(4'd0), .code(c2), .done(done2), .cmp_clk(k2));
+  sar_cal u3 (.clk(clk), .rst_n(done2), .dec(d3), .avg(a3), .settle(4'd0), .code(c3), .done(done3), .cmp_clk(k3));
 
   always @(posedge done1) td1 = $realtime - t_rel;
   always @(posedge done2) td2 = $realtime - t_rel;

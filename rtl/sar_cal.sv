@@ -15,6 +15,9 @@
 // which a bit's decision is uncertain narrows from about sigma (one decision) to about
 // sigma sqrt(pi / (2 N)) for large N; the threshold itself stays the comparator's.
 // avg = 0 (N = 1) is the one-decision search of before: same codes, same edges.
+// settle[3:0], a static strap too, sets S clocks at the start of each bit whose decisions are
+// not counted: the time a band-limited comparator path takes to follow the code change.
+// settle = 0 is the search without it.
 //
 // Timing (clk 25 MHz):
 //   - code changes just after a rising edge of clk;
@@ -25,10 +28,10 @@
 // Reset: rst_n is active low and asynchronous; it may be the previous stage's
 // done (design review F5). One flop (run) takes the release onto the clock, so
 // a release near an edge can never leave the state half reset; the flop has a
-// whole period to settle. The search then takes 6 N edges: done rises at rising edge
-//     1 + 6 N
-// after rst_n's release, 40 (1 + 6 N) ns less up to one period at 25 MHz: N = 1, the seventh,
-// 240 to 280 ns (limit 8 clocks); N = 16, 3.84 to 3.88 us; N = 1024, 245.76 to 245.80 us.
+// whole period to settle. The search then takes 6 (S + N) edges: done rises at rising edge
+//     1 + 6 (S + N)
+// after rst_n's release, 40 (1 + 6 (S + N)) ns less up to one period at 25 MHz: S = 0 and
+// N = 1, the seventh, 240 to 280 ns (limit 8 clocks); S = 0 and N = 1024, 245.76 to 245.80 us.
 //
 // Reset state: code = 6'b100000 (mid-scale, bit 5 on trial), done = 0, counts 0. The
 // comparator is clocked during reset, so the decision sampled at the first
@@ -42,7 +45,7 @@
 // falling edge of gclk, one clock-to-output after it, that is after u_clk_gate's own output
 // has fallen, so after clk has fallen at its input; it has settled long before the next rising
 // edge (half a period, 20 ns). While clk is low the gate's output is low whatever en does, so
-// gclk has neither a runt nor a shortened pulse. done rises just after rising edge 1 + 6 N
+// gclk has neither a runt nor a shortened pulse. done rises just after rising edge 1 + 6 (S + N)
 // (the last pulse of gclk is the one that set done); at the falling edge that follows, stop
 // goes high and en low with clk low, and gclk stays low from then on. Its falling edges stop
 // with it, so stop's flop holds too: after done nothing inside the logic toggles but
@@ -69,6 +72,7 @@ module sar_cal (
     input  logic       rst_n,
     input  logic       dec,
     input  logic [3:0] avg,
+    input  logic [3:0] settle,
     output logic [5:0] code,
     output logic       done,
     output logic       cmp_clk
@@ -79,6 +83,7 @@ module sar_cal (
   logic       en;     // u_clk_gate's enable
   logic       run;    // reset release, taken onto the clock
   logic [5:0] trial;  // one-hot: the bit under test
+  logic [3:0] n_set;  // settling clocks of the bit under test taken so far, 0 .. settle
   logic [9:0] n_dec;  // decisions of the bit under test taken so far, 0 .. N - 1
   logic [9:0] n_pos;  // of those, the positive ones (dec = 1)
   logic [10:0] n_pos_next;  // with this edge's decision: 0 .. N
@@ -125,15 +130,20 @@ module sar_cal (
       code  <= 6'b100000;
       trial <= 6'b100000;
       done  <= 1'b0;
+      n_set <= 4'd0;
       n_dec <= 10'd0;
       n_pos <= 10'd0;
     end else if (run && !done) begin
-      if (n_dec >= last) begin
+      if (n_set < settle) begin
+        // settling after the code change: the decision is not counted
+        n_set <= n_set + 4'd1;
+      end else if (n_dec >= last) begin
         // The bit's last decision: keep the bit under test unless more than half of its N
         // decisions said the output is still positive, and put the next bit on trial.
         code  <= (clear ? (code & ~trial) : code) | (trial >> 1);
         trial <= trial >> 1;
         done  <= trial[0];
+        n_set <= 4'd0;
         n_dec <= 10'd0;
         n_pos <= 10'd0;
       end else begin

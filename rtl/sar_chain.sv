@@ -13,10 +13,11 @@
 // avg1, avg2, avg3: each stage's count of decisions a bit (sar_cal's avg: N = 2**avg, 11..15
 // as 10), static straps tied in the bench. Later stages see more noise referred to their own
 // input at their comparator (the gain before them amplifies the first stage's noise), so
-// each has its own.
+// each has its own. set1, set2, set3: each stage's settling clocks a bit (sar_cal's settle).
 //
 // Ports: one input vector and one output vector in d_cosim, in this order, each bus MSB
-// first: in [clk rst1_n rst2_n rst3_n dec1 dec2 dec3 avg1[3:0] avg2[3:0] avg3[3:0]],
+// first: in [clk rst1_n rst2_n rst3_n dec1 dec2 dec3 avg1[3:0] avg2[3:0] avg3[3:0]
+// set1[3:0] set2[3:0] set3[3:0]],
 // out [code1[5:0] done1 cmp_clk1 code2[5:0] done2 cmp_clk2 code3[5:0] done3 cmp_clk3].
 `timescale 1ns / 10ps
 
@@ -31,6 +32,9 @@ module sar_chain (
     input  logic [3:0] avg1,
     input  logic [3:0] avg2,
     input  logic [3:0] avg3,
+    input  logic [3:0] set1,
+    input  logic [3:0] set2,
+    input  logic [3:0] set3,
     output logic [5:0] code1,
     output logic       done1,
     output logic       cmp_clk1,
@@ -48,6 +52,7 @@ module sar_chain (
       .rst_n  (rst1_n),
       .dec    (dec1),
       .avg    (avg1),
+      .settle (set1),
       .code   (code1),
       .done   (done1),
       .cmp_clk(cmp_clk1)
@@ -58,6 +63,7 @@ module sar_chain (
       .rst_n  (rst2_n),
       .dec    (dec2),
       .avg    (avg2),
+      .settle (set2),
       .code   (code2),
       .done   (done2),
       .cmp_clk(cmp_clk2)
@@ -68,6 +74,7 @@ module sar_chain (
       .rst_n  (rst3_n),
       .dec    (dec3),
       .avg    (avg3),
+      .settle (set3),
       .code   (code3),
       .done   (done3),
       .cmp_clk(cmp_clk3)

@@ -96,9 +96,10 @@ module sar_tb;
   always #(T_HALF) clk = ~clk;
 
   logic [3:0] avg = 4'd0;
+  logic [3:0] settle = 4'd0;
 
   sar_cal u_sar (
-      .clk(clk), .rst_n(rst_n), .dec(dec_sar), .avg(avg), .code(code), .done(done),
+      .clk(clk), .rst_n(rst_n), .dec(dec_sar), .avg(avg), .settle(settle), .code(code), .done(done),
       .cmp_clk(cmp_clk)
   );
 
@@ -193,7 +194,8 @@ module sar_tb;
 
   for (genvar gi = 0; gi < NX; gi++) begin : gx
     sar_cal u (
-        .clk(clk), .rst_n(x_rst_n[gi]), .dec(x_dec[gi]), .avg(x_avg[gi]), .code(x_code[gi]),
+        .clk(clk), .rst_n(x_rst_n[gi]), .dec(x_dec[gi]), .avg(x_avg[gi]), .settle(4'd0),
+        .code(x_code[gi]),
         .done(x_done[gi]), .cmp_clk(x_cmp[gi])
     );
 

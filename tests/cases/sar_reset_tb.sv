@@ -12,6 +12,7 @@ module sar_reset_tb;
   logic [5:0] code;
   logic       done, cmp_clk;
   logic [3:0] avg = 4'd0;        // one decision a bit
+  logic [3:0] settle = 4'd0;
   int         unknown = 0, pulses_after_done = 0;
 
   sar_cal dut (.*);

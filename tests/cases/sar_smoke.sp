@@ -38,8 +38,9 @@ rrst rst_s rst_n 1k
 * Threshold N of each search (in code units), changed while rst_n is low.
 vn nref 0 pwl(0 0 1050n 0 1051n 37 2050n 37 2051n 63)
 
-* avg = 0 (one decision a bit): the four straps tied low by a kit tie cell.
-xsar vdd vss clk rst_n dec b0 b1 b2 b3 b4 b5 done cmp_clk avlo avlo avlo avlo sar_harness
+* avg = 0 (one decision a bit) and settle = 0: the straps tied low by a kit tie cell.
+xsar vdd vss clk rst_n dec b0 b1 b2 b3 b4 b5 done cmp_clk avlo avlo avlo avlo
++ avlo avlo avlo avlo sar_harness
 xavlo avlo vdd vss sg13g2_tielo
 
 * Test comparator (behavioural, stimulus only).
