@@ -11,15 +11,18 @@ comp: StrongARM input offset from a slow differential ramp, up and down; decisio
 *   iq_na       mean supply current of the comparator parked in precharge (300 to 390 ns)
 *   kick_mv     largest differential departure of the pins from the sources behind rs
 *   kickcm_mv   the same in common mode (kickback into the amplifier's output, without its 1 pF)
+*   vcm_v       the input common mode: the stage's output common mode at the corner
 * Supply: ramps from 0 to {vdd} in 100 ns; the clock starts at 400 ns.
 * Inputs: common mode vcm through rs on each side (the amplifier's output); ramp -20 mV to
-* +20 mV over 100 clocks (0.4 mV a clock) and back.
+* +20 mV over 100 clocks (0.4 mV a clock) and back. vcm is the stage's output common mode:
+* the next pair's vcm, which a stage's loop holds its outputs at, from the reference and
+* replica on a supply of their own (an operating point first).
 * Clock: 25 MHz pulse through 100 Ohm into a kit sg13g2_buf_2 on the supply that drives clk.
 * Loads: outp and outn each drive one sg13g2_buf_1 input plus 5 fF of wiring.
 * No noise is put in: the bench measures the threshold that mismatch sets; the comparator's own
 * noise (which would blur the threshold) is not characterised.
 
-.param vcm=0.75 rs=300
+.param vcm=0.65 rs=300
 .param tper=40n t0=400n nramp=100 vstep=0.4m
 * vofs = a quarter step, so that no clock samples exactly zero at a corner without mismatch
 .param aramp=1 asq=0 vofs=0.1m
@@ -47,6 +50,11 @@ Xckb clk cki vdd 0 sg13g2_buf_2
 
 Xdut vdda 0 inp inn clk outp outn strongarm
 
+* the next pair's vcm
+Vdr vdr 0 {vdd}
+Xbias vdr 0 nbias pbias nref cgm_bias
+Xrep vdr 0 vcmr vcmr nbias pbias nref vcm_replica
+
 * real next stage on each output
 Xbp yp outp vdd 0 sg13g2_buf_1
 Xbn yn outn vdd 0 sg13g2_buf_1
@@ -58,6 +66,11 @@ Cyn yn 0 2f
 .options method=gear reltol=1e-4
 
 .control
+op
+let vcm_v = v(vcmr)
+echo "vcm_v = $&vcm_v"
+alterparam vcm=$&vcm_v
+reset
 save v(outp) v(outn) v(inp) v(inn) v(srcp) v(srcn) v(clk) v(vdd) i(vdda)
 tran 0.1n 8.48u
 let vdi = v(inp) - v(inn)

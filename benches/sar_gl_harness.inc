@@ -12,18 +12,20 @@
 * cmp_clk: the same kit output buffers as the d_cosim harness, which drive the trim DAC's
 * switch gates, the comparator's clock input and the next stage's rst_n.
 * Every cell on the harness's vdd and vss (the stage's supply).
-* avg0..avg3 (LSB first, last on the port list, as in the d_cosim harness): the count of
-* decisions a bit, N = 2**avg (rtl/sar_cal.sv), static straps: the deck ties each to a kit tie
-* cell.
+* avg0..avg3 and set0..set3 (LSB first, last on the port list, as in the d_cosim harness): the
+* count of decisions a bit, N = 2**avg, and the settling clocks a bit (rtl/sar_cal.sv), static
+* straps: the deck ties each to a kit tie cell.
 * Needs the kit's standard cells (sg13g2_stdcell.spice, in signoff's [spice] include).
 *
 * The netlist's ports (its .subckt line): vdd vss clk cmp_clk dec done rst_n avg_3 .. avg_0
-* code_5 .. code_0
+* code_5 .. code_0 settle_3 .. settle_0
 
 .include $ROOT/cells/sar_cal_gl.spice
 
 .subckt sar_gl_harness vdd vss clk rst_n dec b0 b1 b2 b3 b4 b5 done cmp_clk avg0 avg1 avg2 avg3
-xlogic vdd vss clk cmp_i dec done_i rst_n avg3 avg2 avg1 avg0 c5 c4 c3 c2 c1 c0 sar_cal_gl
++ set0 set1 set2 set3
+xlogic vdd vss clk cmp_i dec done_i rst_n avg3 avg2 avg1 avg0 c5 c4 c3 c2 c1 c0
++ set3 set2 set1 set0 sar_cal_gl
 xob0   b0      c0     vdd vss sg13g2_buf_2
 xob1   b1      c1     vdd vss sg13g2_buf_2
 xob2   b2      c2     vdd vss sg13g2_buf_2

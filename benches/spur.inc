@@ -54,17 +54,15 @@ vsn sn vcm1 dc 0 sin(0 -0.1m 10e6 {tsig})
 rsp sp i1p 50
 rsn sn i1n 50
 * the three calibrated stages and their logic, on the IP's supply
-x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 lo1 amp
-x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 hi1 amp
-x3 vdd 0 o2p o2n o3p o3n vcm3 vcm4 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 hi1 amp
-xsar1 vdd 0 clk rst1_n dec1 b10 b11 b12 b13 b14 b15 done1 cmp_clk1 avlo avlo avlo avlo sar_gl_harness
-xsar2 vdd 0 clk done1  dec2 b20 b21 b22 b23 b24 b25 done2 cmp_clk2 avlo avlo avlo avlo sar_gl_harness
-xsar3 vdd 0 clk done2  dec3 b30 b31 b32 b33 b34 b35 done3 cmp_clk3 avlo avlo avlo avlo sar_gl_harness
-* avg = 0 on all three (see above)
+x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 avlo amp
+x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 avlo amp
+x3 vdd 0 o2p o2n o3p o3n vcm3 vcm4 cmp_clk3 dec3 b30 b31 b32 b33 b34 b35 avlo amp
+xsar1 vdd 0 clk rst1_n dec1 b10 b11 b12 b13 b14 b15 done1 cmp_clk1 avlo avlo avlo avlo avlo avlo avlo avlo sar_gl_harness
+xsar2 vdd 0 clk done1  dec2 b20 b21 b22 b23 b24 b25 done2 cmp_clk2 avlo avlo avlo avlo avlo avlo avlo avlo sar_gl_harness
+xsar3 vdd 0 clk done2  dec3 b30 b31 b32 b33 b34 b35 done3 cmp_clk3 avlo avlo avlo avlo avlo avlo avlo avlo sar_gl_harness
+* avg = 0 and settle = 0 on all three, every comparator path bypassed (lp low): straps that do
+* not act after done
 xavlo avlo vdd 0 sg13g2_tielo
-* the comparator path's straps: stage 1 bypassed, stages 2 and 3 band-limited
-xlo1 lo1 vdd 0 sg13g2_tielo
-xhi1 hi1 vdd 0 sg13g2_tiehi
 * the host's 25 MHz clock (np pulses), 100 ps edges, through 100 ohm, to the three SARs'
 * clock pins; rst1_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n {np})

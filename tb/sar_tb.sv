@@ -18,18 +18,20 @@
 // 4 and 7 with a minority of each bit's decisions flipped in the bench's comparator path
 // (between the model's dec and sar_cal's): (N - 1) / 2 of the N, at places drawn from
 // SEED_FLIP, so each bit's majority is still the comparator's own decision and the code must
-// be the table's. Each case after the first starts from a reset after the previous one's done:
-// each re-arms the stopped clock.
+// be the table's. Then the straps a chain prescribes for its stages 2 and 3 (S2_*, S3_*: avg,
+// settle and the band-limited comparator path, amp_model's set_lp). Each case after the first
+// starts from a reset after the previous one's done: each re-arms the stopped clock.
 //
 // Beside the model's cases, the bench's forced decisions (no model) run on NX more sar_cal
 // instances at once, one after another on each: at each bit the comparator says "positive"
 // exactly N/2 times (a tie) or N/2 + 1 times (for N = 1: 0 or 1), at places drawn from
 // SEED_FORCE + the instance's index, by a 6-bit mask (1: more than half, the bit is cleared),
-// so the code must end at ~mask. They cover avg 0 to 11, 13 and 15 (11 to 15 act as 10).
+// so the code must end at ~mask. They cover avg 0 to 11, 13 and 15 (11 to 15 act as 10), and
+// settle 1, 3, 8 and 15, whose decisions say the opposite of the bit's majority.
 //
 // Checks of each case (each failed check adds one to failures):
 //   done      done rises within T_TIMEOUT + 6 N clock periods of reset release;
-//   edges     done rises at the (1 + 6 N)-th rising edge of clk after reset release;
+//   edges     done rises at the (1 + 6 (S + N))-th rising edge of clk after reset release;
 //   unknown   no X or Z on code, done or cmp_clk, at any change or 1 ns sample, from one clock
 //             period after the first reset to the end of the run;
 //   table     the trim table is settled (two readings 1 ns apart agree within 1 uV) and rises
@@ -53,9 +55,10 @@
 //
 // Prints a line for each case, then
 //   failures = N          failed checks over all cases
-//   cal_time_ns = T       the longest time from reset release to done over the avg = 0 cases
-//                         (the sar_time row)
-//   cal_time_ns_avgK = T  the same over the model's cases at avg = K, for each K > 0 run
+//   cal_time_ns = T       the longest time from reset release to done over the cases at the
+//                         straps a chain prescribes, every stage (the sar_time row)
+//   cal_time_ns_stageK = T  the same at stage K's straps; cal_time_ns_chain their sum
+//   cal_time_ns_avgK = T  the same over the other cases at avg = K, for each K > 0 run
 // It stops with $fatal when it cannot run: no +amp_params=FILE, or a file it cannot open (the
 // model also stops on a file it cannot read).
 `timescale 1ns / 1ps
@@ -82,6 +85,10 @@ module sar_tb;
   localparam int N_RANDOM   = 32;
   localparam int SEED_FLIP  = 20215;   // places of the flipped decisions of each bit
   localparam int SEED_FORCE = 20216;   // places of the forced positive decisions (+ instance)
+
+  // the straps a chain prescribes (datasheet): stage 1 bypassed, one decision a bit
+  localparam int S2_AVG = 0, S2_SET = 8, S2_LP = 1;
+  localparam int S3_AVG = 8, S3_SET = 8, S3_LP = 1;
 
   // ---- the loop ----
   logic clk = 1'b0;
@@ -154,12 +161,14 @@ module sar_tb;
   // (N - 1) / 2 of each bit's N, at places drawn sequentially from SEED_FLIP.
   bit  flips_on = 1'b0;
   int  n_cur = 1;                      // N of the current case
+  int  s_cur = 0;                      // settling clocks a bit of the current case
   int  s_flip = SEED_FLIP;
   int  f_left = 0, r_left = 0, n_flipped = 0;
   always @(negedge clk) begin
     flip = 1'b0;
-    if (flips_on && counting && n_edges >= 1 && n_edges - 1 < 6 * n_cur) begin
-      if ((n_edges - 1) % n_cur == 0) begin
+    if (flips_on && counting && n_edges >= 1 && n_edges - 1 < 6 * (s_cur + n_cur)
+        && (n_edges - 1) % (s_cur + n_cur) >= s_cur) begin
+      if ((n_edges - 1) % (s_cur + n_cur) == s_cur) begin
         f_left = (n_cur - 1) / 2;
         r_left = n_cur;
       end
@@ -180,6 +189,7 @@ module sar_tb;
   localparam int NF = 16;
   int fx_inst[NF] = '{0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 2, 3, 4, 5};
   int fx_avg[NF]  = '{0, 0, 1, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 13, 15};
+  int fx_set[NF]  = '{0, 15, 0, 1, 0, 8, 0, 3, 0, 0, 0, 0, 0, 0, 0, 0};
   logic [5:0] fx_mask[NF] = '{6'b000000, 6'b111111, 6'b101001, 6'b010110,
                                    6'b110100, 6'b001011, 6'b100110, 6'b011001,
                                    6'b110001, 6'b001110, 6'b101100, 6'b010011,
@@ -189,18 +199,19 @@ module sar_tb;
   logic [NX-1:0] x_rst_n, x_dec, x_done, x_cmp;
   logic [5:0] x_code[NX];
   logic [3:0] x_avg[NX];
+  logic [3:0] x_set[NX];
   int x_fails[NX];
   int x_finished = 0;
 
   for (genvar gi = 0; gi < NX; gi++) begin : gx
     sar_cal u (
-        .clk(clk), .rst_n(x_rst_n[gi]), .dec(x_dec[gi]), .avg(x_avg[gi]), .settle(4'd0),
+        .clk(clk), .rst_n(x_rst_n[gi]), .dec(x_dec[gi]), .avg(x_avg[gi]), .settle(x_set[gi]),
         .code(x_code[gi]),
         .done(x_done[gi]), .cmp_clk(x_cmp[gi])
     );
 
     bit  counting = 1'b0, holding = 1'b0;
-    int  edges = 0, toggles = 0, changes = 0, n = 1, p_left = 0, r_left = 0;
+    int  edges = 0, toggles = 0, changes = 0, n = 1, sn = 0, p_left = 0, r_left = 0;
     int  seed = SEED_FORCE + gi;
     logic [5:0] mask = '0;
     real t_done = -1.0;
@@ -216,15 +227,19 @@ module sar_tb;
     always @(negedge u.gclk) if (holding && x_done[gi] === 1'b1) gclk_falls++;
     always @(negedge u.en) if (holding && x_done[gi] === 1'b1) en_falls++;
     always @(x_code[gi] or x_done[gi]) if (holding) changes++;
-    // the decision sampled at the next rising edge: the k-th, k = edges - 1, of bit 5 - k / N
-    always @(negedge clk) if (counting && edges >= 1 && edges - 1 < 6 * n) begin
-      if ((edges - 1) % n == 0) begin
-        p_left = n / 2 + mask[5 - (edges - 1) / n];
-        r_left = n;
+    // the decision sampled at the next rising edge: the k-th, k = edges - 1, of bit
+    // 5 - k / (S + N); while settling, the opposite of the bit's majority (never counted)
+    always @(negedge clk) if (counting && edges >= 1 && edges - 1 < 6 * (sn + n)) begin
+      if ((edges - 1) % (sn + n) < sn) x_dec[gi] = !mask[5 - (edges - 1) / (sn + n)];
+      else begin
+        if ((edges - 1) % (sn + n) == sn) begin
+          p_left = n / 2 + mask[5 - (edges - 1) / (sn + n)];
+          r_left = n;
+        end
+        x_dec[gi] = ($unsigned($random(seed)) % r_left) < p_left;
+        if (x_dec[gi]) p_left--;
+        r_left--;
       end
-      x_dec[gi] = ($unsigned($random(seed)) % r_left) < p_left;
-      if (x_dec[gi]) p_left--;
-      r_left--;
     end
 
     initial begin : run
@@ -234,13 +249,16 @@ module sar_tb;
       x_fails[gi] = 0;
       x_dec[gi] = 1'b0;
       x_avg[gi] = 4'd0;
+      x_set[gi] = 4'd0;
       #1 x_rst_n[gi] = 1'b0;
       for (int f = 0; f < NF; f++) if (fx_inst[f] == gi) begin
         int fails0;
         fails0 = x_fails[gi];
         x_rst_n[gi] = 1'b0;
         x_avg[gi] = fx_avg[f][3:0];
+        x_set[gi] = fx_set[f][3:0];
         n = n_of(fx_avg[f]);
+        sn = fx_set[f];
         mask = fx_mask[f];
         #(T_SETTLE);
         @(posedge clk);
@@ -249,7 +267,7 @@ module sar_tb;
         t_rel = $realtime;
         edges = 0;
         counting = 1'b1;
-        while (x_done[gi] !== 1'b1 && $realtime - t_rel < T_TIMEOUT + 6.0 * n * 2.0 * T_HALF)
+        while (x_done[gi] !== 1'b1 && $realtime - t_rel < T_TIMEOUT + 6.0 * (sn + n) * 2.0 * T_HALF)
           #1.0;
         counting = 1'b0;
         c = x_code[gi];
@@ -274,8 +292,8 @@ module sar_tb;
           $display("  forced %0d FAIL: code %b, not %b", f, c, ~fx_mask[f]);
           x_fails[gi]++;
         end
-        if (ok && edges != 1 + 6 * n) begin
-          $display("  forced %0d FAIL: done at edge %0d, not %0d", f, edges, 1 + 6 * n);
+        if (ok && edges != 1 + 6 * (sn + n)) begin
+          $display("  forced %0d FAIL: done at edge %0d, not %0d", f, edges, 1 + 6 * (sn + n));
           x_fails[gi]++;
         end
         if (ok && toggles != 0) begin
@@ -287,8 +305,8 @@ module sar_tb;
           x_fails[gi]++;
         end
         if (!ok) x_fails[gi]++;
-        $display("forced %0d: instance %0d, avg %0d (N %0d), mask %b, code %b, done at edge %0d, %0.2f ns after release: %s",
-                 f, gi, fx_avg[f], n, fx_mask[f], c, edges, t_done - t_rel,
+        $display("forced %0d: instance %0d, avg %0d (N %0d), settle %0d, mask %b, code %b, done at edge %0d, %0.2f ns after release: %s",
+                 f, gi, fx_avg[f], n, sn, fx_mask[f], c, edges, t_done - t_rel,
                  x_fails[gi] == fails0 ? "pass" : "FAIL");
       end
       x_finished++;
@@ -298,7 +316,8 @@ module sar_tb;
   // ---- results ----
   int  failures = 0;
   int  n_cases = 0;
-  real cal_time_max = -1.0;            // avg = 0 cases
+  real cal_time_max = -1.0;            // the prescribed straps' cases (the sar_time row)
+  real cal_time_stage[3] = '{-1.0, -1.0, -1.0};
   real cal_time_avg[16];               // model's cases at avg = K > 0 (-1: none run)
   real y_tab[64];                      // u_ref's outp - outn at each code, V
   bit  tab_settled;
@@ -358,7 +377,10 @@ module sar_tb;
 
   // kind: 0 inside or near the range, 1 listed as beyond it, 2 random; avg_k: the strap;
   // flips: a minority of each bit's decisions flipped in the bench's comparator path
-  task automatic run_case_n(input string name, input int kind, input int avg_k, input bit flips,
+  // set_k, lp_k: settling clocks and comparator path; stage_k: 1..3 for a chain's prescribed
+  // straps, 0 for others
+  task automatic run_case_s(input string name, input int kind, input int avg_k, input int set_k,
+                            input bit lp_k, input int stage_k, input bit flips,
                             input real vos, input real cmp_vos,
                             input real e5, input real e4, input real e3, input real e2,
                             input real e1, input real e0, input real phase);
@@ -366,15 +388,19 @@ module sar_tb;
     bit got_done, mono, beyond, beyond_pos, beyond_neg, code_ok;
     logic [5:0] code_done;
     string verdict, where;
-    int exp_lo, exp_hi, best_c, fails_before, x_before, nfin, n, edges;
+    int exp_lo, exp_hi, best_c, fails_before, x_before, nfin, n, edges, per;
 
     n_cases++;
     fails_before = failures;
     n = n_of(avg_k);
+    per = set_k + n;
     // reset, new mismatch and strap, settle with the clock running
     rst_n = 1'b0;
     avg = avg_k[3:0];
+    settle = set_k[3:0];
+    u_amp.set_lp(lp_k);
     n_cur = n;
+    s_cur = set_k;
     flips_on = flips;
     n_flipped = 0;
     u_amp.set_mismatch(vos, cmp_vos, e0, e1, e2, e3, e4, e5);
@@ -390,7 +416,7 @@ module sar_tb;
     counting = 1'b1;
     fork
       measure_table();
-      watch_sar(t_rel, T_TIMEOUT + 6.0 * n * 2.0 * T_HALF, got_done, t_cal, code_done);
+      watch_sar(t_rel, T_TIMEOUT + 6.0 * per * 2.0 * T_HALF, got_done, t_cal, code_done);
     join
     edges = n_edges;
     counting = 1'b0;
@@ -421,7 +447,7 @@ module sar_tb;
     beyond = beyond_pos || beyond_neg;
 
     check(got_done, n_cases, $sformatf("done did not rise within %0.0f ns",
-                                       T_TIMEOUT + 6.0 * n * 2.0 * T_HALF));
+                                       T_TIMEOUT + 6.0 * per * 2.0 * T_HALF));
     check(x_count == x_before, n_cases,
           $sformatf("%0d unknown samples of code, done or cmp_clk", x_count - x_before));
     check(tab_settled, n_cases, "trim table not settled: the case cannot be judged");
@@ -438,28 +464,39 @@ module sar_tb;
       if (beyond) check(nfin == (vos > 0.0 ? 0 : 63), n_cases,
                         $sformatf("beyond the range, ended at %0d, not at the end of its side",
                                   nfin));
-      check(edges == 1 + 6 * n, n_cases,
-            $sformatf("done at rising edge %0d after release, not %0d", edges, 1 + 6 * n));
+      check(edges == 1 + 6 * per, n_cases,
+            $sformatf("done at rising edge %0d after release, not %0d", edges, 1 + 6 * per));
       if (flips) check(n_flipped == 6 * ((n - 1) / 2), n_cases,
                        $sformatf("%0d decisions flipped, not %0d", n_flipped, 6 * ((n - 1) / 2)));
       check(pulses == 0, n_cases, $sformatf("%0d clock edges after done", pulses));
       check(hold_changes == 0, n_cases,
             $sformatf("code or done changed %0d times after done", hold_changes));
-      if (avg_k == 0 && t_cal > cal_time_max) cal_time_max = t_cal;
-      if (avg_k > 0 && t_cal > cal_time_avg[avg_k]) cal_time_avg[avg_k] = t_cal;
+      if (stage_k > 0 && t_cal > cal_time_stage[stage_k - 1]) cal_time_stage[stage_k - 1] = t_cal;
+      if (stage_k > 0 && t_cal > cal_time_max) cal_time_max = t_cal;
+      if (stage_k == 0 && avg_k > 0 && t_cal > cal_time_avg[avg_k]) cal_time_avg[avg_k] = t_cal;
     end
     if (kind == 1) check(beyond, n_cases, "listed as beyond the trim range, but inside it");
 
     verdict = failures == fails_before ? "pass" : "FAIL";
     where = beyond ? ", beyond the range" : "";
-    $display("case %0d %s: avg %0d (N %0d%s), vos %+0.3f mV, cmp %+0.3f mV, release %0.2f ns after a rising edge, code %0d (table %0d..%0d, best %0d), residual %+0.3f mV (best %0.3f, bound %0.3f), done after %0.2f ns at edge %0d%s: %s",
+    $display("case %0d %s: avg %0d (N %0d%s), settle %0d, lp %0d, vos %+0.3f mV, cmp %+0.3f mV, release %0.2f ns after a rising edge, code %0d (table %0d..%0d, best %0d), residual %+0.3f mV (best %0.3f, bound %0.3f), done after %0.2f ns at edge %0d%s: %s",
              n_cases, name, avg_k, n, flips ? $sformatf(", %0d flipped", n_flipped) : "",
+             set_k, lp_k,
              vos / MV, cmp_vos / MV, phase, got_done ? int'(code_done) : -1,
              exp_lo, exp_hi, best_c, got_done ? y_tab[nfin] / MV : 0.0, best_abs / MV,
              (best_abs + step_max + absr(cmp_vos)) / MV, t_cal, edges, where, verdict);
   endtask
 
-  // the one-decision cases (avg = 0)
+  // counted decisions, no settling clocks, the path bypassed
+  task automatic run_case_n(input string name, input int kind, input int avg_k, input bit flips,
+                            input real vos, input real cmp_vos,
+                            input real e5, input real e4, input real e3, input real e2,
+                            input real e1, input real e0, input real phase);
+    run_case_s(name, kind, avg_k, 0, 1'b0, avg_k == 0 ? 1 : 0, flips, vos, cmp_vos, e5, e4, e3,
+               e2, e1, e0, phase);
+  endtask
+
+  // the one-decision cases (avg = 0): stage 1's straps
   task automatic run_case(input string name, input int kind, input real vos, input real cmp_vos,
                           input real e5, input real e4, input real e3, input real e2,
                           input real e1, input real e0, input real phase);
@@ -564,6 +601,18 @@ module sar_tb;
                0.01);
     run_case_n("avg 7, flipped", 0, 7, 1'b1, 1.7 * MV, 5.0 * MV, 0, 0, 0, 0, 0, 0, 10.0);
 
+    // a chain's stages 2 and 3 at their straps, the comparator path band-limited
+    run_case_s("stage 2", 0, S2_AVG, S2_SET, S2_LP, 2, 1'b0, 3.1 * MV, 0.0,
+               0, 0, 0, 0, 0, 0, 10.0);
+    run_case_s("stage 2, -1/2 LSB, cmp -8 mV", 0, S2_AVG, S2_SET, S2_LP, 2, 1'b0, -0.25 * MV,
+               -8.0 * MV, 0, 0, 0, 0, 0, 0, 30.0);
+    run_case_s("stage 2, near - end", 0, S2_AVG, S2_SET, S2_LP, 2, 1'b0, -14.6 * MV, 0.0,
+               0.005, -0.005, 0.005, -0.005, 0.005, -0.005, 0.01);
+    run_case_s("stage 3, flipped", 0, S3_AVG, S3_SET, S3_LP, 3, 1'b1, -10.3 * MV, 3.0 * MV,
+               0, 0, 0, 0, 0, 0, 20.0);
+    run_case_s("stage 3, +1/2 LSB, cmp +8 mV", 0, S3_AVG, S3_SET, S3_LP, 3, 1'b0, 0.25 * MV,
+               8.0 * MV, 0, 0, 0, 0, 0, 0, 39.99);
+
     wait (x_finished == NX);
     for (int i = 0; i < NX; i++) failures += x_fails[i];
 
@@ -572,6 +621,10 @@ module sar_tb;
     $display("failures = %0d", failures);
     // no case reached done: no time to print, and failures counts every case
     if (cal_time_max >= 0.0) $display("cal_time_ns = %0.2f", cal_time_max);
+    for (int k = 0; k < 3; k++)
+      if (cal_time_stage[k] >= 0.0) $display("cal_time_ns_stage%0d = %0.2f", k + 1, cal_time_stage[k]);
+    if (cal_time_stage[0] >= 0.0 && cal_time_stage[1] >= 0.0 && cal_time_stage[2] >= 0.0)
+      $display("cal_time_ns_chain = %0.2f", cal_time_stage[0] + cal_time_stage[1] + cal_time_stage[2]);
     for (int a = 1; a < 16; a++)
       if (cal_time_avg[a] >= 0.0) $display("cal_time_ns_avg%0d = %0.2f", a, cal_time_avg[a]);
     $finish;
