@@ -42,15 +42,19 @@ The datasheet is docs/datasheet.md.
                                 the previous stage's  |                               |
                                 vref)                 |                               |
                                                  +-----------+   dec  +-----------+   |
-                      clk, rst_n, avg[3:0] ----->| sar_cal   |<-------| strongarm |<--+
-                                                 | (SV; clk  |------->|           |
-                                                 | stopped at|cmp_clk +-----------+
-                                                 | its pin)  |
-                                                 +-----------+
+                   clk, rst_n, avg[3:0], ------->| sar_cal   |<-------| strongarm |   |
+                   settle[3:0]                   | (SV; clk  |------->|           |   |
+                                                 | stopped at|cmp_clk +-----------+   |
+                                                 | its pin)  |              ^ cip,cin |
+                                                 +-----------+        +-----------+   |
+                                                              lp ---->| cmp_lp    |<--+
+                                                                      | RC or     |
+                                                                      | bypass    |
+                                                                      +-----------+
 ```
 
 One block a file in cells/ (hand-written SPICE): cgm_bias, gm_pair, tia, cmfb, trim_dac, strongarm,
-vcm_replica; amp_core (pair and both TIAs, the signal core) and amp (one stage without its
+cmp_lp, vcm_replica; amp_core (pair and both TIAs, the signal core) and amp (one stage without its
 logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cosim
 (benches/sar_harness.inc) between kit standard cells.
 
