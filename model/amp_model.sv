@@ -22,7 +22,14 @@
 //
 // Comparator: at each rising edge of cmp_clk the StrongARM decides the sign of
 // (outp - outn) + cmp_vos after cmp_delay; dec holds that decision (its SR latch) until
-// the next evaluation.
+// the next evaluation. With set_lp(1) (the strap lp high) it decides the sign of yf + cmp_vos,
+// yf the comparator path's first-order low pass of (outp - outn), tau = lp_tau_ns:
+//
+//   yf(t + DT) = a yf(t) + (1 - a) x(t + DT) + (a - (1 - a) tau/DT) (x(t + DT) - x(t)),
+//   a = exp(-DT/tau),  x = outp - outn
+//
+// exact for x linear over the step. Off by default; a file without the lp_tau_ns line
+// loads, and set_lp(1) then stops the run.
 //
 // Noise: the stage's input-referred noise vn (V/rtHz, the noise deck's density at 10 MHz on
 // the transistors) as a Gaussian source added to vid at the pair's input, so that the
@@ -68,6 +75,7 @@ module amp_model #(
   real a0_sweep;              // the sweep's own slope at zero, V/V
   real i_trim[64];            // DAC differential current per code, A (sunk at dp less dn)
   real noise_vn, noise_bw;    // input-referred density (V/rtHz) and its band (Hz); -1 if absent
+  real lp_tau_ns;             // the comparator path's low pass with lp high; -1 if absent
 
   // ---- mismatch of this instance ----
   real vos = 0.0;             // raw input-referred offset, V
@@ -80,10 +88,16 @@ module amp_model #(
   real n_sigma = 0.0;             // per-step sigma, vn / sqrt(2 DT), V
   real n_now = 0.0;               // this step's sample, V
 
+  // ---- comparator path ----
+  bit lp_on = 1'b0;
+  real lp_a = 0.0, lp_b = 0.0;    // yf' = lp_a yf + (1 - lp_a) x' + lp_b (x' - x)
+  real yf = 0.0, x_prev = 0.0;
+
   // ---- state ----
   real v1, v2, u_prev;
   real p11, p12, p21, p22, q1, q2;  // trapezoidal update v' = P v + Q (u + u_prev)
   logic ready = 1'b0;
+  logic loaded = 1'b0;              // the parameter file read
   int seg = 0;                      // the sweep's segment of the last shape() call
   logic [5:0] code_held = 6'bxxxxxx;  // the code whose trim current i_code holds
   real i_code = 0.0;
@@ -137,6 +151,19 @@ module amp_model #(
     n_now = 0.0;
   endtask
 
+  task automatic set_lp(input bit on);
+    wait (loaded);  // a call at time 0 may come before read_params()
+    if (on && !(lp_tau_ns > 0))
+      $fatal(1, "amp_model: lp asked for, but the parameter file has no lp_tau_ns line");
+    lp_on = on;
+    if (on) begin
+      lp_a = $exp(-DT_NS / lp_tau_ns);
+      lp_b = lp_a - (1.0 - lp_a) * lp_tau_ns / DT_NS;
+    end
+    x_prev = outp - outn;
+    yf = x_prev;
+  endtask
+
   task automatic set_mismatch(input real vos_v, input real cmp_vos_v, input real e0,
                               input real e1, input real e2, input real e3, input real e4,
                               input real e5);
@@ -156,7 +183,7 @@ module amp_model #(
     nsweep = 0;
     for (int k = 0; k < 64; k++) i_trim[k] = 1.0e99;
     gm_pair = -1; g1 = -1; c1 = -1; gm_t = -1; g2 = -1; c2 = -1; gf = -1; cf = -1;
-    vocm = -1; cmp_delay_ns = -1; noise_vn = -1; noise_bw = -1;
+    vocm = -1; cmp_delay_ns = -1; noise_vn = -1; noise_bw = -1; lp_tau_ns = -1;
     while (!$feof(fd)) begin
       if ($fgets(line, fd) == 0) break;
       if (line.len() < 2 || line[0] == "#") continue;
@@ -185,6 +212,7 @@ module amp_model #(
       else if (key == "cmp_delay_ns") cmp_delay_ns = a;
       else if (key == "noise_vn") noise_vn = a;
       else if (key == "noise_bw") noise_bw = a;
+      else if (key == "lp_tau_ns") lp_tau_ns = a;
       // other lines of the file (the bench's records) are not the model's
     end
     $fclose(fd);
@@ -194,6 +222,7 @@ module amp_model #(
     if (nsweep < 3) $fatal(1, "amp_model: the transfer sweep has %0d points", nsweep);
     for (int k = 0; k < 64; k++) if (i_trim[k] > 1.0e98) $fatal(1, "amp_model: trim code %0d missing", k);
     a0_sweep = slope_at_zero();
+    loaded = 1'b1;
   endtask
 
   // the sweep's slope at vid = 0 (central difference over its two nearest points)
@@ -241,6 +270,8 @@ module amp_model #(
     settle(sink(inp - inn));
     outp = vocm + v2;
     outn = vocm - v2;
+    x_prev = 2.0 * v2;
+    yf = x_prev;
     dec = 1'b0;
     ready = 1'b1;
   end
@@ -271,12 +302,14 @@ module amp_model #(
     u_prev = u;
     outp = vocm + v2;
     outn = vocm - v2;
+    if (lp_on) yf = lp_a * yf + (1.0 - lp_a) * 2.0 * v2 + lp_b * (2.0 * v2 - x_prev);
+    x_prev = 2.0 * v2;
   end
 
   // comparator: decision of the sign at the rising edge, after cmp_delay
   always @(posedge cmp_clk) if (ready) begin : decide
     logic d;
-    d = (outp - outn + cmp_vos) > 0.0;
+    d = ((lp_on ? yf : outp - outn) + cmp_vos) > 0.0;
     dec <= #(cmp_delay_ns) d;
   end
 
