@@ -14,6 +14,7 @@ model_params: block runs of one stage that give the model its parameters (tools/
 *   gm run:   ypair (current sunk at dp over the gates' vid, dp and outp held)
 *   sweep:    model_sweep.txt (vid at the gates, vod), the closed-loop DC transfer
 *   codes:    trim K I (differential current sunk at dp less dn, all 64 codes)
+*   lp run:   model_lp.txt ((cip - cin) over (outp - outn), lp high, outp driven)
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/cells/amp.spice
@@ -29,7 +30,9 @@ xcore vdd 0 inp inn outp outn dp dn dp dn nbias pbias pcm nref amp_core
 * its output common-mode loop holds the outputs at the load stage's vcm (amp's vref)
 xcmfb vdd 0 outp outn vcm3 pcm nbias cmfb
 xdac vdd 0 tp tn b0 b1 b2 b3 b4 b5 nref trim_dac
-xlp vdd 0 outp outn cip cin lo cmp_lp
+* lp low but in the lp run
+xlp vdd 0 outp outn cip cin lps cmp_lp
+vlp lps 0 dc 0
 cwcp cip 0 1.2f
 cwcn cin 0 1.2f
 xcmp vdd 0 cip cin lo dec decb strongarm
@@ -79,6 +82,10 @@ let vocm = (v(outp) + v(outn)) / 2
 let vod0 = v(outp) - v(outn)
 echo "p vocm $&vocm"
 echo "p vod0 $&vod0"
+let vv = v(vsup)
+set vhi = "$&vv"
+set wr_singlescale
+set wr_vecnames
 * gm run: dp, dn, outp, outn held; the gates driven by the source
 ac lin 1 10e6 10e6
 let vg = v(inp) - v(inn)
@@ -115,12 +122,17 @@ echo "c y12 $&re $&im"
 let re = real(y22)
 let im = imag(y22)
 echo "c y22 $&re $&im"
+* lp run: the comparator's path with lp high, behind it the StrongARM (parked) as in amp
+alter vlp dc = $vhi
+.include $ROOT/benches/op_checked.inc
+ac dec 50 10e3 100e6
+let hlp = (v(cip) - v(cin)) / (v(outp) - v(outn))
+wrdata model_lp.txt hlp
+alter vlp dc = 0
 * the closed-loop DC transfer: vid at the gates from -0.3 to 0.3 V
 dc vsp -0.15 0.15 0.5m
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
 wrdata model_sweep.txt vid vod
 * the trim DAC's differential current at every code, the stage closed around it. Aid, as in
 * benches/trim_search.inc: these ops run at rshunt = 1 GOhm (1 nA a volt from every node to
@@ -129,8 +141,6 @@ wrdata model_sweep.txt vid vod
 * between 15.06 and 18.58) that the model took as its trim table.
 option rshunt=1e9
 .include $ROOT/benches/op_checked.inc
-let vv = v(vsup)
-set vhi = "$&vv"
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   foreach j 0 1 2 3 4 5
     let bit = floor($k / 2^$j) - 2 * floor($k / 2^($j + 1))
