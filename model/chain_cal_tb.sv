@@ -2,7 +2,10 @@
 // in sequence: stage 1's SAR starts at reset release, each stage's done releases the next
 // stage's reset (design review F5, R6). The first stage's inputs sit at common mode.
 // Each SAR takes N_k = 2**avg_k comparator decisions a bit (its avg strap, +avg1= +avg2=
-// +avg3=, default 0: one decision a bit) and is done 1 + 6 N_k clock edges after its release.
+// +avg3=, default 0: one decision a bit) after S_k clocks not counted (its settle strap,
+// +set1= +set2= +set3=, default 0) and is done 1 + 6 (S_k + N_k) clock edges after its release.
+// +lp1= +lp2= +lp3= (default 0) put each stage's comparator behind its low pass (amp_model's
+// set_lp, the strap lp).
 // With +noise_seed=S each stage's input-referred noise is on during the search (amp_model's
 // set_noise; stage k of seed n seeded S + 3 n + k, fixed and named by the caller); it is
 // turned off once the third stage is done, so that the outputs read afterwards are the
@@ -12,7 +15,7 @@
 // (raw offsets and comparator offsets in volts, bit-weight errors relative). For each seed:
 // the stages settle at the reset code, reset is released at a phase of the 25 MHz clock that
 // moves from seed to seed, and once the third stage is done (or its time is up: each stage
-// gets 6 N_k + 3 clocks after the one before) it writes to +out=FILE one line:
+// gets 6 (S_k + N_k) + 3 clocks after the one before) it writes to +out=FILE one line:
 //   seed done1_ns done2_ns done3_ns code1 code2 code3 vb1 vb2 vb3 va1 va2 va3
 // (done times from reset release, -1 if never; vb/va: each stage's output vod before its
 // search and after the last done, volts; vb carries that instant's noise when the noise is
@@ -27,6 +30,8 @@ module chain_cal_tb;
   logic clk = 1'b0, rst1_n = 1'b0;
   logic [5:0] c1, c2, c3;
   logic [3:0] a1 = 4'd0, a2 = 4'd0, a3 = 4'd0;
+  logic [3:0] st1 = 4'd0, st2 = 4'd0, st3 = 4'd0;
+  bit lp1 = 1'b0, lp2 = 1'b0, lp3 = 1'b0;
   logic d1, d2, d3, done1, done2, done3, k1, k2, k3;
   string seeds, out;
   int fs, fo, n, seed, nseeds, av, noise_seed;
@@ -43,19 +48,19 @@ module chain_cal_tb;
   amp_model #(.DT_NS(DT_NS)) s3 (.inp(o2p), .inn(o2n), .outp(o3p), .outn(o3n), .code(c3),
                                  .cmp_clk(k3), .dec(d3));
 
-  sar_cal u1 (.clk(clk), .rst_n(rst1_n), .dec(d1), .avg(a1), .settle(4'd0), .code(c1), .done(done1), .cmp_clk(k1));
-  sar_cal u2 (.clk(clk), .rst_n(done1), .dec(d2), .avg(a2), .settle(4'd0), .code(c2), .done(done2), .cmp_clk(k2));
-  sar_cal u3 (.clk(clk), .rst_n(done2), .dec(d3), .avg(a3), .settle(4'd0), .code(c3), .done(done3), .cmp_clk(k3));
+  sar_cal u1 (.clk(clk), .rst_n(rst1_n), .dec(d1), .avg(a1), .settle(st1), .code(c1), .done(done1), .cmp_clk(k1));
+  sar_cal u2 (.clk(clk), .rst_n(done1), .dec(d2), .avg(a2), .settle(st2), .code(c2), .done(done2), .cmp_clk(k2));
+  sar_cal u3 (.clk(clk), .rst_n(done2), .dec(d3), .avg(a3), .settle(st3), .code(c3), .done(done3), .cmp_clk(k3));
 
   always @(posedge done1) td1 = $realtime - t_rel;
   always @(posedge done2) td2 = $realtime - t_rel;
   always @(posedge done3) td3 = $realtime - t_rel;
 
-  // a stage's time: 1 + 6 N edges after its release, with two clocks to spare
-  function automatic real stage_time(input logic [3:0] a);
+  // a stage's time: 1 + 6 (S + N) edges after its release, with two clocks to spare
+  function automatic real stage_time(input logic [3:0] a, input logic [3:0] st);
     int nd;
     nd = 1 << ((a > 4'd10) ? 10 : a);
-    return (6 * nd + 3) * TCLK;
+    return (6 * (st + nd) + 3) * TCLK;
   endfunction
 
   // wait for a stage's done, or until its time from reset release is up
@@ -79,16 +84,25 @@ module chain_cal_tb;
     if ($value$plusargs("avg1=%d", av)) a1 = av;
     if ($value$plusargs("avg2=%d", av)) a2 = av;
     if ($value$plusargs("avg3=%d", av)) a3 = av;
+    if ($value$plusargs("set1=%d", av)) st1 = av;
+    if ($value$plusargs("set2=%d", av)) st2 = av;
+    if ($value$plusargs("set3=%d", av)) st3 = av;
+    if ($value$plusargs("lp1=%d", av)) lp1 = av;
+    if ($value$plusargs("lp2=%d", av)) lp2 = av;
+    if ($value$plusargs("lp3=%d", av)) lp3 = av;
     noisy = $value$plusargs("noise_seed=%d", noise_seed);
-    lim1 = stage_time(a1);
-    lim2 = lim1 + stage_time(a2);
-    lim3 = lim2 + stage_time(a3);
+    lim1 = stage_time(a1, st1);
+    lim2 = lim1 + stage_time(a2, st2);
+    lim3 = lim2 + stage_time(a3, st3);
     fs = $fopen(seeds, "r");
     if (fs == 0) $fatal(1, "chain_cal_tb: cannot open %s", seeds);
     fo = $fopen(out, "w");
     if (fo == 0) $fatal(1, "chain_cal_tb: cannot write %s", out);
     nseeds = 0;
     #1;
+    s1.set_lp(lp1);
+    s2.set_lp(lp2);
+    s3.set_lp(lp3);
     while (!$feof(fs)) begin
       n = $fscanf(fs, "%d", seed);
       if (n != 1) break;

@@ -3,6 +3,7 @@ from Y-parameters, the gain by the equations, the input referral and failures of
 calibration record, the spectrum lines; garbled or missing inputs fail."""
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -185,17 +186,135 @@ def test_decision_sigma_known_answer(monkeypatch):
         model_records.decision_sigma(dict(P), 1)   # no noise lines
 
 
-def test_vote_sigma_size_avg_and_time():
+def test_vote_sigma_size_straps_and_time():
     assert model_records.vote_sigma(1e-3, 0) == 1e-3
     assert model_records.vote_sigma(1e-3, 4) == pytest.approx(math.sqrt(math.pi / 2) * 1e-3 / 4)
-    # room: 2 - 0.25 - 3 * 0.2 = 1.15 mV; 3 * 1.2533 * sigma / sqrt(N) <= 1.15 mV:
-    # sigma 7.7 mV needs N >= 633 (avg 10), 5 mV N >= 267 (avg 9)
-    assert model_records.size_avg(7.7e-3, 0.2e-3) == 10
-    assert model_records.size_avg(5e-3, 0.2e-3) == 9
-    assert model_records.size_avg(0.08e-3, 0.2e-3) == 0
-    assert model_records.size_avg(50e-3, 0.2e-3) is None
+    # decisions that all agree average nothing
+    assert model_records.vote_sigma(1e-3, 4, np.ones(15)) == pytest.approx(math.sqrt(math.pi / 2) * 1e-3)
+    with pytest.raises(ValueError):
+        model_records.vote_sigma(1e-3, 4, np.zeros(3))
+    # room: 2 - 0.987 - 3 * 0.19 = 0.443 mV for 3 vote sigmas and the lag; sigma 1 mV,
+    # independent decisions: N = 64 gives 0.1567 mV (over), N = 128 0.1108 mV; the lag of
+    # 8 mV through 50 ns within 0.011 mV: 40 S + 20 >= 50 ln(722), S = 8
+    c = {"sigma": 1e-3, "rho": None, "cmp": 0.19e-3, "dv": 8e-3, "tau_ns": 50.0}
+    avg, settle, rows = model_records.size_straps([c])
+    assert (avg, settle) == (7, 8)
+    assert rows[0][2] == pytest.approx(0.987e-3 + 0.57e-3 + 3 * 0.11078e-3 + 8e-3 * math.exp(-340 / 50), rel=1e-3)
+    assert model_records.size_straps([dict(c, tau_ns=None)])[:2] == (7, 0)
+    assert model_records.size_straps([dict(c, sigma=50e-3)]) is None
     assert model_records.cal_time_ns(0) == pytest.approx(280.0)
     assert model_records.cal_time_ns(10) == pytest.approx((1 + 6 * 1024) * 40.0)
+    assert model_records.cal_time_ns(8, 10) == pytest.approx((1 + 6 * (10 + 256)) * 40.0)
+
+
+def test_settle_clocks_known_answer():
+    # 8 mV through 50 ns to 0.01 mV: 40 S + 20 >= 50 ln 800 = 334.2 ns, S = 8
+    assert model_records.settle_clocks(8e-3, 50.0, 1e-5) == 8
+    assert model_records.lag_left(8e-3, 50.0, 8) == pytest.approx(8e-3 * math.exp(-340 / 50))
+    assert model_records.lag_left(8e-3, 50.0, 7) > 1e-5
+    assert model_records.settle_clocks(8e-3, None, 1e-9) == 0
+    assert model_records.settle_clocks(8e-3, 500.0, 1e-5) is None
+
+
+def test_vote_sigma_correlated_against_monte_carlo():
+    # first-order (AR(1)) samples, correlation 0.47 a lag: the count's variance at zero input
+    # by the arcsine sum against 40000 draws (fixed seed)
+    n, r = 16, 0.47
+    rng = np.random.default_rng(4711)
+    x = np.empty((40000, n))
+    x[:, 0] = rng.normal(size=40000)
+    for k in range(1, n):
+        x[:, k] = r * x[:, k - 1] + math.sqrt(1 - r * r) * rng.normal(size=40000)
+    var_mc = np.var(np.sign(x).sum(axis=1))
+    v = model_records.vote_sigma(1.0, 4, r ** np.arange(1, n))
+    var = (v * n / math.sqrt(math.pi / 2)) ** 2
+    assert var == pytest.approx(var_mc, rel=0.04)
+    assert var > 1.5 * n
+
+
+def test_low_pass_noise_bandwidth_and_correlation(monkeypatch):
+    # a first-order stage (tau1) behind the comparator's low pass (tau2), white source:
+    # integral of |H1 H2|^2 = 1 / (4 (tau1 + tau2)); correlation
+    # (tau1 exp(-t/tau1) - tau2 exp(-t/tau2)) / (tau1 - tau2)
+    a0, fc, vn, tau2 = 10.0, 200e6, 5e-9, 52e-9
+    tau1 = 1 / (2 * math.pi * fc)
+    p = dict(P, noise_vn=vn)
+    monkeypatch.setattr(model_records, "model_gain", lambda p_, f: a0 / (1 + 1j * np.asarray(f) / fc))
+    monkeypatch.setattr(model_records, "a0", lambda p_: a0)
+    s = model_records.decision_sigma(p, 1, tau2, fmax=1e12, npts=20000)
+    assert s == pytest.approx(vn / math.sqrt(4 * (tau1 + tau2)), rel=0.01)
+    rho = model_records.decision_correlation(p, 1, tau2, 4)
+    t = np.array([40e-9, 80e-9, 120e-9])
+    want = (tau1 * np.exp(-t / tau1) - tau2 * np.exp(-t / tau2)) / (tau1 - tau2)
+    assert rho == pytest.approx(want, rel=0.01)
+    # without the low pass, decisions 40 ns apart are independent
+    assert abs(model_records.decision_correlation(p, 1, None, 2)[0]) < 1e-6
+    with pytest.raises(ValueError):
+        model_records.decision_correlation(p, 1, tau2, 4, spacing_ns=40.01)
+
+
+def test_model_gain_is_the_response():
+    for f in (0.0, 10e6, 300e6):
+        want = model_bench.response(P, f) * P["gm_pair"]
+        assert model_records.model_gain(P, f) == pytest.approx(want, rel=1e-9)
+
+
+def test_code_change_known_answer():
+    # 2 uA a code: 16 codes are 32 uA, over gm_pair 4 mS at the input: 8 mV
+    p = dict(P, trim={k: (k - 32) * 2e-6 for k in range(64)})
+    assert model_records.code_change_v(p) == pytest.approx(8e-3, rel=1e-6)
+
+
+def test_lp_tau_known_answer_and_refusals():
+    f = np.logspace(4, 8, 201)
+    tau = 52e-9
+    h = 1 / (1 + 2j * math.pi * f * tau)
+    assert model_bench.lp_tau(f, h) == pytest.approx(tau, rel=1e-4)
+    assert model_bench.lp_tau(f, 0.8 * h) == pytest.approx(tau, rel=1e-4)
+    with pytest.raises(SystemExit):
+        model_bench.lp_tau(f, h * h)                   # two poles: -65 deg at its -3 dB point
+    with pytest.raises(SystemExit):
+        model_bench.lp_tau(f[:50], h[:50])             # the -3 dB point beyond the run
+    bad = h.copy()
+    bad[7] = np.nan
+    with pytest.raises(SystemExit):
+        model_bench.lp_tau(f, bad)
+
+
+def test_model_low_pass_known_answer_and_missing_line(tmp_path):
+    """The model's comparator path (Icarus, tests/cases/lp_tb.sv): a step at the stage's input;
+    with lp the low pass has covered 1 - 1/e of it one tau later and the comparator set at half
+    of it decides tau ln 2 after the step; without lp at once. A file without lp_tau_ns loads
+    and stops when lp is asked for; a garbled line stops the run."""
+    base = [ln for ln in open(os.path.join(ROOT, "model", "params_tt.txt"))
+            if not ln.startswith("lp_tau_ns")]
+    tau = 52.0
+    quiet = tmp_path / "nolp.txt"
+    quiet.write_text("".join(base))
+    lp = tmp_path / "lp.txt"
+    lp.write_text("".join(base) + f"lp_tau_ns {tau}\n")
+    vvp = str(tmp_path / "lp.vvp")
+    model_records.compile_tb("lp_tb", [os.path.join(ROOT, "model", "amp_model.sv"),
+                                       os.path.join(ROOT, "tests", "cases", "lp_tb.sv")], vvp)
+
+    def run(params, *args):
+        out = model_records.run_vvp(vvp, [f"+amp_params={params}"] + list(args), str(tmp_path))
+        return {m.group(1): float(m.group(2))
+                for m in re.finditer(r"^(\w+) = (\S+)$", out, re.M)}
+    r0 = run(quiet, "+lp=0")
+    v0, v1 = r0["vod_start"], r0["vod_end"]
+    assert v1 - v0 > 5e-3
+    cvos = f"+cvos={-(v0 + v1) / 2:.9e}"
+    assert run(quiet, "+lp=0", cvos)["t_dec_ns"] <= 4.0
+    r1 = run(lp, "+lp=1", f"+t_ns={tau}", cvos)
+    assert (r1["yf_at"] - v0) / (v1 - v0) == pytest.approx(1 - math.exp(-1), abs=0.015)
+    assert r1["t_dec_ns"] == pytest.approx(tau * math.log(2), abs=3.0)
+    with pytest.raises(RuntimeError):
+        run(quiet, "+lp=1")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("".join(base) + "lp_tau_ns fifty\n")
+    with pytest.raises(RuntimeError):
+        run(garbled, "+lp=0")
 
 
 def test_own_offsets_and_failures():

@@ -9,7 +9,8 @@ kept in. The measurements are functions with tests (tests/test_model_tools.py).
   python3 tools/model_records.py spectra                 long spectrum of the three-stage chain
   python3 tools/model_records.py cal                     200 seeds of the chain's calibration
   python3 tools/model_records.py cal-noise               the same with each stage's noise on,
-                                                         one decision a bit, then avg sized
+                                                         one decision a bit without the low pass,
+                                                         then the straps sized (lp, settle, avg)
 """
 import math
 import os
@@ -22,7 +23,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from dac import parse as parse_dac_codes  # noqa: E402
 from model_bench import a0_equations as a0  # noqa: E402
-from model_bench import response  # noqa: E402
+from model_bench import matrices  # noqa: E402
+from model_bench import response as model_bench_response  # noqa: E402
 from spectrum import hd_dbc  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -39,10 +41,14 @@ JOBS = 2                  # parallel model runs (one process each; two cores at 
 # the calibration under noise (make model-cal-noise)
 NOISE_SEED = 20261227     # fixed, named base of the stages' noise seeds (stage k of seed n: + 3 n + k)
 CAL_NOISE_DT_NS = 0.25    # the model's step in the long record (docs/design.md, section 12.2)
-LSB_V = 0.5e-3            # the trim step at a stage's own input
-SIGMA_COVER = 3.0         # sigmas of the noise error and of the comparator offset in the budget
+STEP_V = 0.987e-3         # the mid-code trim step with mismatch at a stage's input (dac bench, ten seeds, slow)
+SIGMA_COVER = 3.0         # sigmas of the vote and of the comparator offset in the budget
 AVG_MAX = 10              # the SAR's largest avg (N = 1024)
+SETTLE_MAX = 15           # the SAR's largest settle
+SETTLE_SHARE = 0.1        # the path's lag left at a bit's first counted decision, in vote sigmas
+SETTLE_LSB = 16           # the largest code change of the search (bit 4 after the MSB)
 CLOCK_NS = 40.0           # 25 MHz
+STAGE1_STRAPS = (0, 0, 0)  # lp, settle, avg: stage 1's one-decision search
 
 
 def params_path(corner):
@@ -268,49 +274,130 @@ def cal():
 
 # ---- the chain's calibration under noise -------------------------------------------------------
 
-def decision_sigma(p, k, fmax=20e9, npts=4000):
-    """Input-referred sigma (V) of one decision of stage k's comparator (k = 1, 2, 3): the noise
-    at stage k's output, from its own source and those of the stages before it (each white
-    at noise_vn at its pair's input, shaped by the model's response H), over the stage's gain.
-        sigma_k^2 = vn^2 / A0^2 * integral of sum_{j=1..k} |A0 H(f)|^(2j) ... written out as
-        vn^2 * integral of sum_{j=1..k} |G(f)|^(2j) df / A0^2,  G = vod/vid"""
+def lp_gain(f, tau):
+    """The comparator path's first-order low pass (tau in s); 1 when tau is None."""
+    return 1.0 if tau is None else 1 / (1 + 2j * math.pi * np.asarray(f) * tau)
+
+
+def noise_density(p, k, f, tau=None):
+    """One-sided density^2 (V^2/Hz) at stage k's comparator (k = 1, 2, 3), referred to stage
+    k's input: each stage's source (noise_vn, white at its pair's input) through the model's
+    response G = vod/vid of it and the stages after it, over the gain, through the low pass:
+        S_k(f) = vn^2 * sum_{j=1..k} |G(f)|^(2j) / A0^2 * |H_lp(f)|^2"""
     if "noise_vn" not in p:
         raise ValueError("the parameters lack noise_vn (the model bench's noise lines)")
-    f = np.concatenate([[0.0], np.logspace(3, math.log10(fmax), npts)])
-    g = np.array([abs(model_gain(p, x)) for x in f])
+    g = np.abs(model_gain(p, f))
     dens = sum(g ** (2 * j) for j in range(1, k + 1))
-    power = p["noise_vn"] ** 2 * float(np.sum(np.diff(f) * (dens[1:] + dens[:-1]) / 2))
-    return math.sqrt(power) / a0(p)
+    return p["noise_vn"] ** 2 * dens / a0(p) ** 2 * np.abs(lp_gain(f, tau)) ** 2
+
+
+def decision_sigma(p, k, tau=None, fmax=20e9, npts=4000):
+    """Input-referred sigma (V) of one decision of stage k's comparator: noise_density over
+    0 to fmax (trapezoids on a log grid)."""
+    f = np.concatenate([[0.0], np.logspace(3, math.log10(fmax), npts)])
+    d = noise_density(p, k, f, tau)
+    return math.sqrt(float(np.sum(np.diff(f) * (d[1:] + d[:-1]) / 2)))
+
+
+def decision_correlation(p, k, tau, n, spacing_ns=CLOCK_NS, dt_ns=0.05, nfft=2 ** 21):
+    """Correlation of stage k's decisions 1 .. n - 1 clocks apart: the autocorrelation of the
+    noise at its comparator (the cosine transform of noise_density on a uniform grid, by FFT:
+    step dt_ns, span nfft dt_ns) at those lags over its value at 0."""
+    m = int(round(spacing_ns / dt_ns))
+    if abs(m * dt_ns - spacing_ns) > 1e-9 or (n - 1) * m >= nfft // 2:
+        raise ValueError("the decisions' spacing is not a whole number of steps within the span")
+    f = np.arange(nfft // 2 + 1) / (nfft * dt_ns * 1e-9)
+    r = np.fft.irfft(noise_density(p, k, f, tau), nfft)
+    return r[m * np.arange(1, n)] / r[0]
 
 
 def model_gain(p, f):
-    """vod/vid of the model stage at f (half-circuit: vod = 2 v2, u = gm_pair vid / 2)."""
-    return response(p, f) * p["gm_pair"]
+    """vod/vid of the model stage at f, scalar or array (half-circuit: vod = 2 v2, u = gm_pair
+    vid / 2, v2/u = L21 / det L with L = j w M + A, model_bench.matrices)."""
+    m, a = matrices(p)
+    s = 2j * math.pi * np.asarray(f)
+    l11, l12 = s * m[0, 0] + a[0, 0], s * m[0, 1] + a[0, 1]
+    l21, l22 = s * m[1, 0] + a[1, 0], s * m[1, 1] + a[1, 1]
+    return p["gm_pair"] * l21 / (l11 * l22 - l12 * l21)
 
 
-def vote_sigma(sigma, avg):
-    """Sigma of the majority of N = 2**avg decisions, referred to the input (V): one decision is
-    the sign itself; a majority of many loses sqrt(pi/2) against the mean of N samples."""
+def vote_sigma(sigma, avg, rho=None):
+    """Input-referred sigma (V) of the majority of N = 2**avg sign decisions of one-decision
+    sigma: one decision is the sign itself; for N > 1 the count's mean moves by
+    N sqrt(2/pi) x / sigma for an input x, and its variance at x = 0 is
+        N + 2 sum_{l=1..N-1} (N - l) (2/pi) asin(rho_l)
+    (rho_l the correlation of decisions l clocks apart, none if rho is None): N independent
+    decisions give sqrt(pi/2) sigma / sqrt(N)."""
     n = 2 ** avg
-    return sigma if n == 1 else math.sqrt(math.pi / 2) * sigma / math.sqrt(n)
+    if n == 1:
+        return sigma
+    r = np.zeros(n - 1) if rho is None else np.asarray(rho, dtype=float)[:n - 1]
+    if len(r) != n - 1 or np.any(np.abs(r) > 1):
+        raise ValueError(f"{len(r)} correlations for {n} decisions")
+    lag = np.arange(1, n)
+    var = n + 2 * float(np.sum((n - lag) * (2 / math.pi) * np.arcsin(r)))
+    return math.sqrt(math.pi / 2) * sigma * math.sqrt(var) / n
 
 
-def size_avg(sigma, cmp_sigma_in, limit=OFFSET_LIMIT_V, lsb=LSB_V, cover=SIGMA_COVER):
-    """The smallest avg whose vote leaves room: cover * vote sigma + half an LSB + cover *
-    the comparator's offset at the stage's input within the limit. None if even N = 1024 misses."""
-    room = limit - lsb / 2 - cover * cmp_sigma_in
-    for avg in range(AVG_MAX + 1):
-        if cover * vote_sigma(sigma, avg) <= room:
-            return avg
+def lag_left(dv, tau_ns, settle):
+    """What is left of a code change dv (V at the stage's input) at a bit's first counted
+    decision through the low pass: the comparator evaluates in clk's low half, 40 S + 20 ns
+    after the change. 0 without the low pass (tau_ns None)."""
+    if tau_ns is None:
+        return 0.0
+    return abs(dv) * math.exp(-(CLOCK_NS * settle + CLOCK_NS / 2) / tau_ns)
+
+
+def settle_clocks(dv, tau_ns, target):
+    """The fewest settle clocks S that leave lag_left within target; None beyond SETTLE_MAX."""
+    for settle in range(SETTLE_MAX + 1):
+        if lag_left(dv, tau_ns, settle) <= target:
+            return settle
     return None
 
 
-def cal_time_ns(avg):
-    """From a stage's release to its done: 1 + 6 N clock edges, the last one on time."""
-    return (1 + 6 * 2 ** avg) * CLOCK_NS
+def code_change_v(p, lsb=SETTLE_LSB):
+    """The search's largest code change (lsb codes either side of the reset code 32) at the
+    stage's input: the trim table's current step through the model's DC response, over A0."""
+    t = p["trim"]
+    di = max(abs(t[32 + lsb] - t[32]), abs(t[32] - t[32 - lsb]))
+    return di * abs(model_bench_response(p, 0.0).real) / a0(p)
 
 
-def own_offsets(p, rows, avgs):
+def budget(vote, cmp_sigma_in, lag, step=STEP_V, cover=SIGMA_COVER):
+    """The offset a stage's search may leave at its input: the residue (between -1 step and 0),
+    cover sigmas of the comparator's offset and of the vote, the path's lag."""
+    return step + cover * cmp_sigma_in + cover * vote + lag
+
+
+def size_straps(corners, limit=OFFSET_LIMIT_V):
+    """(avg, settle, rows) for one stage: the smallest avg whose budget meets limit at every
+    corner, with the fewest settle clocks after which a SETTLE_LSB code change through the
+    slowest corner's low pass is within SETTLE_SHARE of the vote's sigma at each corner;
+    rows: (vote sigma, settle needed, budget) a corner. corners: dicts with sigma, rho (or
+    None), cmp (the comparator offset's sigma at the stage's input), dv (code_change_v) and
+    tau_ns (None without the low pass). None if no avg up to AVG_MAX meets it."""
+    taus = [c["tau_ns"] for c in corners]
+    tau = None if any(t is None for t in taus) else max(taus)
+    for avg in range(AVG_MAX + 1):
+        votes = [vote_sigma(c["sigma"], avg, c["rho"]) for c in corners]
+        need = [settle_clocks(c["dv"], tau, SETTLE_SHARE * v) for c, v in zip(corners, votes)]
+        if any(x is None for x in need):
+            continue
+        settle = max(need)
+        rows = [(v, x, budget(v, c["cmp"], lag_left(c["dv"], tau, settle)))
+                for c, v, x in zip(corners, votes, need)]
+        if all(r[2] <= limit for r in rows):
+            return avg, settle, rows
+    return None
+
+
+def cal_time_ns(avg, settle=0):
+    """From a stage's release to its done: 1 + 6 (S + N) clock edges, the last one on time."""
+    return (1 + 6 * (settle + 2 ** avg)) * CLOCK_NS
+
+
+def own_offsets(p, rows, avgs, settles=(0, 0, 0)):
     """Per seed: each stage's offset left at its own input (its output after the last done over
     the stage's gain), the done times and codes, and failures. rows as refer()'s."""
     a = a0(p)
@@ -324,7 +411,7 @@ def own_offsets(p, rows, avgs):
         else:
             starts = [0.0, d[0], d[1]]
             for k in range(3):
-                if d[k] - starts[k] > cal_time_ns(avgs[k]) + CLOCK_NS:
+                if d[k] - starts[k] > cal_time_ns(avgs[k], settles[k]) + CLOCK_NS:
                     why.append(f"stage {k + 1} late")
         if any(c in (0, 63) for c in codes):
             why.append("trim at an end code")
@@ -372,73 +459,123 @@ def run_chain(vvp, pfile, draws, work, tag, plusargs):
     return rows
 
 
+def stage_noise(p, k, tau_ns, n_max):
+    """The sizing's inputs of stage k at one corner: its decision sigma and the correlations
+    of n_max decisions, through the low pass of tau_ns (None: without it)."""
+    tau = None if tau_ns is None else tau_ns * 1e-9
+    return {"sigma": decision_sigma(p, k, tau), "rho": decision_correlation(p, k, tau, n_max)}
+
+
 def cal_noise():
     pfile = params_path(CAL_CORNER)
     p = read_params(pfile)
     m = read_mismatch(os.path.join(ROOT, "model", "mismatch.txt"))
-    # the sizing: each stage's decision sigma at its own input and the comparator's offset
-    # there, at each corner (the straps are one for all): the largest avg that a corner needs
-    sizing = {}
+    pc = {c: read_params(params_path(c)) for c in CORNERS}
     for c in CORNERS:
-        pc = read_params(params_path(c))
-        sg = [decision_sigma(pc, k) for k in (1, 2, 3)]
-        ci = m["cmp_vos"] / a0(pc)
-        sizing[c] = (sg, ci, [0] + [size_avg(x, ci) for x in sg[1:]])
-        if any(x is None for x in sizing[c][2]):
-            raise RuntimeError(f"{c}: no avg up to {AVG_MAX} meets the budget: sigmas {sg}")
-    avgs = [max(sizing[c][2][k] for c in CORNERS) for k in range(3)]
+        if not pc[c].get("lp_tau_ns", 0) > 0:
+            raise ValueError(f"{params_path(c)} lacks lp_tau_ns (make model-corners)")
+    n_max = 2 ** AVG_MAX
+    # each stage at each corner: without the low pass, and (stages 2 and 3) with it
+    corner = {}
+    for c in CORNERS:
+        for k in (1, 2, 3):
+            for lp in (0, 1):
+                tau_ns = pc[c]["lp_tau_ns"] if lp else None
+                corner[c, k, lp] = dict(stage_noise(pc[c], k, tau_ns, n_max),
+                                        cmp=m["cmp_vos"] / a0(pc[c]), dv=code_change_v(pc[c]),
+                                        tau_ns=tau_ns)
+    straps = [STAGE1_STRAPS]
+    rows = {}
+    for k in (1, 2, 3):
+        lp = straps[0][0] if k == 1 else 1
+        cs = [corner[c, k, lp] for c in CORNERS]
+        if k == 1:
+            av, st = straps[0][2], straps[0][1]
+            votes = [vote_sigma(x["sigma"], av, x["rho"]) for x in cs]
+            rows[k] = [(v, 0, budget(v, x["cmp"], 0.0)) for v, x in zip(votes, cs)]
+            if any(r[2] > OFFSET_LIMIT_V for r in rows[k]):
+                raise RuntimeError("stage 1's one-decision search misses the budget")
+            continue
+        sized = size_straps(cs)
+        if sized is None:
+            raise RuntimeError(f"stage {k}: no avg up to {AVG_MAX} meets the budget")
+        av, st, rows[k] = sized
+        straps.append((lp, st, av))
+    lps, sets, avgs = ([x[i] for x in straps] for i in range(3))
+    tau_max = max(pc[c]["lp_tau_ns"] for c in CORNERS)
+
     print(f"model-cal-noise: {CAL_SEEDS} seeds (seed {CAL_SEED}, noise seed {NOISE_SEED}) at "
           f"{CAL_CORNER}, step {CAL_NOISE_DT_NS} ns")
-    print(f"  budget: {SIGMA_COVER:.0f} sigma of the vote + half an LSB of {LSB_V * 1e3:.2f} mV + "
-          f"{SIGMA_COVER:.0f} sigma of the comparator offset within {OFFSET_LIMIT_V * 1e3:.0f} mV")
+    print(f"  budget: the step {STEP_V * 1e3:.3f} mV + {SIGMA_COVER:.0f} sigma of the comparator "
+          f"offset + {SIGMA_COVER:.0f} sigma of the vote + the path's lag within "
+          f"{OFFSET_LIMIT_V * 1e3:.0f} mV; settle: a {SETTLE_LSB} LSB change through the slowest "
+          f"tau ({tau_max:.2f} ns) within {SETTLE_SHARE} of the vote's sigma")
     for c in CORNERS:
-        sg, ci, av = sizing[c]
-        pc = read_params(params_path(c))
-        print(f"  {c}: noise_vn {pc['noise_vn'] * 1e9:.3f} nV/rtHz, noise_bw {pc['noise_bw'] / 1e6:.0f} MHz, "
-              f"gain {a0(pc):.3f}, comparator offset at a stage's input {ci * 1e3:.3f} mV sigma; "
-              f"decision sigma at each stage's own input "
-              + " / ".join(f"{x * 1e3:.3f}" for x in sg) + f" mV; avg {av[0]}/{av[1]}/{av[2]}")
-    sig = sizing[CAL_CORNER][0]
-    for k in range(3):
-        print(f"  stage {k + 1}: avg {avgs[k]} (N = {2 ** avgs[k]}), vote sigma at {CAL_CORNER} "
-              f"{vote_sigma(sig[k], avgs[k]) * 1e3:.3f} mV, time {cal_time_ns(avgs[k]) / 1e3:.3f} us")
-    print(f"  chain's calibration time {sum(cal_time_ns(x) for x in avgs) / 1e3:.3f} us (25 MHz)")
+        q = pc[c]
+        print(f"  {c}: noise_vn {q['noise_vn'] * 1e9:.3f} nV/rtHz, noise_bw {q['noise_bw'] / 1e6:.0f} MHz, "
+              f"gain {a0(q):.3f}, lp_tau {q['lp_tau_ns']:.2f} ns, comparator offset at a stage's input "
+              f"{corner[c, 1, 0]['cmp'] * 1e3:.3f} mV sigma, {SETTLE_LSB} LSB change "
+              f"{corner[c, 1, 0]['dv'] * 1e3:.3f} mV")
+        print(f"    decision sigma at each stage's own input, without the low pass "
+              + " / ".join(f"{corner[c, k, 0]['sigma'] * 1e3:.3f}" for k in (1, 2, 3))
+              + " mV, with it " + " / ".join(f"{corner[c, k, 1]['sigma'] * 1e3:.3f}" for k in (1, 2, 3))
+              + " mV; correlation 40 ns apart with it "
+              + " / ".join(f"{corner[c, k, 1]['rho'][0]:.3f}" for k in (1, 2, 3)))
+    for k in (1, 2, 3):
+        print(f"  stage {k}: lp {lps[k - 1]}, settle {sets[k - 1]}, avg {avgs[k - 1]} "
+              f"(N = {2 ** avgs[k - 1]}), time {cal_time_ns(avgs[k - 1], sets[k - 1]) / 1e3:.3f} us")
+        for c, (v, need, tot) in zip(CORNERS, rows[k]):
+            print(f"    {c}: vote sigma {v * 1e3:.4f} mV, settle needed {need}, budget {tot * 1e3:.3f} mV")
+    chain_us = sum(cal_time_ns(a, st) for a, st in zip(avgs, sets)) / 1e3
+    print(f"  chain's calibration time {chain_us:.3f} us (25 MHz)")
+
     draws = draw_seeds(m, CAL_SEEDS, CAL_SEED)
     work = os.path.join(ROOT, "build", "model-cal-noise")
     vvp = compile_chain_tb(work, [f"-Pchain_cal_tb.DT_NS={CAL_NOISE_DT_NS}"])
-    runs = {"before": [0, 0, 0], "after": avgs}
+    runs = {"before": ([0, 0, 0], [0, 0, 0], [0, 0, 0]), "after": (lps, sets, avgs)}
     res = {}
-    for tag, av in runs.items():
-        rows = run_chain(vvp, pfile, draws, work, tag,
-                         [f"+noise_seed={NOISE_SEED}"] + [f"+avg{k + 1}={av[k]}" for k in range(3)])
-        res[tag] = own_offsets(p, rows, av)
+    for tag, (lp, st, av) in runs.items():
+        args = [f"+noise_seed={NOISE_SEED}"]
+        for k in range(3):
+            args += [f"+lp{k + 1}={lp[k]}", f"+set{k + 1}={st[k]}", f"+avg{k + 1}={av[k]}"]
+        rws = run_chain(vvp, pfile, draws, work, tag, args)
+        res[tag] = own_offsets(p, rws, av, st)
     out = os.path.join(ROOT, "records", "model_cal_noise.csv")
+    name = {t: "lp {}/{}/{}, settle {}/{}/{}, avg {}/{}/{}".format(*r[0], *r[1], *r[2])
+            for t, r in runs.items()}
     with open(out, "w") as f:
         f.write(header(out, f"three-stage chain calibrated by its SARs with each stage's noise on, "
                        f"{CAL_SEEDS} seeds (seed {CAL_SEED}, noise seed {NOISE_SEED}) at {CAL_CORNER}, "
-                       f"step {CAL_NOISE_DT_NS} ns; before: one decision a bit, after: avg "
-                       f"{avgs[0]}/{avgs[1]}/{avgs[2]}",
+                       f"step {CAL_NOISE_DT_NS} ns; before: {name['before']}; after: {name['after']}",
                        f"{os.path.relpath(pfile, ROOT)} and model/mismatch.txt"))
-        f.write("run,seed,avg1,avg2,avg3,code1,code2,code3,done1_ns,done2_ns,done3_ns,"
-                "offset1_mv,offset2_mv,offset3_mv,failure\n")
-        for tag, av in runs.items():
+        f.write("run,seed,lp1,lp2,lp3,set1,set2,set3,avg1,avg2,avg3,code1,code2,code3,"
+                "done1_ns,done2_ns,done3_ns,offset1_mv,offset2_mv,offset3_mv,failure\n")
+        for tag, (lp, st, av) in runs.items():
             for seed, d, codes, off, why in res[tag]:
-                f.write(f"{tag},{seed}," + ",".join(str(x) for x in av) + ","
+                f.write(f"{tag},{seed}," + ",".join(str(x) for x in lp + st + av) + ","
                         + ",".join(str(c) for c in codes) + ","
                         + ",".join(f"{x:.1f}" for x in d) + ","
                         + ",".join(f"{x * 1e3:.4f}" for x in off) + ","
                         + ("; ".join(why) if why else "") + "\n")
-    for tag, av in runs.items():
+    for tag in runs:
         r = res[tag]
         fails = [x for x in r if x[4]]
-        print(f"  {tag} (avg {av[0]}/{av[1]}/{av[2]}): {len(fails)} of {len(r)} seeds failed")
+        print(f"  {tag} ({name[tag]}): {len(fails)} of {len(r)} seeds failed")
         for k in range(3):
             o = np.array([x[3][k] for x in r]) * 1e3
             n_out = int(np.sum(np.abs(o) > OFFSET_LIMIT_V * 1e3))
             print(f"    stage {k + 1} offset at its own input: {o.min():.3f} to {o.max():.3f} mV "
                   f"(sigma {o.std(ddof=1):.3f} mV), {n_out} beyond 2 mV")
-        d3 = np.array([x[1][2] for x in r])
-        print(f"    third done after reset release: {d3.min():.1f} to {d3.max():.1f} ns")
+        starts = np.array([[0.0, x[1][0], x[1][1]] for x in r])
+        dn = np.array([x[1] for x in r])
+        for k in range(3):
+            t = dn[:, k] - starts[:, k]
+            print(f"    stage {k + 1} from its release to its done: {t.min():.1f} to {t.max():.1f} ns")
+        print(f"    third done after reset release: {dn[:, 2].min():.1f} to {dn[:, 2].max():.1f} ns")
+        if tag == "after":
+            for x in fails:
+                print(f"    seed {x[0]}: {'; '.join(x[4])} (codes {x[2]}, offsets "
+                      + " / ".join(f"{v * 1e3:.3f}" for v in x[3]) + " mV)")
     after = np.array([x[3] for x in res["after"]]) * 1e3
     print(f"offset_mv_worst = {np.abs(after).max():.4f}")
     print(f"failures = {sum(1 for x in res['after'] if x[4])}")
