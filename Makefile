@@ -192,7 +192,7 @@ noise-cal: sar layout
 	  signoff sim records/noise_cal.toml noise_cal --corner slow --samples 0 -j 2 \
 	    --out build/noise-cal || rc=1; \
 	  signoff sim records/noise_cal.toml noise_cal --corner slow --samples 0 --at nscale=1 \
-	    --at avg2=0 --out build/noise-cal-one || rc=1; \
+	    --at avg2=0 --at set2=0 --at lp2=0 --out build/noise-cal-one || rc=1; \
 	  echo $$rc > build/noise-cal.rc; } 2>&1 | tee build/noise-cal.log; exit $$(cat build/noise-cal.rc)
 
 # ---- the model (model/amp_model.sv) ----

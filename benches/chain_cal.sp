@@ -22,7 +22,7 @@ chain_cal: three stages cascaded DC-coupled, each calibrated in turn by its own 
 * offset_mv, metastable and stage_gain_db, then chain_done_ns and chain_gain_db.
 .param tramp=10n
 .param avg1=0 avg2=0 avg3=0
-.param set1=0 set2=8 set3=8
+.param set1=0 set2=10 set3=10
 * each search ends at rising edge 1 + 6 (S + N) after its release, one period of slack each
 .param tcal={40n * (3 + 6 * (set1 + set2 + set3 + pow(2, avg1) + pow(2, avg2) + pow(2, avg3)) + 3)}
 .param trst={0.9*tramp + 1u}
@@ -34,6 +34,9 @@ chain_cal: three stages cascaded DC-coupled, each calibrated in turn by its own 
 * all three stages are calibrated (tools/chain_cal.py measures each)
 .param calibrated=3
 .csparam calibrated={calibrated}
+.csparam settle1={set1}
+.csparam settle2={set2}
+.csparam settle3={set3}
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
 .include $ROOT/benches/sar_chain_harness.inc

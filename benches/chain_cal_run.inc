@@ -1,6 +1,7 @@
 * The transient of the chain_cal and noise_cal benches: the chain from power-up through its
-* stages' calibrations to the tone. Needs .param tend, tsig (as .csparam) and calibrated (the
-* number of stages the bench calibrates, as .csparam) from the deck.
+* stages' calibrations to the tone. Needs .param tend, tsig (as .csparam), calibrated (the
+* number of stages the bench calibrates) and settle1..settle3 (each SAR's settle strap, as
+* .csparam) from the deck.
 .options method=gear reltol=1e-4
 * Writes chain_events.txt and chain_wave.txt (t, vi, vo1..vo3, clk, dec1..dec3, b10..b15,
 * b20..b25, b30..b35) for tools/chain_cal.py.
@@ -35,6 +36,12 @@ let ts = tsig
 echo "event t_sig $&ts" >> chain_events.txt
 let ncal = calibrated
 echo "event calibrated $&ncal" >> chain_events.txt
+let s1 = settle1
+let s2 = settle2
+let s3 = settle3
+echo "event settle1 $&s1" >> chain_events.txt
+echo "event settle2 $&s2" >> chain_events.txt
+echo "event settle3 $&s3" >> chain_events.txt
 linearize v(i1p) v(i1n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) v(clk) v(dec1) v(dec2) v(dec3)
 + v(b10) v(b11) v(b12) v(b13) v(b14) v(b15) v(b20) v(b21) v(b22) v(b23) v(b24) v(b25)
 + v(b30) v(b31) v(b32) v(b33) v(b34) v(b35)

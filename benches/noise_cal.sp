@@ -23,7 +23,8 @@ noise_cal: a stage fed through a stage, calibrated by its counted search with se
 * split_bits (bits whose decisions the noise flipped) and positive (each bit's count).
 .param tramp=10n
 .param avg2=0
-.param set2=8
+.param set2=10
+.param lp2=1
 .param nscale=1
 .param ts_noise=0.2n
 .param sig_noise={nscale * 5.056e-9 / (2 * sqrt(ts_noise))}
@@ -37,6 +38,9 @@ noise_cal: a stage fed through a stage, calibrated by its counted search with se
 .csparam tsig={tsig}
 .param calibrated=2
 .csparam calibrated={calibrated}
+.csparam settle1=0
+.csparam settle2={set2}
+.csparam settle3=0
 .func strap(n, k) {vdd * (floor(n / pow(2, k)) - 2 * floor(n / pow(2, k + 1)))}
 .include $ROOT/cells/amp_core.spice
 .include $ROOT/cells/amp.spice
@@ -53,7 +57,7 @@ rsp spn i1p 50
 rsn snn i1n 50
 * the two calibrated stages, on the IP's supply; stage 2 ties its vref to the load's vcm
 x1 vdd 0 i1p i1n o1p o1n vcm1 vcm2 cmp_clk1 dec1 b10 b11 b12 b13 b14 b15 lo amp
-x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 hi1 amp
+x2 vdd 0 o1p o1n o2p o2n vcm2 vcm3 cmp_clk2 dec2 b20 b21 b22 b23 b24 b25 lp2s amp
 * their SARs: done1 is stage 2's rst_n; stage 3's SAR stays in reset (rst3_n low), its
 * outputs b30..b35, done3 and cmp_clk3 drive nothing
 xsar vdd 0 clk rst1_n done1 lo dec1 dec2 lo
@@ -76,8 +80,8 @@ vse21 se21 0 {strap(set2, 1)}
 vse22 se22 0 {strap(set2, 2)}
 vse23 se23 0 {strap(set2, 3)}
 xlo lo vdd 0 sg13g2_tielo
-* stage 2's comparator path band-limited
-xhi1 hi1 vdd 0 sg13g2_tiehi
+* stage 2's comparator path: band-limited with lp2 = 1, bypassed with 0
+vlp2 lp2s 0 {lp2 * vdd}
 * 25 MHz bench clock, 100 ps edges, through 100 ohm; rst1_n through 1 kohm, 200 ps edge
 vclk clk_s 0 pulse(0 {vdd} 10n 100p 100p 19.9n 40n)
 rclk clk_s clk 100

@@ -87,8 +87,8 @@ module sar_tb;
   localparam int SEED_FORCE = 20216;   // places of the forced positive decisions (+ instance)
 
   // the straps a chain prescribes (datasheet): stage 1 bypassed, one decision a bit
-  localparam int S2_AVG = 0, S2_SET = 8, S2_LP = 1;
-  localparam int S3_AVG = 8, S3_SET = 8, S3_LP = 1;
+  localparam int S2_AVG = 0, S2_SET = 10, S2_LP = 1;
+  localparam int S3_AVG = 8, S3_SET = 10, S3_LP = 1;
 
   // ---- the loop ----
   logic clk = 1'b0;

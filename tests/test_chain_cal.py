@@ -178,6 +178,18 @@ def test_counted_decisions_bit_by_bit_in_either_order():
     assert n == 4 and pos == [4, 1, 0, 1, 3, 4]
 
 
+def test_settling_decisions_are_not_counted():
+    # S = 2, N = 2: each bit's two settling decisions say the opposite of its two counted ones
+    pat = []
+    for counted in ([1, 1], [0, 0], [1, 0], [0, 1], [1, 1], [0, 0]):
+        pat += [1 - counted[0], 1 - counted[1]] + counted
+    t, clk, dec, t_rel, t_done = clocked(4, pat)
+    n, pos = chain_cal.decision_counts(t, clk, dec, VDD, t_rel, t_done, settle=2)
+    assert n == 2 and pos == [2, 0, 1, 1, 2, 0]
+    with pytest.raises(ValueError):
+        chain_cal.decision_counts(t, clk, dec, VDD, t_rel, t_done, settle=4)
+
+
 def test_a_count_that_is_not_six_bits_fails():
     t, clk, dec, t_rel, t_done = clocked(2, [0] * 12)
     with pytest.raises(ValueError):

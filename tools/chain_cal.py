@@ -9,7 +9,9 @@ Stage k's reset release is t_rst1 for stage 1 and t_done(k-1) for the others: do
 are the nets rst2_n and rst3_n. An optional event "calibrated" (1 to 3, default 3) gives how
 many stages the bench calibrates: the noise_cal bench calibrates two, fed through stage 1,
 and keeps stage 3 as a load at its reset code; only those stages are measured, and the chain's
-gain is then the last calibrated stage's output over vi.
+gain is then the last calibrated stage's output over vi. Optional events "settle1" to
+"settle3" (default 0) give each stage's settling clocks a bit, whose decisions the SAR does not
+count.
 
 Prints, for each stage in order (stage = k, then each name once a stage):
   code               its final trim code
@@ -23,7 +25,7 @@ Prints, for each stage in order (stage = k, then each name once a stage):
                      reset release to its done (design review F9)
   decisions_per_bit  N: the comparator decisions the SAR counted for each bit, from the rising
                      clock edges after its reset release (the first takes the release, then
-                     6 N decide, the last of them sets done)
+                     6 (S + N), S settling and N counted a bit; the last sets done)
   split_bits         the bits whose N decisions were not all alike (the noise flipped them)
   positive           for each bit, MSB first, how many of its N decisions were positive
 Offsets are referred to the stage's own input: its differential output divided by its own
@@ -73,10 +75,11 @@ def pre_window(t, code, t_rel, settle_from):
     return t0, t1
 
 
-def decision_counts(t, clk, dec, vdd, t_rel, t_done):
+def decision_counts(t, clk, dec, vdd, t_rel, t_done, settle=0):
     """The comparator decisions the SAR counted, bit by bit, MSB first: the rising clock
     edges in (t_rel, t_done], less the first (it takes the reset release onto the clock);
-    the rest are 6 N, N for each bit. Returns (N, [positive decisions of each bit])."""
+    the rest are 6 (S + N), S settling then N counted for each bit. Returns
+    (N, [positive decisions of each bit])."""
     half = 0.5 * vdd
     edges = np.flatnonzero((clk[:-1] < half) & (clk[1:] >= half))
     edges = [i for i in edges if t_rel < t[i] <= t_done]
@@ -85,8 +88,12 @@ def decision_counts(t, clk, dec, vdd, t_rel, t_done):
     deciding = edges[1:]
     if len(deciding) % 6:
         raise ValueError(f"{len(deciding)} deciding edges is not six bits' worth")
-    n = len(deciding) // 6
-    pos = [int(sum(dec[i] > half for i in deciding[b * n:(b + 1) * n])) for b in range(6)]
+    per = len(deciding) // 6
+    n = per - settle
+    if n < 1:
+        raise ValueError(f"{per} edges a bit, not more than {settle} settling")
+    pos = [int(sum(dec[i] > half for i in deciding[b * per + settle:(b + 1) * per]))
+           for b in range(6)]
     return n, pos
 
 
@@ -119,7 +126,7 @@ def measure(ev, a):
                                          t_rel[k], t_done[k])
             try:
                 n, pos = decision_counts(t, a[:, COL_CLK], a[:, COL_DEC + k], vdd,
-                                         t_rel[k], t_done[k])
+                                         t_rel[k], t_done[k], int(ev.get(f"settle{k + 1}", 0)))
             except ValueError as e:
                 s["count_note"] = str(e)
             else:
