@@ -25,7 +25,7 @@ export LIB_FILES      = $(SLOW_LIB_FILES)
 # Hold repaired to 0.1 ns beyond zero, setup to zero (the 40 ns clock leaves room).
 export HOLD_SLACK_MARGIN = 0.1
 
-# Floor plan: some 350 cells (35 flops; 4609 um^2, 49 % of the core); the power ring
+# Floor plan: some 410 cells (39 flops; 5465 um^2, 58 % of the core); the power ring
 # (TopMetal1/2, 4.5 um off the core, two 5 um straps 2 um apart) needs a core of 100 um or more
 # and 20 um between core and die.
 export DIE_AREA      = 0 0 140 140

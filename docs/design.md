@@ -759,39 +759,46 @@ gain, adds little beside the stages' at stages 2 and 3; not run).
 
 - tb/sar_tb.sv (bench `sar_tb`, `make sar-tb`): rtl/sar_cal.sv calibrating one model stage
   (model/params_tt.txt, the model bench's tt parameters) with its inputs at common mode,
-  82 cases in one run. At avg = 0 (one decision a bit), 75: raw offsets 0, +-1/2 and +-1 LSB,
+  87 cases in one run. At avg = 0 (one decision a bit, stage 1's straps), 75: raw offsets 0, +-1/2 and +-1 LSB,
   +-3.1 to +-15.9 mV, and beyond the trim range (+-20 to +-300 mV); comparator offsets to
   +-24 mV; bit-weight errors; nine release phases of the 25 MHz clock; 32 seeded draws (seeds
   20211 to 20214, named in the bench). Then 7 with counted decisions (section 13.1): avg 1
   and 4 on the model's comparator, avg 4 and 7 with (N - 1) / 2 of each bit's N decisions
   flipped in the bench's comparator path (seed 20215), so that each bit's majority is still the
-  comparator's. Each case is judged against a second model instance with the same mismatch,
+  comparator's. Then 5 at the straps a chain prescribes for its stages 2 and 3 (section 13.4:
+  the model's comparator on its low pass, settle 10, avg 0 and 8; stage 3's with flips). Each
+  case is judged against a second model instance with the same mismatch,
   whose settled output at all 64 codes gives the code that the comparator's threshold calls
-  for; done must come at rising edge 1 + 6 N after release, and after done cmp_clk must not
+  for; done must come at rising edge 1 + 6 (S + N) after release, and after done cmp_clk must not
   move and the gated clock and its gate's enable fall once, then stay low. Beside them, 16
   forced cases on six more sar_cal instances (no model; seed 20216 plus the instance):
   exactly N/2 (a tie) or N/2 + 1 positive decisions at each bit, by a mask, at avg 0 to 11,
-  13 and 15, so the code must end at the mask's complement and avg 11 to 15 at N = 1024.
-  Signoff sim (`signoff sim signoff/amp.toml sar_tb --corner tt`): failures = 0,
-  cal_time_ns = 280 (avg 0, 240 to 280 ns), cal_time_ns_avg1 = 510, cal_time_ns_avg4 = 3880,
-  cal_time_ns_avg7 = 30750; 2 min 40 s (246 us simulated). The planted fault
-  comparator_sense, the same change applied to a copy (scratch run): failures = 199; a copy
-  whose tie clears the bit (`>=` for `>`, scratch run): failures = 151, 15 of the 16 forced
-  cases (the mask that clears every bit passes either way).
+  13 and 15, so the code must end at the mask's complement and avg 11 to 15 at N = 1024;
+  four of them with settle 1, 3, 8 and 15, whose settling decisions say the opposite of the
+  bit's majority. cal_time_ns, the sar_time row's figure, is the longest time to done over
+  every stage's prescribed straps. `make sar-tb` at a0a7ca4 (the settle strap, the model's
+  low pass): failures = 0; cal_time_ns = 63860 (stage 3), cal_time_ns_stage1 = 280,
+  cal_time_ns_stage2 = 2680, cal_time_ns_stage3 = 63860, cal_time_ns_chain = 66820 (each
+  from its own release, less up to a period: 1 + 6 (S + N) edges); a minute. Before the settle
+  strap (82 cases, at 2de852b): cal_time_ns = 280 over the avg 0 cases only. The planted
+  fault comparator_sense, the same change applied to a copy (scratch run at 2de852b): failures
+  = 199; a copy whose tie clears the bit (`>=` for `>`, scratch run): failures = 151, 15 of
+  the 16 forced cases (the mask that clears every bit passes either way).
 - tests/cases/sar_reset_tb.sv (bench `sar_reset`): the reset test in Icarus; any X or Z on an
   output after reset counts; unknown_outputs = 0, clock_pulses_after_done = 0 (signoff sim).
 - flow/run.sh (bench `sar_flow`, `make flow`): the stock OpenROAD flow for ihp-sg13g2 with
   CORNERS = slow fast, a 5 % derate in the SDC, a 25 MHz clock, 140 x 140 um die; each corner
   timed alone afterwards in OpenSTA with its kit Liberty and the routed parasitics. Signoff sim
-  (`signoff sim signoff/amp.toml sar_flow --corner tt`): 0 violations after detailed routing;
-  setup slack 7.665 (slow) and 9.034 ns (fast), hold 0.340 and 0.133 ns; the clock gates'
-  own checks (within those): u_clk_gate's enable setup 18.985 / 19.564 ns, hold 0.892 /
-  0.378 ns, u_cmp_gate's (done) setup 19.205 / 19.659 ns, hold 0.532 / 0.227 ns (slow / fast).
-  348 cells (35 flops), 4609 um^2, 49 % of the core; a minute and a half on two cores.
+  (`make sar-gl`, which runs it, at 785aaef with the settle strap): 0 violations after
+  detailed routing; setup slack 6.994 (slow) and 8.745 ns (fast), hold 0.329 and 0.122 ns; the
+  clock gates' own checks (within those): u_clk_gate's enable setup 18.981 / 19.563 ns, hold
+  0.895 / 0.379 ns, u_cmp_gate's (done) setup 19.256 / 19.685 ns, hold 0.503 / 0.212 ns (slow /
+  fast). 413 cells (39 flops), 5465 um^2, 58 % of the core; two and a half minutes on two cores.
   CTS skips clk (one sink, u_clk_gate) and builds the gated clock's tree behind the gate.
   The routed netlist, build/flow/results/ihp-sg13g2/sar_cal/base/6_final.v, run through
-  sar_tb and the reset test in Icarus with the kit's Verilog models (zero delay; scratch runs,
-  not benches): failures = 0, unknown_outputs = 0, clock_pulses_after_done = 0.
+  sar_tb and the reset test in Icarus with the kit's Verilog models (zero delay; scratch runs
+  at 2de852b, before the settle strap, not rerun): failures = 0, unknown_outputs = 0,
+  clock_pulses_after_done = 0.
 
 ### 13.1 Counted decisions and the clock stopped at its pin (design review R9, R12)
 
