@@ -908,6 +908,60 @@ Either way the datasheet allows the host to leave the clock running. Not run: ot
 (a run is some 1.5 hours a case), and the supply's own impedance beyond the 1 ohm (a shared
 on-chip supply with bond wires would carry the same current spikes to other blocks).
 
+### 13.4 The band-limited comparator path (design review R14)
+
+The bound. Deciding a bit to a sigma s on white noise of density en at the comparator's
+input takes en^2 / (2 s^2) of integration. Stage 3's comparator sees some 517 nV/rtHz
+referred to its own input (the stages before it), so at the 0.39 mV of the earlier sizing a bit
+takes 0.88 us and no six-bit search at stage 3 that holds +-2 mV ends within 1 us: the
+sar_time row (1 us), judged over every strap a chain prescribes, misses. With decisions
+40 ns apart on the unfiltered path (some 700 MHz of noise band) each decision sees the whole
+6.7 mV rms and uses a small part of the noise's information: N = 1024 a bit, 245.8 us.
+
+cells/cmp_lp.spice puts a first-order low pass between the stage's outputs and its StrongARM:
+rppd 0.5u x 96u (some 50 kOhm) in series and a 1 pF MIM to vss on each side, tau 52 / 62 / 43 ns
+at tt 27 C / slow -20 C / fast 85 C (the model bench's block run, lp_tau_ns). Decisions 40 ns
+apart then carry nearly all of the band's information (correlation 0.40 to 0.53 from one to the
+next), so N of them vote like an integrator of N x 40 ns, less the sign's pi/2. The strap lp
+(a pin of amp) switches it: lp low bypasses the resistors by transmission gates and floats the
+capacitors' bottom plates, so stage 1 keeps its half-period settling and its one-decision
+search. The resistors' noise (29 nV/rtHz a side at the output) and the MIMs' kT/C (64 uV) are a
+tenth of a stage's own output noise or less. The StrongARM's kickback lands on 1 pF.
+
+sar_cal's settle[3:0] (S) adds S clocks at the start of each bit whose decisions are not
+counted, while the path follows the code change: done at rising edge 1 + 6 (S + N).
+
+The straps (the model's sizing, section 12.2: the residue the search really leaves, between -1
+step and 0 with the mid-code step at 0.987 mV, plus 3 sigma of the comparator's offset and 3
+sigma of the vote within 2 mV at every corner; S from the slowest tau, 62 ns, so that a 16 LSB
+code change settles to a tenth of the vote's sigma):
+
+| stage | lp | settle | avg (N) | from its release to done, 25 MHz |
+|---|---|---|---|---|
+| 1 (and a single stage) | 0 | 0 | 0 (1) | 240 to 280 ns |
+| 2 | 1 | 10 | 0 (1) | 2.68 us |
+| 3 | 1 | 10 | 8 (256) | 63.88 us |
+
+The chain is done 66.84 us after stage 1's release, against 248.0 us with counted decisions on
+the unfiltered path (attempt 1 of the sar_time row). At this budget the vote's sigma at stage 3
+is 0.127 to 0.146 mV and the sign vote's bound is some 57 us for six bits, so the path is as
+short as the sign vote allows; the next levers are a centred residue (half an LSB instead of a
+step in the budget, about four times shorter) and a linear average in place of the sign.
+
+Figures: sar_tb at a0a7ca4 (section 13, the model at tt): failures 0, cal_time_ns 280 / 2680 /
+63860 ns for stages 1 / 2 / 3. The model's chain with each stage's noise (`make
+model-cal-noise`, 200 seeds at slow, section 12.2): 0 of 200 seeds beyond 2 mV, stage 3's
+offset at its own input -1.094 to +0.441 mV, the chain done 66.80 to 66.84 us after release;
+the same seeds with one decision a bit and no low pass: 122 of 200 beyond. The transistor run
+with noise put in is section 13.2.
+
+The signal path keeps the new cell on its outputs: with lp low (the heavier load: the
+transmission gates' junctions and the StrongARM's gates) the bw bench gives 217.4 / 217.7 /
+213.9 MHz at tt -20 / 27 / 85 C and the loop bench PM 75.3 to 82.3 deg, peaking at most 0.217 dB
+(`signoff sim signoff/amp.toml bw loop --corner tt` at c410e8b, extracted core; 220.5 MHz at tt
+27 C before, CI's signoff run at 5b5c3ca). With lp high each output sees 50 kOhm to the
+capacitor, a conductance of 0.02 mS beside the 1 pF's 1.3 mS at 200 MHz.
+
 ## 14. The chain calibrated by its own SARs (design review R6)
 
 rtl/sar_chain.sv holds three sar_cal behind one d_cosim instance (benches/sar_chain_harness.inc;
