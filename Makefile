@@ -204,11 +204,11 @@ noise-cal: sar layout
 #                       records/model_spectra.csv (the chain's long spectrum) and
 #                       records/model_cal.csv (the chain's calibration over 200 seeds at slow)
 #   make model-cal-noise the chain's calibration with each stage's noise on, 200 seeds at slow:
-#                       one decision a bit, then the avg straps sized from the noise at each
-#                       stage's comparator (the three corners' parameters, make model-corners);
-#                       records/model_cal_noise.csv, figures offset_mv_worst and failures;
-#                       fails when a stage's offset at its own input is beyond 2 mV (two cores,
-#                       some 40 minutes)
+#                       one decision a bit without the low pass, then the straps (lp, settle,
+#                       avg) sized from the noise at each stage's comparator (the three
+#                       corners' parameters, make model-corners); records/model_cal_noise.csv,
+#                       figures offset_mv_worst and failures; fails when a stage's offset at
+#                       its own input is beyond 2 mV (two cores, some 12 minutes)
 .PHONY: model-params model-corners model-mismatch model-records model-cal-noise
 model-params: layout
 	signoff sim signoff/amp.toml model --corner tt --out build/model-tt

@@ -557,6 +557,19 @@ plus its offset at each rising edge of cmp_clk, after the decision time of its b
 Integration is trapezoidal at a fixed step (5 ps for the gain, 20 to 50 ps in the longer runs,
 250 ps in the calibration under noise, 12.2).
 
+Comparator path (the strap lp, cells/cmp_lp.spice): with set_lp(1) the comparator decides the
+sign of yf + cmp_vos, where yf is (outp - outn) through a first-order low pass of tau =
+lp_tau_ns:
+
+    yf(t + DT) = a yf(t) + (1 - a) x(t + DT) + (a - (1 - a) tau/DT) (x(t + DT) - x(t)),
+    a = exp(-DT/tau),  x = outp - outn
+
+exact for an output linear over the step (the trapezoidal rule's own assumption), so the step
+needs no margin against tau. Off by default (lp low: the comparator on the outputs, as
+before); a parameter file without the lp_tau_ns line loads, and set_lp(1) then stops the run.
+tests/cases/lp_tb.sv checks it (tests/test_model_tools.py): a step at the input is covered to
+1 - 1/e one tau later, and a comparator set at half the step decides tau ln 2 after it.
+
 Noise (design review R9): the stage's input-referred density vn, the noise deck's figure at
 10 MHz on the transistors, is a seeded Gaussian source added to vid at the pair's input, so
 that the model's own poles shape it: one sample a step of variance vn^2/(2 DT), white with
@@ -579,8 +592,13 @@ through signoff's header and netlist (the extracted core, the other blocks' sche
   each of dp, dn, outp and outn (open at DC, a short at 10 MHz). Driving dp (outp held) gives
   Y11 and Y21, driving outp (dp held) Y12 and Y22, the gates driven with both held give the
   pair's current: gf = -Re Y12, cf = -Im Y12/w, g1 = Re Y11 - gf, gm_t = Re Y21 + gf,
-  g2 = Re Y22 - gf, c1 and c2 likewise; then the DC sweep of vid (+-0.3 V at the gates) and the
-  trim DAC's differential current at all 64 codes (zero-volt ammeters into dp and dn).
+  g2 = Re Y22 - gf, c1 and c2 likewise (lp low, the comparator on the outputs through
+  cmp_lp's bypass); then the DC sweep of vid (+-0.3 V at the gates) and the trim DAC's
+  differential current at all 64 codes (zero-volt ammeters into dp and dn). The lp run: lp
+  high, the StrongARM parked behind cmp_lp with its wire estimate as in amp, outp driven from
+  10 kHz to 100 MHz (.ac, 50 points a decade): (cip - cin)/(outp - outn) gives lp_tau_ns =
+  1/(2 pi f3), f3 its -3 dB point against 10 kHz, interpolated on 1/|H|^2 in f^2 (exact for one
+  pole); the run fails unless the phase there is -45 +- 5 deg (model_bench.lp_tau).
 - benches/model_cmp.sp: the StrongARM's decision time at 1 mV.
 - benches/model_gain.sp: the transistor gain at 10 MHz of one `amp` (a run of its own).
 - benches/model_bw.sp: the bw bench's set-up as a run of its own (stage 2 driven by stage 1,
@@ -598,43 +616,48 @@ cent of theirs (the project's row model_bw, +-10 %); and one stage with quiet in
 noise on (seed 20261226, 20 us at 50 ps steps, output sampled each ns): its output rms against
 the transistors' output noise integrated over the same band, 1/T = 50 kHz to 1/(4 DT) = 5 GHz.
 Figures of `make model-corners` (signoff sim, extracted core, amp's wire estimates on the
-stage's nets, at d6ea2a2 with the model's changes of this section; the tt run is the one that
-wrote model/params_tt.txt):
+stage's nets, at 17058ce, cmp_lp in the comparator's path; the tt run is `make model-params`'s,
+which wrote model/params_tt.txt):
 
 | figure | tt 27 C | slow -20 C | fast 85 C |
 |---|---|---|---|
 | model gain at 10 MHz (dB) | 20.392 | 20.079 | 20.309 |
-| transistors, separate run (dB) | 20.394 | 20.079 | 20.312 |
-| gain_err_db | -0.0018 | -0.0001 | -0.0028 |
-| model's -3 dB, its tone runs (MHz) | 230.8 | 214.1 | 249.8 |
-| transistors, model_bw.sp (MHz) | 220.5 | 206.3 | 238.6 |
-| bw_err_pct (row model_bw, +-10 %) | +4.65 | +3.80 | +4.66 |
-| noise_vn at 10 MHz (nV/rtHz); noise_bw (MHz) | 5.090; 756 | 5.056; 685 | 5.293; 897 |
-| one stage's output noise, 50 kHz to 5 GHz: model / transistors (mV rms) | 0.865 / 0.819 | 0.799 / 0.763 | 0.923 / 0.870 |
-| the same, model less transistors | +5.6 % | +4.6 % | +6.1 % |
+| transistors, separate run (dB) | 20.394 | 20.079 | 20.311 |
+| gain_err_db | -0.0018 | -0.00005 | -0.0028 |
+| model's -3 dB, its tone runs (MHz) | 228.2 | 211.7 | 246.7 |
+| transistors, model_bw.sp (MHz) | 217.7 | 203.5 | 235.5 |
+| bw_err_pct (row model_bw, +-10 %) | +4.84 | +4.04 | +4.75 |
+| noise_vn at 10 MHz (nV/rtHz); noise_bw (MHz) | 5.090; 769 | 5.056; 698 | 5.293; 903 |
+| one stage's output noise, 50 kHz to 5 GHz: model / transistors (mV rms) | 0.860 / 0.814 | 0.794 / 0.758 | 0.917 / 0.864 |
+| the same, model less transistors | +5.7 % | +4.7 % | +6.1 % |
 | A0 by the equations / slope of the sweep (dB) | 20.390 / 20.391 | 20.076 / 20.075 | 20.308 / 20.310 |
 | gm_pair (mS) | 3.974 | 3.451 | 4.454 |
 | gm_t (mS), T = gm_t/g2 | 3.496, 13.7 | 3.038, 14.3 | 4.003, 13.1 |
 | Rf (kOhm), cf with Cgd (fF) | 3.519, 22.9 | 3.840, 25.7 | 3.205, 20.2 |
-| c1, c2 (fF) | 407, 1527 | 361, 1527 | 413, 1531 |
+| c1, c2 (fF) | 407, 1552 | 361, 1552 | 412, 1557 |
 | output CM (V) | 0.670 | 0.697 | 0.658 |
-| the equations' -3 dB (MHz); their poles (a complex pair, MHz) | 231.1; 215.6 | 214.4; 200.2 | 250.1; 244.8 |
+| the equations' -3 dB (MHz); their poles (a complex pair, MHz) | 228.5; 213.9 | 212.0; 198.7 | 247.0; 242.8 |
 | comparator decision at 1 mV (ns) | 2.67 | 3.40 | 2.50 |
-| output at code 100000, model / op (mV) | 2.706 / 2.721 | 2.649 / 2.651 | 2.599 / 2.614 |
+| comparator path with lp high: lp_tau_ns (its -3 dB, MHz) | 51.99 (3.06) | 62.19 (2.56) | 42.83 (3.72) |
+| output at code 100000, model / op (mV) | 2.700 / 2.721 | 2.644 / 2.651 | 2.594 / 2.614 |
 
-The model's bandwidth is 3.8 to 4.7 % above the transistors' at the three corners, inside the
+The model's bandwidth is 4.0 to 4.8 % above the transistors' at the three corners, inside the
 row's +-10 %; the model's tone runs agree with its own equations' -3 dB within 0.2 %. Where
 the 4 % comes from was not looked into (the pair's current is taken in phase, Re Y, and the
 node capacitances at 10 MHz; either would do it). The noise check agrees within 6.1 %, on
 the high side for the reason above. The last line checks the trim's sign and scale: the
 model's output at the reset code from the DAC's current alone agrees with the stage's
-operating point within 0.6 %.
+operating point within 0.8 %. Against the run before cmp_lp (d6ea2a2) c2 is 25 fF larger (cmp_lp
+on each output, lp low) and both bandwidths 1.1 to 1.4 % lower. lp_tau_ns spans 42.8 to
+62.2 ns: the rppd and MIM corners (wcs at slow, bcs at fast) and the corners' temperatures.
 
 ### 12.1 Records on the model (make model-records)
 
-Parameters of `make model-corners`; mismatch sigmas in model/mismatch.txt (`make model-mismatch`
-from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten seeds, comparator
-1.91 mV from twenty, bit-weight errors 5.1, 3.6, 2.3, 2.5, 0.8, 0.6 % from the dac bench's ten).
+Parameters of `make model-corners` at cf024e7, before cmp_lp (the three records below were not
+rerun with section 12's table); mismatch sigmas in model/mismatch.txt (`make model-mismatch`
+from CI's signoff run at c006017: raw offset 1.48 mV from the cal bench's ten seeds,
+comparator 1.91 mV from twenty, bit-weight errors 5.1, 3.6, 2.3, 2.5, 0.8, 0.6 % from the dac
+bench's ten).
 
 - records/model_hd3.csv: HD3 at 20 MHz of one stage against output amplitude. At 0.4 Vpp the
   model gives -61.8 (tt), -57.2 (slow), -63.0 dBc (fast); the transistors (CI's hd3 row at the
@@ -678,82 +701,114 @@ model/chain_cal_tb.sv with each stage's noise on during the searches (noise seed
 stage k of seed n seeded 20261227 + 3 n + k) and off once the third stage is done, so that the
 outputs read 300 ns later are the offsets the searches left, not one noise sample; the
 mismatch draws of 12.1 (seed 20261225, model/mismatch.txt); the slow corner's parameters
-(`make model-corners`); the SAR of rtl/sar_cal.sv with its avg straps (N = 2**avg decisions a
-bit, the bit cleared when more than N/2 are positive, done 1 + 6 N edges after release). The
-figure is each stage's offset left at its own input: its output after the last done over the
-stage's gain, the residue of its own search as its own input sees it (stage k's SAR trims the
-residue of the stages before it too). Failures: a stage never done, or later than 1 + 6 N
-edges and a clock after the stage before, a code at 0 or 63, or a stage's offset beyond 2 mV.
+(`make model-corners`); the SAR of rtl/sar_cal.sv with its straps per stage (+avgK, +setK,
++lpK): N = 2**avg counted decisions a bit, the bit cleared when more than N/2 are positive,
+after S = settle clocks whose decisions are not counted, done 1 + 6 (S + N) edges after
+release; lp, the comparator behind the model's low pass (section 12). The figure is each
+stage's offset left at its own input: its output after the last done over the stage's gain,
+the residue of its own search as its own input sees it (stage k's SAR trims the residue of the
+stages before it too). Failures: a stage never done, or later than 1 + 6 (S + N) edges and a
+clock after the stage before, a code at 0 or 63, or a stage's offset beyond 2 mV.
 
-Sizing (tools/model_records.py, size_avg). The noise at stage k's comparator, referred to its
-own input: each stage's source (noise_vn white at its pair's input) through the model's
-response G(f) = vod/vid, sigma_k^2 = vn^2 * integral of sum_{j=1..k} |G|^(2j) df / A0^2 (to
-20 GHz), at each corner:
+Sizing (tools/model_records.py, size_straps; the three corners' parameters of `make
+model-corners`). The noise at stage k's comparator, referred to its own input: each stage's
+source (noise_vn, white at its pair's input) through the model's response G(f) = vod/vid and,
+with lp, the low pass H_lp = 1/(1 + j 2 pi f tau):
 
-| corner | gain | stage 1 | stage 2 | stage 3 (mV rms a decision) | comparator offset at a stage's input |
+    S_k(f) = vn^2 sum_{j=1..k} |G(f)|^(2j) |H_lp(f)|^2 / A0^2,   sigma_k^2 = integral of S_k to 20 GHz
+
+The correlation of decisions l clocks apart, rho_l = R_k(40 l ns) / R_k(0), R_k the cosine
+transform of S_k (FFT, 50 ps steps over 105 us). The vote of N sign decisions, referred to the
+input: a count that moves by N sqrt(2/pi) x / sigma_k for an input x, with variance
+N + 2 sum_{l=1..N-1} (N - l) (2/pi) asin(rho_l) at x = 0, so
+
+    sigma_vote = sqrt(pi/2) sigma_k sqrt(N + 2 sum (N - l) (2/pi) asin(rho_l)) / N   (sigma_k at N = 1)
+
+Settle: a bit's first counted decision is evaluated 40 S + 20 ns after its code change (the
+comparator evaluates in clk's low half); S is the fewest clocks after which the search's
+largest change, 16 LSB (the trim table through the model's DC response: 8.02 to 8.24 mV at a
+stage's input), has decayed through the slowest corner's tau (62.19 ns, slow) to 0.1
+sigma_vote. The previous stage's last change (one of its LSBs, some 5 mV at this stage's input)
+is smaller and has a clock more. Budget at every corner: the search ends on the highest code
+whose output is not positive, so the residue lies between -1 step and 0, and the mid-code step
+reaches 0.987 mV with mismatch (dac bench, ten seeds at slow):
+
+    0.987 mV + 3 sigma_cmp + 3 sigma_vote + 16 LSB e^-(40 S + 20)/tau <= 2 mV
+
+with sigma_cmp the comparator's offset over the stage's gain (1.91 mV / A0: 0.182, 0.189,
+0.184 mV at tt, slow, fast). Stage 1 keeps lp 0, settle 0, avg 0 (its time row); stages 2
+and 3 take lp 1 and the smallest avg that meets the budget at all three corners.
+
+| corner | gain | lp_tau_ns | one decision without lp, stages 1 / 2 / 3 (mV rms) | with lp (mV rms) | rho_1 with lp |
 |---|---|---|---|---|---|
-| tt 27 C | 10.459 | 0.082 | 0.765 | 7.624 | 0.182 mV sigma |
-| slow -20 C | 10.088 | 0.078 | 0.706 | 6.785 | 0.189 mV sigma |
-| fast 85 C | 10.361 | 0.088 | 0.803 | 7.815 | 0.184 mV sigma |
+| tt 27 C | 10.459 | 51.99 | 0.081 / 0.759 / 7.561 | 0.011 / 0.117 / 1.221 | 0.467 |
+| slow -20 C | 10.088 | 62.19 | 0.078 / 0.701 / 6.727 | 0.010 / 0.102 / 1.032 | 0.530 |
+| fast 85 C | 10.361 | 42.83 | 0.088 / 0.796 / 7.744 | 0.013 / 0.132 / 1.370 | 0.399 |
 
-(the transistors' integrated noise of the review, R9, at tt: 0.08 / 0.77 / 7.7 mV.) A majority
-of N independent decisions (40 ns apart against a noise correlation time near 1 ns) behaves as
-a comparison of the mean with sigma sqrt(pi/2) sigma_k / sqrt(N): the sign loses 2/pi of the
-samples' information. Budget: 3 sigma of the vote + half an LSB (0.25 mV) + 3 sigma of the
-comparator offset referred to the stage's input (0.57 mV) within the 2 mV limit, which leaves
-1.18 mV for the vote at slow; the smallest avg that meets it at each corner, and the largest of
-the three (the straps are one for every corner):
-
-| stage | avg (tt / slow / fast) | avg taken, N | vote sigma at slow | time from its release (25 MHz) |
+| stage | lp, settle, avg (N) | vote sigma tt / slow / fast (mV) | budget, worst corner | time from its release (25 MHz) |
 |---|---|---|---|---|
-| 1 | 0 / 0 / 0 | 0, 1 | 0.078 mV | 7 edges, 240 to 280 ns |
-| 2 | 3 / 3 / 3 | 3, 8 | 0.313 mV | 49 edges, 1.96 us |
-| 3 | 10 / 9 / 10 | 10, 1024 | 0.266 mV | 6145 edges, 245.8 us |
+| 1 | 0, 0, 0 (1) | 0.081 / 0.078 / 0.088 | 1.802 mV (fast) | 7 edges, 240 to 280 ns |
+| 2 | 1, 10, 0 (1) | 0.117 / 0.102 / 0.132 | 1.946 mV (fast) | 67 edges, 2.68 us |
+| 3 | 1, 10, 8 (256) | 0.140 / 0.127 / 0.146 | 1.986 mV (fast) | 1597 edges, 63.88 us |
 
-The chain calibrates in 248.0 us from reset release (stage 3 at N = 1024 is 99 % of it), against
-under 1 us with one decision a bit; stage 1 keeps avg = 0 and its own time row. These are the
-avg values for the transistor benches' ties: 0 / 3 / 10.
+The chain calibrates in 66.84 us from reset release (stage 3 is 96 % of it). Why the low pass
+does it: stage 3's comparator sees a white density of 517 nV/rtHz at slow (referred to its
+input); without lp its 6.7 mV rms spread over some 200 MHz, and 40 ns-spaced samples are
+independent, so a vote of N keeps only N samples of it. Through lp the band is 1/(4 tau) =
+4.0 MHz, the spread 1.03 mV, and consecutive decisions are correlated 0.53: the vote of 256
+(10.24 us) gives 0.127 mV, 1.11 times the integrator's bound en / sqrt(2 T) = 0.114 mV over
+the same time (the mean of the same 256 samples, 0.116 mV; the sign of correlated samples
+loses less than the pi/2 in variance of independent ones). Without lp the same budget would
+take N = 64 at stage 2 (15.4 us) and more than 1024 at stage 3 (its vote at 1024 is 0.26 to
+0.30 mV against the 0.149 to 0.155 mV the budget leaves). These are the straps a chain ties: lp 0 / 1 /
+1, settle 0 / 10 / 10, avg 0 / 0 / 8.
 
-Results (`make model-cal-noise`, 200 seeds at slow, the same draws and noise seeds in both
-runs; records/model_cal_noise.csv, a row per run and seed; 35.5 minutes on two cores, 71
-CPU-minutes, nearly all of it the second run's stage 3):
+Results (`make model-cal-noise` at b0a8854 with the parameters of `make model-corners` at
+17058ce; 200 seeds at slow, the same draws and noise seeds in both runs;
+records/model_cal_noise.csv, a row per run and seed; 11.1 minutes on two cores, 21
+CPU-minutes):
 
-| offset left at its own input (mV) | before: one decision a bit | after: avg 0 / 3 / 10 |
+| offset left at its own input (mV) | before: one decision a bit, no lp | after: lp 0 / 1 / 1, settle 0 / 10 / 10, avg 0 / 0 / 8 |
 |---|---|---|
-| stage 1 | -1.250 to +0.351 (sigma 0.282) | -1.250 to +0.351 (sigma 0.282) |
-| stage 2 | -2.028 to +1.871 (sigma 0.626), 1 seed beyond 2 mV | -1.210 to +0.717 (sigma 0.379) |
-| stage 3 | -11.929 to +14.206 (sigma 4.493), 124 seeds beyond 2 mV | -1.065 to +0.471 (sigma 0.335) |
-| seeds failed | 125 of 200 | 0 of 200 |
-| third done after reset release | 800 to 840 ns | 248.000 to 248.040 us |
+| stage 1 | -0.821 to +0.343 (sigma 0.250) | -0.821 to +0.343 (sigma 0.250) |
+| stage 2 | -1.906 to +1.873 (sigma 0.597) | -0.850 to +0.459 (sigma 0.266) |
+| stage 3 | -11.956 to +14.181 (sigma 4.447), 122 seeds beyond 2 mV | -1.094 to +0.441 (sigma 0.271) |
+| seeds failed | 122 of 200 | 0 of 200 |
+| each stage from its release to its done | 240 to 280 / 280 / 280 ns | 240 to 280 ns / 2.680 us / 63.880 us |
+| third done after reset release | 800.1 to 839.8 ns | 66.800 to 66.840 us |
 
-Before, stage 3 decides its lower bits on stage 2's output noise (6.8 mV rms at its input
-against a 0.5 mV LSB) and lands anywhere within some +-3 sigma of it; stage 2 just reaches the
-limit once. After, every stage is inside +-1.25 mV; the worst (-1.250 mV, stage 1, seed 35) is
-the comparator's offset and the LSB, not noise (stage 1 runs the same search in both). The
-make target prints offset_mv_worst = 1.2501 and failures = 0, and fails when a
-stage's offset is beyond 2 mV in the second run.
+Before, stage 3 decides its lower bits on stage 2's output noise (6.7 mV rms at its input
+against a 0.5 mV LSB) and lands anywhere within some +-3 sigma of it. After, every stage is
+inside -1.10 to +0.46 mV; the worst, -1.094 mV (stage 3, seed 51), is the residue and the
+comparator's offset with the vote's share. The make target prints offset_mv_worst = 1.0944 and
+failures = 0, and fails when a stage's offset is beyond 2 mV in the second run.
 
-The step, 0.25 ns. At N = 1024 stage 3's search is 245.8 us, some a million steps a stage at
-0.25 ns (21 s a seed in Icarus; some 100 s at 0.05 ns, est.). It stays accurate because (a) the
-poles, a complex pair near 200 MHz at slow, are 0.31 rad a step, where the trapezoidal rule's
-frequency warping is (w h)^2/12 = 0.8 %, against a settling that has 20 ns (a half clock) for
-about 1 ns of time constant; (b) the noise source's band 1/(4 DT) = 1 GHz covers noise_bw
-(685 MHz at slow, 897 MHz at fast; the model refuses a step that does not), and one stage's
-output noise at tt in scratch runs (40 us, seed 7) was 0.841 mV rms at 0.25 ns against 0.852
-at 0.1 ns (-1.3 %; the bench's run at 0.05 ns, 20 us, another seed: 0.865); (c) without noise
-the same 200 draws calibrated at 0.05 and at 0.25 ns (one decision a bit, a scratch run) gave
-the same three codes in all 200 seeds.
+The step, 0.25 ns. Stage 3's search is 63.9 us, some 256,000 steps a stage at 0.25 ns (about
+6 s a seed in Icarus). It stays accurate because (a) the poles, a complex pair near 200 MHz at
+slow, are 0.31 rad a step, where the trapezoidal rule's frequency warping is (w h)^2/12 =
+0.8 %, against a settling that has 20 ns (a half clock) for about 1 ns of time constant; (b)
+the noise source's band 1/(4 DT) = 1 GHz covers noise_bw (698 MHz at slow, 903 MHz at fast;
+the model refuses a step that does not), and one stage's output noise at tt in scratch runs
+before cmp_lp (40 us, seed 7) was 0.841 mV rms at 0.25 ns against 0.852 at 0.1 ns (-1.3 %);
+(c) the low pass is integrated exactly at any step; (d) without noise and without lp the same
+200 draws calibrated at 0.05 and at 0.25 ns (one decision a bit, a scratch run before cmp_lp)
+gave the same three codes in all 200 seeds.
 
 What the model leaves out (estimates, not run): flicker noise, which the source does not have.
-From the transistors' output density at slow, the stage's own flicker over 4 to 24 kHz (above
-1/250 us, which the search trims as offset, and below 1/41 us, which one bit's 1024 decisions
-cannot average) is 0.078 mV rms at stage 1's output, 0.79 mV rms at stage 3's input with stage
-2's own (est.): beside the vote's 0.27 mV it would widen stage 3's residue, to about 2.5 mV at
-3 sigma. It drifts after the calibration too (1.6 mV rms at stage 3's input from 1 kHz to
-1 MHz, est.), so no start-up search holds stage 3's input inside +-2 mV at every instant; a
-flicker term in the model (a few first-order processes a decade apart) is the next step. The
-comparator's own noise is not modelled either (its input-referred noise, over the stage's
-gain, adds little beside the stages' at stages 2 and 3; not run).
+From the transistors' output density at slow (the model bench's noise curve at 17058ce, less
+its 10 MHz floor), the stage's own flicker over 16 to 94 kHz (above 1/63.9 us, which stage 3's
+search trims as offset, and below 1/10.6 us, which one bit's 266 clocks cannot average) is
+0.077 mV rms at stage 1's output, 0.78 mV rms at stage 3's input with stage 2's own (est.); the
+low pass (2.6 MHz) does not touch it. Beside the vote's 0.13 mV it would widen stage 3's
+residue: 3 sigma of the two is 2.4 mV (est.), against the 0.45 mV the budget leaves for the
+vote and the lag at slow.
+It drifts after the calibration too (1.5 mV rms at stage 3's input from 1 kHz to 1 MHz, est.),
+so no start-up search holds stage 3's input inside +-2 mV at every instant; a flicker term in
+the model (a few first-order processes a decade apart) is the next step. The comparator's own
+noise is not modelled either (its input-referred noise, over the stage's gain, adds little
+beside the stages' at stages 2 and 3; not run), nor the low pass's own (cmp_lp's rppd through
+its 1 pF: kT/C, 0.09 mV rms differential at the comparator, 9 uV referred to the stage's
+input, est.).
 
 ## 13. The logic: its bench, reset test and flow
 
@@ -797,31 +852,35 @@ gain, adds little beside the stages' at stages 2 and 3; not run).
 
 Counted decisions. In the DC-coupled chain the noise referred to each stage's input at its
 comparator is about 0.08 / 0.77 / 7.7 mV rms for stages 1 / 2 / 3 against an LSB of 0.5 mV, so
-stages 2 and 3 decide their bits on noise with one decision a bit. sar_cal's input avg[3:0], a
+stages 2 and 3 decide their bits on noise with one decision a bit (with the comparator path's
+low pass, lp high, 0.01 / 0.12 / 1.2 mV; section 12.2). sar_cal's input avg[3:0], a
 static strap tied by kit tie cells, sets N = 2^avg decisions a bit (avg 11 to 15 act as 10). While
 a bit is on trial the code holds and the comparator decides once a clock; the flops count the
 positive decisions, and after the N-th the bit is cleared when more than N/2 were positive (a
 tie keeps it, as one non-positive decision does at N = 1). This is a sign test: with Gaussian
 noise sigma at the comparator's input the range over which a bit is uncertain narrows to about
 sigma sqrt(pi / (2 N)), while the threshold stays the comparator's (it does not remove the
-comparator's offset, nor the search's lean of section 14). Done comes at rising edge 1 + 6 N
-after reset release:
+comparator's offset, nor the search's lean of section 14). settle[3:0], a static strap too,
+sets S clocks at the start of each bit whose decisions are not counted: the time the
+band-limited path (lp high) takes to follow the code change, whose first counted decision is
+evaluated 40 S + 20 ns after it. Done comes at rising edge 1 + 6 (S + N) after reset release:
 
-| avg | N | done after release, 25 MHz |
-|---|---|---|
-| 0 | 1 | 240 to 280 ns (the sar_time row, judged at avg = 0) |
-| 4 | 16 | 3.84 to 3.88 us |
-| 7 | 128 | 30.72 to 30.76 us |
-| 10 (to 15) | 1024 | 245.76 to 245.80 us |
+| settle S | avg | N | done after release, 25 MHz |
+|---|---|---|---|
+| 0 | 0 | 1 | 240 to 280 ns (the sar_time row, judged at S = 0, avg = 0) |
+| 0 | 10 (to 15) | 1024 | 245.76 to 245.80 us |
+| 10 | 0 | 1 | 2.64 to 2.68 us (a chain's stage 2) |
+| 10 | 8 | 256 | 63.84 to 63.88 us (a chain's stage 3) |
 
-The strap values are the benches': stage_sar.inc ties avg = 0 (one stage, the sar_time row);
-chain_cal.sp sets them by parameter (avg1 avg2 avg3, bench sources into the harness's kit input
-buffers) at 0 / 3 / 0 and sizes its windows from them (each search ends at edge 1 + 6 N after
-its release): stages 1 and 2 as a chain straps them (section 12.2), stage 3 at one decision a
-bit, because its N = 1024 would make the transient 246 us long and ngspice's devices are silent
-in a transient, where one decision finds the code that 1024 find. The noise that needs the
-counts is shown on the model (section 12.2) and, for stage 2 fed through stage 1, on
-transistors (section 13.2).
+A three-stage chain straps lp / settle / avg to 0 / 0 / 0, 1 / 10 / 0 and 1 / 10 / 8, stage by
+stage (sized on the model, section 12.2). The benches' values: stage_sar.inc ties settle = 0
+and avg = 0 (one stage, the sar_time row); chain_cal.sp sets them by parameter (avg1..3,
+set1..3, bench sources into the harness's kit input buffers) at avg 0 / 0 / 0 and settle
+0 / 8 / 8, lp 0 / 1 / 1 on the stages, and sizes its windows from them (each search ends at
+edge 1 + 6 (S + N) after its release): stage 3 at one decision a bit, because ngspice's devices
+are silent in a transient, where one decision finds the code that 256 find. The noise that
+needs the counts is shown on the model (section 12.2) and, for stage 2 fed through stage 1,
+on transistors (section 13.2).
 
 The clock stopped at its pin. Before, clk entered an inverter and two sg13g2_lgcp_1, whose
 latches kept toggling after done at 25 MHz (lines at 25, 50, 75 MHz on the stage's supply,
