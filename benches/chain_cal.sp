@@ -12,12 +12,12 @@ chain_cal: three stages cascaded DC-coupled, each calibrated in turn by its own 
 * the 2 us offset window), then a 10 MHz tone of 0.2 mV peak differential runs for 1 us:
 * 0.2 V peak at the third output at 60 dB, the 0.4 Vpp differential output swing of the
 * specification.
-* Decisions a bit (design review R9; the design notes, section 12.2): a chain straps avg = 0 / 3 / 10
-* (N = 1 / 8 / 1024). Here stages 1 and 2 are strapped as the chain is; stage 3 counts one
-* decision a bit, since its 1024 would make this transient 246 us long. ngspice's devices are
-* silent in a transient, so in this run one decision finds the code that 1024 find (the
-* noise that needs them is shown on the model over 200 seeds and, for stage 2, on transistors
-* by the noise_cal bench).
+* Straps (the design notes, section 13.4): a chain ties lp 0 / 1 / 1, settle 0 / 10 / 10 and
+* avg 0 / 0 / 8. Here stages 1 and 2 are strapped as the chain is; stage 3 counts one decision
+* a bit after its settling clocks, since its 256 would make this transient 64 us long.
+* ngspice's devices are silent in a transient, so in this run one decision finds the code
+* that 256 find (the noise that needs them is shown on the model over 200 seeds and, for
+* stage 2, on transistors by the noise_cal bench).
 * tools/chain_cal.py prints, per stage, code, done_ns, offset_pre_mv, own_offset_pre_mv,
 * offset_mv, metastable and stage_gain_db, then chain_done_ns and chain_gain_db.
 .param tramp=10n
