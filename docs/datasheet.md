@@ -26,8 +26,19 @@ extraction, C only, with the other blocks' schematics and estimated wire loads),
 | vref | in | the output common mode the stage's loop holds (a gate, no current): tie it to the NEXT stage's vcm, so that each pair of a chain sits where its own replica puts it; the last stage ties it to its load's vcm if the load is a stage, else to its own vcm |
 | clk | in | calibration clock, 25 MHz at the bench; the comparator evaluates in its low half. After done the clock stops at the pin's first gate inside the logic (a kit and2 whose enable falls with done): only that gate's input still toggles while the host keeps the clock running |
 | rst_n | in | active low, asynchronous. Release it at least 1 us after vdd reaches 90 % (the trim reference and bias settle within that). In a cascade, each stage's done (through a buffer) is the next stage's rst_n, so that the stages calibrate in order, each trimming what the stages before it leave |
-| avg[3:0] | in | static straps (tie cells): N = 2**avg comparator decisions a bit, the bit decided by their majority. A single stage, and the first of a chain, ties 0; in a three-stage chain stage 2 ties 3 and stage 3 ties 10 (sized from the noise at each stage's comparator; Calibration, below) |
-| done | out | high once the search has ended: rising clk edge 1 + 6 N after release (avg = 0: the seventh, 240 to 280 ns at 25 MHz); the code is then held without a clock |
+| avg[3:0] | in | static straps (tie cells): N = 2**avg comparator decisions a bit, the bit decided by their majority |
+| settle[3:0] | in | static straps (tie cells): S clocks at the start of each bit whose decisions are not counted, while a band-limited comparator path follows the code change |
+| lp | in | static strap (tie cell): high puts a first-order low pass (tau 43 to 62 ns) between the outputs and the comparator; low bypasses it |
+| done | out | high once the search has ended: rising clk edge 1 + 6 (S + N) after release (S = 0, N = 1: the seventh, 240 to 280 ns at 25 MHz); the code is then held without a clock |
+
+Straps by position in a chain (sized from the noise at each stage's comparator; Calibration,
+below):
+
+| stage | lp | settle | avg (N) | done after its own release, 25 MHz |
+|---|---|---|---|---|
+| a single stage, or the first of a chain | 0 | 0 | 0 (1) | 240 to 280 ns |
+| second of a chain | 1 | 10 | 0 (1) | 2.68 us |
+| third of a chain | 1 | 10 | 8 (256) | 63.88 us |
 
 Inside the stage (cells/amp.spice): cmp_clk, dec and b0..b5 run between the SAR
 (rtl/sar_cal.sv), the StrongARM comparator and the trim DAC.
@@ -89,24 +100,29 @@ calibration's result stays inside its own row (offset after calibration +-2 mV) 
 
 ## Calibration
 
-- The search: 6 bits, MSB first. Each bit takes N = 2**avg comparator decisions (avg[3:0], a
-  static strap; avg 11 to 15 act as 10) and is cleared when more than N/2 were positive; done
-  comes at rising clk edge 1 + 6 N after reset release. A single stage, and the first of a
-  chain, ties avg = 0: done at the seventh edge, 240 to 280 ns at 25 MHz (sar_tb; cal and func,
-  extracted core).
-- Why counted decisions: in a DC-coupled chain each stage decides on the noise of the stages
-  before it. Referred to each stage's own input at its comparator, 0.078 / 0.71 / 6.8 mV rms
-  for stages 1 / 2 / 3 at slow -20 C (the model's noise term, sized from the noise bench), against
-  a 0.5 mV LSB. A three-stage chain ties avg = 0 / 3 / 10 (N = 1 / 8 / 1024), sized so that
-  3 sigma of the vote, half an LSB and 3 sigma of the comparator's offset stay within 2 mV at
-  every corner (docs/design.md, section 12.2).
-- Calibration time at 25 MHz, from each stage's own release: stage 1 (avg 0) 240 to 280 ns;
-  stage 2 (avg 3) 1.96 us; stage 3 (avg 10) 245.8 us. The three-stage chain is done 248.0 us
-  after stage 1's release (model, `make model-cal-noise`: 248.000 to 248.040 us over 200 seeds).
-  Keep the sensor's drive off for that time.
+- The search: 6 bits, MSB first. Each bit waits S clocks (settle[3:0]), then takes N = 2**avg
+  comparator decisions (avg 11 to 15 act as 10) and is cleared when more than N/2 were
+  positive; done comes at rising clk edge 1 + 6 (S + N) after reset release. A single stage,
+  and the first of a chain, ties lp = 0, settle = 0, avg = 0: done at the seventh edge, 240 to
+  280 ns at 25 MHz (sar_tb; cal and func, extracted core).
+- Why later stages differ: in a DC-coupled chain each stage decides on the noise of the stages
+  before it, referred to its own input at its comparator 0.078 / 0.70 / 6.7 mV rms for stages
+  1 / 2 / 3 at slow -20 C (the model's noise term), against a 0.5 mV LSB. Stages 2 and 3 tie lp
+  high: the comparator sees the outputs through a low pass of 43 to 62 ns, which cuts that to
+  0.010 / 0.10 / 1.03 mV and makes decisions 40 ns apart carry nearly all of the noise's
+  information; settle 10 lets the path follow each code change. The straps are sized so that
+  the search's residue (up to one step, 0.987 mV with mismatch), 3 sigma of the comparator's
+  offset and 3 sigma of the vote stay within 2 mV at every corner (docs/design.md, sections
+  12.2 and 13.4).
+- Calibration time at 25 MHz, from each stage's own release: stage 1 240 to 280 ns; stage 2
+  2.68 us; stage 3 63.88 us. A three-stage chain is done 66.80 to 66.84 us after stage 1's
+  release (model, `make model-cal-noise`, 200 seeds; sar_tb at a0a7ca4: 280 / 2680 / 63860 ns).
+  Keep the sensor's drive off for that time. The 1 us of the search's time row holds for a
+  single stage and the first of a chain only (signoff/pending, sar_time).
 - Reach +-15.8 mV or more input-referred at every corner (trim_span), so a raw offset of up to
   7 sigma (sigma 2.05 mV over the cal bench's ten seeds at slow, CI's signoff run at 5b5c3ca;
-  1.48 mV before each stage's vref went on the next stage's vcm) is trimmed.
+  1.48 mV at c006017, another mismatch draw of the same seeds: docs/design.md, section 11.5)
+  is trimmed.
 - After calibration, one stage: -0.65 to +0.04 mV in the cal bench's ten seeds (slow, extracted
   core, CI's signoff run at 5b5c3ca); -0.25 mV at fast on the 10 ns supply ramp (`signoff sim signoff/amp.toml cal --corner
   fast --samples 0`, nominal devices, extracted core, code 31, done 241 ns). The residue leans
@@ -114,20 +130,11 @@ calibration's result stays inside its own row (offset after calibration +-2 mV) 
   positive).
 - After calibration, the chain with each stage's noise (model, `make model-cal-noise`, 200
   mismatch seeds at slow, records/model_cal_noise.csv), each stage's offset left at its own
-  input: stage 1 -1.250 to +0.351 mV, stage 2 -1.210 to +0.717 mV, stage 3 -1.065 to +0.471 mV;
-  no seed beyond +-2 mV. With one decision a bit the same seeds put stage 3 at -11.9 to
-  +14.2 mV (125 of 200 seeds beyond 2 mV).
-- On transistors with noise (`make noise-cal`: stage 2 fed through stage 1, slow -20 C, nominal
-  devices, stage 1's input-referred noise, 5.056 nV/rtHz, put in at the chain's input as
-  seeded trrandom sources, since ngspice's devices are silent in a transient): with avg2 = 3,
-  stage 2 ends on code 36 with the noise on, the code of the same run without noise, though
-  the noise split three of its bits' eight decisions (2, 7 and 5 of 8 positive); offset left
-  at its input -0.365 mV (-0.335 mV without noise). With one decision a bit and the same noise,
-  stage 2 ends three codes off, on 39, at +1.208 mV.
-- The rewired chain (`signoff sim records/chain_cal.toml chain_cal --corner slow --samples 0`,
-  nominal devices, straps 0 / 3 / 0, stage 3 at one decision a bit to keep the transient short):
-  all three stages calibrated, offsets -0.262 / -0.334 / -0.046 mV at their own inputs, the
-  three done 2.48 us after stage 1's release, chain gain 60.18 dB.
+  input: stage 1 -0.821 to +0.343 mV, stage 2 -0.850 to +0.459 mV, stage 3 -1.094 to
+  +0.441 mV; no seed beyond +-2 mV. With one decision a bit and no low pass the same seeds put
+  stage 3 at -11.96 to +14.18 mV (122 of 200 seeds beyond 2 mV).
+TRANSISTOR_NOISE_CAL
+RECAL_RULE
 - Not in these figures: flicker noise (the model's noise is white) and the comparator's own
   noise. From the transistors' noise density, stage 3's flicker would widen its residue to some
   2.5 mV at 3 sigma and moves its input by some 1.6 mV rms from 1 kHz to 1 MHz after the

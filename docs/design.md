@@ -530,13 +530,14 @@ to 10 GHz at slow -20 C (slow 85 C, tt 27 C and fast 85 C within 1.7 dB of it): 
 stability limit. The output common-mode loop's own margin (cmloop, broken at pcm) is 73.3 deg
 or more at the nine points (75.0 before).
 
-Side effect on the raw offset. The cal bench's stage (its vref on its load stage's vcm) shows
-a larger raw offset before trim with mismatch: -2.87 to +4.55 mV over the ten seeds at slow,
-sigma 2.05 mV (CI's signoff run at 5b5c3ca), against sigma 1.48 mV with the loop on the
-stage's own vcm (CI's signoff run at c006017). Not traced: a likely path is the loop now
-moving the stage's outputs away from its own replica's level, which shifts the current in the
-trimmed bleeds, whose mismatch turns it into a differential error. The trim's reach (15.8 mV
-or more) still covers over 7 sigma, and every seed calibrated (offset after -0.65 to +0.04 mV).
+The raw offset. The cal bench's raw offset before trim with mismatch is -2.87 to +4.55 mV
+over the ten seeds at slow, sigma 2.05 mV (CI's signoff run at 5b5c3ca), against sigma 1.48 mV
+in CI's signoff run at c006017. The change is a new mismatch draw, not the vref wiring: the
+same change split amp into amp and amp_rest, which moves every device's draw for the same
+seed, and on the same seeds vref on the stage's own vcm and on the next stage's vcm agree
+within 25 uV (the design review after the chain's repairs, its scratch runs; not rerun here).
+Each new device in the stage's hierarchy (cmp_lp, section 13.4) draws the seeds anew again.
+The trim's reach (15.8 mV or more) covers over 7 sigma of either draw.
 
 ## 12. The model (model/amp_model.sv)
 
