@@ -602,3 +602,22 @@ do not show the glitch: in records/model_cal_noise.csv the 20 stage-2 and stage-
 (after) that end on code 41 leave -1.12 to +0.70 mV, mean -0.07 mV, against a mean of -0.19 mV
 over all of them (a current 5 uA short at code 41 would move each by some -1.4 mV); and
 model/params_tt.txt's steps lie within 0.7 % of their mean.
+
+## The model bench lost a cell of the stage
+Symptom: with the comparator's low pass in amp, the model bench stopped at every corner with
+"unknown subckt" (seen on the model's branch before its merge).
+Cause: the model bench lists its blocks in its own `cell` key of signoff/amp.toml; cmp_lp went
+into the library's cells but not into that list, and benches/model_params.sp lays the stage's
+blocks out itself.
+Fix: cmp_lp in the model bench's cell list; `make model-corners` gave lp_tau_ns 51.99 / 62.19 /
+42.83 ns (tt / slow / fast).
+
+## The decisions a bit counted the settling clocks
+Symptom: the first noise_cal run with the low pass (settle 8) printed decisions_per_bit = 9 for
+stage 2, whose N is 1, and a bit with 3 of 9 positive.
+Cause: tools/chain_cal.py split the edges from release to done into six equal bits and counted
+every edge, the settling ones too; the bench did not say how many clocks a bit settle.
+Fix: the benches write each SAR's settle strap as an event (settle1 to settle3), and
+decision_counts drops the first S edges of each bit (tested with settling decisions that say
+the opposite of the counted ones). The 3 of 9 was the path following the code change: its
+settling decisions flip, its counted one agrees with the run without noise.
