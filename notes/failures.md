@@ -619,5 +619,5 @@ Cause: tools/chain_cal.py split the edges from release to done into six equal bi
 every edge, the settling ones too; the bench did not say how many clocks a bit settle.
 Fix: the benches write each SAR's settle strap as an event (settle1 to settle3), and
 decision_counts drops the first S edges of each bit (tested with settling decisions that say
-the opposite of the counted ones). The 3 of 9 was the path following the code change: its
-settling decisions flip, its counted one agrees with the run without noise.
+the opposite of the counted ones). The 3 of 9 is the path following the code change: while a
+bit settles its decisions may take the previous code's sign (that run had no noise put in).
