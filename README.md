@@ -8,8 +8,10 @@ transimpedance stages turn the pair's current back into voltage through a matche
 gain is a ratio of geometries and resistors. Stages cascade DC-coupled. It is meant for the
 readout of a resonant microcantilever gas sensor, whose higher modes reach tens of MHz: after
 calibration the logic stops its own clock, so that no line of its own looks like a mode.
-During the start-up calibration (under 1 us after reset release) the sensor's drive must be
-off: nothing in the IP holds its inputs at common mode. Bias the first stage's inputs from
+During the start-up calibration the sensor's drive must be off: nothing in the IP holds its
+inputs at common mode. A single stage calibrates in under 300 ns after reset release; a
+three-stage chain, whose later stages decide on the noise of the stages before them through a
+band-limited comparator path, in 66.8 us at 25 MHz. Bias the first stage's inputs from
 its vcm output; later stages take their common mode from the stage before.
 
 The whole stage works with its signal core drawn and extracted: gain, bandwidth, HD3, noise,
@@ -19,7 +21,9 @@ parameters from block runs at each corner and agrees with the transistors' gain 
 within 0.002 dB. The SAR logic passes its self-checking bench around the model and the reset
 test, and routes through the kit's stock OpenROAD flow with no violation and positive slack at
 slow and fast. Three transistor stages calibrate in sequence, each by its own SAR (ten seeds),
-and the model's chain over 200. The trim step rows miss (three attempts recorded, signoff/pending).
+and the model's chain over 200 with each stage's noise. The trim step rows miss (three attempts
+recorded, records/attempts/), and so does the search's 1 us for a chain's third stage (two
+attempts, signoff/pending).
 The datasheet is docs/datasheet.md.
 
 ## Block diagram
