@@ -163,7 +163,11 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 #                     devices): avg2 = 3 with the noise off and on (the codes must agree), and
 #                     one decision a bit with the noise on (avg2 = 0, the contrast); the figures
 #                     in each run folder's post.log
-.PHONY: crossings chain-seeds chain-cal sar-gl spur noise-cal
+#   make chain-drift  the three-stage chain calibrated at 27 C by the trim search, codes held,
+#                     then at -20 and 85 C (records/chain_drift.toml), ten mismatch seeds at tt and
+#                     at slow; tools/chain_drift.py prints each figure's range over the seeds and
+#                     the largest temperature step within the output's budget
+.PHONY: crossings chain-seeds chain-cal sar-gl spur noise-cal chain-drift
 # Nominal devices (--samples 0): one run a bench and crossing; comp then prints one offset, not sigma
 CROSS_BENCHES = chain margins bw loop cmloop hd3 noise dac comp startup
 crossings: sar layout
@@ -185,6 +189,15 @@ chain-seeds: sar layout
 chain-cal: sar layout
 	{ signoff sim records/chain_cal.toml chain_cal --corner slow --samples 10 -j 3 --out build/chain-cal; \
 	  echo $$? > build/chain-cal.rc; } 2>&1 | tee build/chain-cal.log; exit $$(cat build/chain-cal.rc)
+
+# Three ngspice runs at a time, one corner after the other.
+chain-drift: layout
+	{ rc=0; for c in tt slow; do \
+	  signoff sim records/chain_drift.toml chain_drift --corner $$c --samples 10 -j 3 \
+	    --out build/chain-drift-$$c || rc=1; \
+	  $(PYTHON) tools/chain_drift.py build/chain-drift-$$c/spec/chain_drift || rc=1; \
+	done; echo $$rc > build/chain-drift.rc; } 2>&1 | tee build/chain-drift.log; \
+	exit $$(cat build/chain-drift.rc)
 
 # Three ngspice runs, one core each: nscale 0 and 1 at avg2 = 3, then nscale 1 at avg2 = 0.
 noise-cal: sar layout
