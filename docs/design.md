@@ -940,3 +940,90 @@ highest code whose output is at or below zero: the residue lies between -1 LSB a
 within +-1/2 LSB. It costs 0.25 mV of the 2 mV budget; a half-LSB offset of the DAC's zero or one
 more comparison would centre it. Not changed here (the model's 200 seeds, section 12.1, show
 the same lean, widened by the comparator's offset).
+
+## 15. Offset drift after calibration (design review R11)
+
+benches/chain_drift.sp: the chain as the chain bench builds it (three coded stages and a fourth
+as the load, each vref on the next stage's vcm, 1 pF and 6 fF on every output, stage 1's inputs
+at its vcm through 50 ohm a side), with a differential source in series with stage 3's inputs,
+0 V except while its null is searched. The trim search (benches/trim_search.inc, stage by stage)
+runs at 27 C; the codes are then held, and at 27, -20 and 85 C the bench takes an operating
+point and a 1 Hz ac (each stage's DC gain). The temperature is set by `option temp=T` in the
+control section; the corner's own temperature only starts the run. The models follow it: the
+bench at tt with nominal devices started at -20, 27 and 85 C (`signoff sim
+records/chain_drift.toml chain_drift --corner tt --samples 0 --at temp=-20,27,85`) printed the
+same figures to every digit, and a scratch deck (one nMOS, one pMOS, one rppd, mismatch
+libraries) gave each device the same current whether the temperature came from `.temp` or from
+`option temp` (PSP and r3_cmc through OSDI), and the same draws after each change.
+
+| figure | at each temperature |
+|---|---|
+| code | each stage's trim code from the search at 27 C (printed once) |
+| offset1_mv .. offset3_mv | stage k's own input-referred offset, vo_k / G_k - vo_k-1 (vo_0 the chain's input, G_k its DC gain there); at 27 C stages 2 and 3 carry the trim that cancels what the stage before hands them |
+| drift1_mv .. drift3_mv | the same less its 27 C value (at -20 and 85 C) |
+| in3_mv | the offset at stage 3's input, vo_2 plus its own: minus the series source that zeroes stage 3's output (steps at a slope of 10 to 0.1 mV at the output, null_steps), so that it holds where stage 3 is driven beyond its linear range |
+| out_mv | the chain output's differential DC, series source at 0 V (the chain as built) |
+| out_lin_mv | in3_mv times G_3: what a linear stage 3 would give; the rule below uses it |
+| dc_gain | G_k, once a stage |
+
+`make chain-drift` at commit dda1c6b: ten mismatch seeds (1 to 10) at tt (1.2 V) and at slow
+(ss, 1.08 V, wcs passives), extracted core, other blocks schematic; 11 minutes a corner on
+three cores, 2.2 to 3.4 minutes a seed. Ranges over the ten seeds (seeds at the two ends):
+
+tt
+
+| T (C) | stage 1 (mV) | stage 2 (mV) | stage 3 (mV) | drift 1 / 2 / 3 from 27 C (mV) | stage 3's input (mV) | output DC (mV) |
+|---|---|---|---|---|---|---|
+| 27 | -0.51 to -0.06 | +0.41 to +4.95 | -0.07 to +4.98 | 0 | -0.5 to -0.1 | -5 to -1 |
+| -20 | -0.56 to +0.19 | +0.55 to +5.01 | -0.19 to +5.06 | -0.30 to +0.42 / -0.09 to +0.28 / -0.15 to +0.22 | -32.6 (8) to +46.5 (10) | -331 to +486 |
+| 85 | -0.84 to +0.14 | +0.22 to +4.98 | +0.18 to +4.97 | -0.60 to +0.40 / -0.39 to +0.21 / -0.22 to +0.34 | -64.0 (10) to +45.9 (8) | -638 to +463 |
+
+slow
+
+| T (C) | stage 1 (mV) | stage 2 (mV) | stage 3 (mV) | drift 1 / 2 / 3 from 27 C (mV) | stage 3's input (mV) | output DC (mV) |
+|---|---|---|---|---|---|---|
+| 27 | -0.62 to -0.05 | +0.21 to +6.44 | +0.03 to +4.09 | 0 | -0.5 to -0.0 | -5 to -0 |
+| -20 | -0.57 to +0.33 | +0.11 to +6.51 | -0.19 to +4.04 | -0.23 to +0.39 / -0.10 to +0.21 / -0.22 to +0.18 | -24.7 (8) to +39.9 (10) | -246 to +406 |
+| 85 | -0.80 to -0.00 | +0.38 to +6.41 | +0.36 to +4.23 | -0.56 to +0.34 / -0.34 to +0.24 / -0.18 to +0.34 | -57.4 (10) to +37.3 (8) | -515 to +368 |
+
+Codes 23 to 37 (stage 1), 32 to 48, 28 to 44; DC gains 9.16 to 11.25. Stage 1 stays within
+-0.84 to +0.33 mV at every temperature (row drift_offset1 of records/chain_drift.toml, +-2 mV,
+met at both corners). Its drift, -0.60 to +0.42 mV, reaches stage 3's input some hundred times:
+at 85 C seven seeds of ten at each corner put the output beyond the budget below, and tt seed
+10 puts -64 mV at stage 3's input (-638 mV out, stage 3 compressed; -670 mV linear). The drift
+does not follow the code: tt seed 10 holds stage 1 at code 32, the trim near its zero, and
+drifts most; it is the raw offset's own temperature coefficient, which a trim current that
+follows gm_pair (section 6.1) would not remove.
+
+Budget: the chain output's DC within +-125 mV. The 0.4 Vpp differential output (0.2 V peak) must
+stay where stage 3 is linear. The transistors' HD3 at 20 MHz and 0.4 Vpp is at worst -54.1 dBc
+(CI's signoff run at 5b5c3ca, tt -20 C, extracted core); grown along the model's static curve at
+slow (records/model_hd3.csv, the steepest of the three: -57.2 dBc at 0.40 Vpp, -44.5 at 0.79)
+it reaches the -45 dBc limit near 0.65 Vpp, 0.327 V peak (the tt curve: 0.333 V). DC plus the
+0.2 V peak inside it leaves +-127 mV, taken as +-125 mV: +-12 mV at stage 3's input. Estimates,
+not run: the offset taken as part of the peak (no HD3 run with an offset in place); the HD2 that
+the offset makes, 6 D / a times HD3 on a cubic curve, 11.5 dB above HD3 at the budget (-45.7 dBc
+on the static curve at slow, -42.6 dBc if the 20 MHz part scales alike; no row of the
+specification); and each output side moved by D / 2, which the headroom rows' peak swing does
+not include.
+
+Rule: recalibrate when the die temperature has moved 10 C from that of the last calibration.
+Each seed's out_lin_mv taken linear in temperature from 27 C to each end (tools/chain_drift.py,
+which `make chain-drift` runs on each corner), the largest step that keeps every seed inside
++-125 mV is 12.1 C colder and 10.5 C hotter at tt, 14.4 and 12.0 C at slow, every one set by
+seed 10. A copy of the deck at 27, 17 and 37 C (scratch, tt, the same ten seeds) checked the
+line: every seed's output within 10 mV of it, seed 10 at -118.5 mV (37 C) and +107.1 mV (17 C),
+inside the budget. Sensitivity: +-90 mV (the HD2 estimate at -45 dBc) gives 7.4 C, +-200 mV
+(+-20 mV at stage 3's input) 17.0 C (tt, hot). Ten seeds set the rule; 3 sigma of their slopes
+(5.4 mV/C toward 85 C at tt) would ask for 7.7 C (estimate).
+
+The host's recalibration: sensor drive off (inputs at common mode); clk running at 25 MHz;
+rst_n of stage 1 low for at least one clock period (stages 2 and 3 follow through the cascade of
+done), then high; wait T_RECAL = [calibration time of the chain, from the integrator] (or the
+last stage's done); drive on. The outputs are not valid in between (the codes restart at
+mid-scale).
+
+Not run: the fast corner; calibration at temperatures other than 27 C (the step is taken to hold
+around any calibration temperature, the drift being linear); the SAR and its counted decisions
+(the search is the linear benches' rule on operating points, noise-free); supply steps; flicker
+(section 12.2); the re-arm on transistors (sar_tb and the reset test cover the logic).

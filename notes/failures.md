@@ -602,3 +602,14 @@ do not show the glitch: in records/model_cal_noise.csv the 20 stage-2 and stage-
 (after) that end on code 41 leave -1.12 to +0.70 mV, mean -0.07 mV, against a mean of -0.19 mV
 over all of them (a current 5 uA short at code 41 would move each by some -1.4 mV); and
 model/params_tt.txt's steps lie within 0.7 % of their mean.
+
+## The chain's offset drifts out of the output's budget after calibration
+Symptom: the chain calibrated at 27 C with codes held (make chain-drift, ten seeds at tt and at
+slow): at 85 C seven seeds of ten at each corner put the output's DC beyond +-125 mV; tt seed 10
+put -64 mV at stage 3's input (-638 mV out).
+Cause: each stage's own offset drifts with temperature (stage 1: -0.60 to +0.42 mV from 27 C to
+-20 and 85 C) and stage 1's reaches stage 3's input some hundred times. It does not follow the
+trim code (seed 10's stage 1 sits at code 32 and drifts most): the raw offset's own temperature
+coefficient.
+Fix: none in the circuit; a recalibration each 10 C of die temperature from the last one
+(docs/design.md, section 15).
