@@ -29,7 +29,6 @@ option temp=27
 
 .control
 let vv = v(vsup)
-set vhi = "$&vv"
 foreach k 1 2 3
   let code = 0
   foreach i 0 1 2 3 4 5
