@@ -621,3 +621,13 @@ Fix: the benches write each SAR's settle strap as an event (settle1 to settle3),
 decision_counts drops the first S edges of each bit (tested with settling decisions that say
 the opposite of the counted ones). The 3 of 9 is the path following the code change: while a
 bit settles its decisions may take the previous code's sign (that run had no noise put in).
+## The chain's offset drifts out of the output's budget after calibration
+Symptom: the chain calibrated at 27 C with codes held (make chain-drift, ten seeds at tt and at
+slow): at 85 C seven seeds of ten at each corner put the output's DC beyond +-125 mV; tt seed 10
+put -64 mV at stage 3's input (-638 mV out).
+Cause: each stage's own offset drifts with temperature (stage 1: -0.60 to +0.42 mV from 27 C to
+-20 and 85 C) and stage 1's reaches stage 3's input some hundred times. It does not follow the
+trim code (seed 10's stage 1 sits at code 32 and drifts most): the raw offset's own temperature
+coefficient.
+Fix: none in the circuit; a recalibration each 10 C of die temperature from the last one
+(docs/design.md, section 15).
