@@ -134,7 +134,20 @@ calibration's result stays inside its own row (offset after calibration +-2 mV) 
   +0.441 mV; no seed beyond +-2 mV. With one decision a bit and no low pass the same seeds put
   stage 3 at -11.96 to +14.18 mV (122 of 200 seeds beyond 2 mV).
 TRANSISTOR_NOISE_CAL
-RECAL_RULE
+- Recalibration: the calibrated offset drifts with temperature, and a three-stage chain
+  carries stage 1's drift (-0.60 to +0.42 mV from 27 C to -20 and 85 C) to stage 3's input
+  about a hundred times. Keep the chain's output DC within +-125 mV, so that a 0.4 Vpp output
+  stays within the swing where HD3 is at most -45 dBc: recalibrate whenever the die
+  temperature has moved 10 C from that of the last calibration (`make chain-drift`: the chain
+  calibrated at 27 C by the trim search, codes held, ten seeds at tt and at slow, extracted
+  core; every seed stays within the budget for 10.5 to 14.4 C; 7.7 C at 3 sigma of the seeds'
+  slopes, an estimate). Stage 1's own offset stays within -0.84 to +0.33 mV at -20 and 85 C
+  (row drift_offset1, records/chain_drift.toml). To recalibrate: sensor drive off (inputs at
+  common mode); clk running at 25 MHz; stage 1's rst_n low for at least one clock period
+  (stages 2 and 3 follow through the cascade of done), then high; wait 66.84 us or for the
+  last stage's done; drive on. The outputs are not valid in between (the codes restart at
+  mid-scale). A single stage: its drift, -0.60 to +0.42 mV, stays inside +-2 mV without
+  recalibration.
 - Not in these figures: flicker noise (the model's noise is white) and the comparator's own
   noise. From the transistors' noise density, stage 3's flicker would widen its residue to some
   2.5 mV at 3 sigma and moves its input by some 1.6 mV rms from 1 kHz to 1 MHz after the

@@ -1062,7 +1062,7 @@ within +-1/2 LSB. It costs 0.25 mV of the 2 mV budget; a half-LSB offset of the 
 more comparison would centre it. Not changed here (the model's 200 seeds, section 12.1, show
 the same lean, widened by the comparator's offset).
 
-## 15. Offset drift after calibration (design review R11)
+## 15. Offset drift after calibration (design review R11, R16)
 
 benches/chain_drift.sp: the chain as the chain bench builds it (three coded stages and a fourth
 as the load, each vref on the next stage's vcm, 1 pF and 6 fF on every output, stage 1's inputs
@@ -1140,8 +1140,8 @@ inside the budget. Sensitivity: +-90 mV (the HD2 estimate at -45 dBc) gives 7.4 
 
 The host's recalibration: sensor drive off (inputs at common mode); clk running at 25 MHz;
 rst_n of stage 1 low for at least one clock period (stages 2 and 3 follow through the cascade of
-done), then high; wait T_RECAL = [calibration time of the chain, from the integrator] (or the
-last stage's done); drive on. The outputs are not valid in between (the codes restart at
+done), then high; wait 66.84 us at 25 MHz, the chain's
+calibration time with its straps (section 13.4), or for the last stage's done; drive on. The outputs are not valid in between (the codes restart at
 mid-scale).
 
 Not run: the fast corner; calibration at temperatures other than 27 C (the step is taken to hold

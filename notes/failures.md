@@ -621,6 +621,7 @@ Fix: the benches write each SAR's settle strap as an event (settle1 to settle3),
 decision_counts drops the first S edges of each bit (tested with settling decisions that say
 the opposite of the counted ones). The 3 of 9 is the path following the code change: while a
 bit settles its decisions may take the previous code's sign (that run had no noise put in).
+
 ## The chain's offset drifts out of the output's budget after calibration
 Symptom: the chain calibrated at 27 C with codes held (make chain-drift, ten seeds at tt and at
 slow): at 85 C seven seeds of ten at each corner put the output's DC beyond +-125 mV; tt seed 10
