@@ -133,7 +133,18 @@ calibration's result stays inside its own row (offset after calibration +-2 mV) 
   input: stage 1 -0.821 to +0.343 mV, stage 2 -0.850 to +0.459 mV, stage 3 -1.094 to
   +0.441 mV; no seed beyond +-2 mV. With one decision a bit and no low pass the same seeds put
   stage 3 at -11.96 to +14.18 mV (122 of 200 seeds beyond 2 mV).
-TRANSISTOR_NOISE_CAL
+- On transistors with noise (`make noise-cal` at d8501fc: stage 2 fed through stage 1, slow
+  -20 C, nominal devices, stage 1's input-referred noise, 5.056 nV/rtHz, put in at the chain's
+  input as seeded trrandom sources, since ngspice's devices are silent in a transient): at the
+  chain's straps (lp 1, settle 10, one decision a bit) stage 2 ends on code 36 with the noise
+  on, the code of the same run without noise; offset left at its input -0.352 mV (-0.338 mV
+  without noise). One decision a bit on the unfiltered path with the same noise ends three
+  codes off, on 39, at +1.208 mV (at 2de852b).
+- The three-stage chain calibrated by its own SARs (`signoff sim records/chain_cal.toml
+  chain_cal --corner slow --samples 0` at d8501fc, nominal devices, lp 0 / 1 / 1, settle 0 /
+  10 / 10, stage 3 at one decision a bit to keep the transient short): codes 31 / 36 / 38,
+  offsets -0.262 / -0.337 / -0.047 mV at their own inputs, the third done 5.60 us after stage
+  1's release, chain gain 60.03 dB.
 - Recalibration: the calibrated offset drifts with temperature, and a three-stage chain
   carries stage 1's drift (-0.60 to +0.42 mV from 27 C to -20 and 85 C) to stage 3's input
   about a hundred times. Keep the chain's output DC within +-125 mV, so that a 0.4 Vpp output

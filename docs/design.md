@@ -917,25 +917,34 @@ independent seeded Gaussian sources in series with the 50 Ohm source (trrandom, 
 new value every 0.2 ns, sigma 178.8 uV a side, so that their difference has the noise bench's
 5.056 nV/rtHz at slow -20 C, flat within 0.3 % to the stage's bandwidth; ngspice's generator
 seeded by signoff's .option seed, 1 for nominal devices). Referred to stage 2's input this is
-about 0.8 mV rms (stage 1's 0.08 mV at its own comparator). Three runs, `make noise-cal`
-(the records/noise_cal.toml configuration; about 25 minutes each, on three cores):
+about 0.8 mV rms (stage 1's 0.08 mV at its own comparator). `make noise-cal` (the
+records/noise_cal.toml configuration) runs stage 2 at the chain's straps (lp 1, settle 10,
+avg 0) with the noise off and on, then one decision a bit without the low pass (lp 0, settle
+0, avg 0) with the noise on. The first two at d8501fc (some 60 minutes each, two at a time
+beside other runs); the third, and the counted runs on the unfiltered path, at 2de852b (25
+minutes each):
 
-| run | stage 1: code, offset | stage 2: code | stage 2's decisions a bit (positive of N, MSB first) | stage 2's offset at its input |
+| run | stage 1: code, offset | stage 2: code | stage 2's counted decisions a bit (positive of N, MSB first) | stage 2's offset at its input |
 |---|---|---|---|---|
-| avg2 = 3, noise off | 31, -0.262 mV | 36 | 0 8 8 0 8 8 | -0.335 mV |
-| avg2 = 3, noise on | 31, -0.265 mV | 36 | 0 8 8 2 7 5 (three bits split) | -0.365 mV |
-| avg2 = 0, noise on | 31, -0.260 mV | 39 | 0 1 1 0 0 0 | +1.208 mV |
+| lp 1, settle 10, avg 0, noise off (d8501fc) | 31, -0.262 mV | 36 | 0 1 1 0 1 1 | -0.338 mV |
+| lp 1, settle 10, avg 0, noise on (d8501fc) | 31, -0.264 mV | 36 | 0 1 1 0 1 1 | -0.352 mV |
+| lp 0, avg 3, noise off (2de852b) | 31, -0.262 mV | 36 | 0 8 8 0 8 8 | -0.335 mV |
+| lp 0, avg 3, noise on (2de852b) | 31, -0.265 mV | 36 | 0 8 8 2 7 5 (three bits split) | -0.365 mV |
+| lp 0, avg 0, noise on (2de852b) | 31, -0.260 mV | 39 | 0 1 1 0 0 0 | +1.208 mV |
 
-With the noise on, three of stage 2's six bits see both signs among their eight decisions and
-each majority still gives the noise-free run's bit: the counted search ends on the right code,
-36. One decision a bit with the same noise ends three codes (1.5 mV) away, on 39. Stage 2
-is done 1.96 us after stage 1's done (edge 49, N = 8).
+Behind the low pass one decision a bit, after ten settling clocks, ends on the noise-free
+run's code, 36, with the noise on; stage 2 is done 2.68 us after stage 1's done (edge 67). On
+the unfiltered path one decision a bit with the same noise ends three codes (1.5 mV) away,
+on 39, and eight (avg 3) were needed. A run with settle 8 (scratch, the same noise, at
+c410e8b) also ended on 36 (-0.371 mV). The StrongARM's kickback onto the low pass's 1 pF did
+not move the code.
 
-The rewired chain itself (benches/chain_cal.sp, each stage's vref on the next stage's vcm,
-straps 0 / 3 / 0: section 13.1) ran once, nominal devices at slow (`signoff sim
-records/chain_cal.toml chain_cal --corner slow --samples 0`): codes 31 / 36 / 38, offsets
--0.262 / -0.334 / -0.046 mV at each stage's input, the third done 2.48 us after stage 1's
-release, chain gain 60.18 dB. `make chain-cal` (ten seeds) was not rerun with the new straps
+The chain itself (benches/chain_cal.sp, each stage's vref on the next stage's vcm, lp 0 / 1 /
+1, settle 0 / 10 / 10, avg 0 / 0 / 0: stage 3 at one decision a bit, section 13.4) ran once,
+nominal devices at slow (`signoff sim records/chain_cal.toml chain_cal --corner slow --samples
+0` at d8501fc): codes 31 / 36 / 38, offsets -0.262 / -0.337 / -0.047 mV at each stage's input,
+the third done 5.60 us after stage 1's release, chain gain 60.03 dB (at 2de852b, straps 0 / 3 /
+0 without the low pass: the same codes, -0.262 / -0.334 / -0.046 mV, 2.48 us, 60.18 dB). `make chain-cal` (ten seeds) was not rerun with the new straps
 and wiring; its figures in section 14 are of the earlier SAR and wiring.
 
 ### 13.3 The clock after done with the logic at transistor level (make spur)
