@@ -173,7 +173,8 @@ at Vds 0.23 V against its diode's 0.4 V) and +4 % at fast 85 C, which moved S fr
 
 The fix keeps every limit and removes the cause:
 - vcm_replica makes X0 = (3/7) I0 4 Rb + Iref Rb (3/7 of I0 and Iref/16 into 8 of Rb's
-  units in series) and forces one tail unit's drain to it. Its first form, X0 = V0/2 (I0 alone
+  units in series) and forces one tail unit's drain to it (since section 5.2: four tail units,
+  the same X0 from four times the currents into two strings of four units, 2 % higher). Its first form, X0 = V0/2 (I0 alone
   into the 8 units), was flat over process, while the window's floor (the tail's Vdsat + 50 mV)
   rises from slow to fast and its ceiling falls: at 85 C the margins were 26 to 40 mV at slow
   and 71 mV at fast (margins bench). Iref Rb rises from slow to fast (0.105 to 0.114 V at
@@ -234,6 +235,51 @@ else to its own vcm. Reasons:
 Every bench that cascades stages ties them so (chain, chain_cal, noise_cal, margins, bw, hd3,
 dac, noise, loop, cmloop, func, cal, idd, the model's runs), and the margins bench runs with ten
 seeds at slow, -20 and 85 C (rows headroom_mismatch and cm_window_mismatch, section 11.5).
+
+### 5.2 The pair's window under mismatch
+
+A new draw. Each device added to the stage's hierarchy draws the seeds anew (ngspice takes the
+mismatch of every device from one random sequence in netlist order). With cmp_lp in amp
+(section 13.4) the ten seeds at slow 85 C put stage 2's pair of seed 2 at 46.7 mV from the
+floor of its window, under the row cm_window_mismatch's 50 mV (CI's run of `.ci/run` at
+2fb5ac5, margins; 53.3 mV at least with the earlier draw). The row had held by the draw:
+its 40 values at 85 C spread with a sigma near 7 mV about a nominal 60.9 mV.
+
+Where it comes from (that pair, scratch runs of the same seed with the operating point
+printed): its tail's Vds is 0.206 V against 0.217 V nominal, its Vdsat 1.3 mV lower; X0 is 7.3
+mV low, because this stage's reference runs 6 % low (tail 0.635 mA against 0.675 mA) and X0
+carries Iref Rb, which follows Iref fully where the tail's Vdsat follows it a fifth as much;
+the replica's amplifier and the stage before it (its loop's offset) add the rest. Scaling the
+replica's devices one group at a time on the same draw (the devices keep their count, so their
+draws stay): the replica's pair units, its amplifier's pair and the upstream loop's error pair
+at four times their area took the value from 46.7 to 50.8 mV (with the amplifier's mirror at
+four times its area too the replica loop's margin fell to 59.6 deg at fast 85 C, so the mirror
+stays as it was: 49.1 mV); the X0 generator (I0's copy, its mirror, Iref's fingers and the
+string) at four times its area and its density added 0.9 mV; the loop's sense resistors at four
+times their area, nothing. Iref's own spread, the largest term, is the reference's
+(section 2), left to the reference's units (design review R17).
+
+The change kept: vcm_replica with four pair units on four tail units and its amplifier's pair
+at 16u/1u; its X0 generator at four times its area and density (four nref units, a 28:12
+mirror, Iref/4 into two strings of four units); the strings' units 2 % longer than Rb's, X0 up
+some 4 mV; cmfb's error pair at 8u/4u. `signoff sim signoff/amp.toml margins --corner
+tt,slow,fast --samples 10` and `cmloop --corner tt,slow,fast` with the cells of baada35
+(schematic core in margins, extracted core in cmloop):
+
+| figure | before (CI's run at 2fb5ac5) | after |
+|---|---|---|
+| cm_window_mismatch, least of 40 values at slow 85 C | 46.7 mV (seed 2, stage 2) | 52.2 mV (seed 2, stage 2; 52.4 mV at fast 85 C) |
+| its sigma at slow 85 C | ~7 mV | 6.3 mV |
+| headroom, nominal, slow 85 C (row >= 50 mV) | 56.7 mV | 51.2 mV |
+| cm_window, nominal, slow 85 C | 60.9 mV | 64.5 mV |
+| headroom_mismatch, least at slow 85 C (pending) | 32.8 mV | 29.5 mV |
+| replica loop's and output CM loop's phase margin (row >= 60 deg) | 73.3 deg or more | 67.8 deg or more |
+
+The lower window and the load's headroom share one span of vcm at slow 85 C (about 117 mV over
+the two 50 mV margins), and X0's level trades one for the other; the 2 % puts both rows' nominal
+and the window's mismatch row over their limits by 1 to 2 mV. What would widen the span under
+mismatch is a smaller spread of Iref (the reference's units) or an X0 that follows Iref only as
+much as the tail's Vdsat does (design review R17).
 
 ## 6. Trim unit current and its reference (F4)
 

@@ -632,3 +632,15 @@ trim code (seed 10's stage 1 sits at code 32 and drifts most): the raw offset's 
 coefficient.
 Fix: none in the circuit; a recalibration each 10 C of die temperature from the last one
 (docs/design.md, section 15).
+
+## The pair's window under mismatch missed after a new draw
+Symptom: CI's run at 2fb5ac5 failed cm_window_mismatch, a row met before: 46.7 mV at slow 85 C,
+seed 2, stage 2's pair (53.3 mV at least before).
+Cause: cmp_lp's devices entered each stage, and ngspice draws every device's mismatch from one
+sequence in netlist order, so every seed drew anew; the row had held by the draw (sigma near
+7 mV about 60.9 mV). The largest term is the stage's Iref spread, which moves X0 through its
+Iref Rb part more than it moves the tail's Vdsat.
+Fix: the replica's pair units, its amplifier's pair and the loop's error pair at four times
+their area, the X0 generator at four times its area and density, X0 2 % higher: 52.2 mV at
+least (design notes 5.2), for 5.5 mV of the load's nominal headroom at slow 85 C (51.2 mV). Not
+fixed: Iref's own spread (design review R17).
