@@ -18,7 +18,7 @@ The whole stage works with its signal core drawn and extracted: gain, bandwidth,
 the loops, start-up, calibration and the whole-circuit row meet their limits at the three
 corners and three temperatures. A timed real-number model (model/amp_model.sv) takes its
 parameters from block runs at each corner and agrees with the transistors' gain at 10 MHz
-within 0.002 dB. The SAR logic passes its self-checking bench around the model and the reset
+within 0.003 dB. The SAR logic passes its self-checking bench around the model and the reset
 test, and routes through the kit's stock OpenROAD flow with no violation and positive slack at
 slow and fast. Three transistor stages calibrate in sequence, each by its own SAR (ten seeds),
 and the model's chain over 200 with each stage's noise. The trim step rows miss (three attempts
@@ -65,44 +65,44 @@ logic) above them. The logic is rtl/sar_cal.sv; in ngspice it runs through d_cos
 ## Results
 
 Figures of the `signoff run signoff/amp.toml` that `.ci/run` made in a fresh clone of commit
-5b5c3ca with an empty HOME (SIGNOFF OPEN, every failure on the pending list): every bench
-that holds the signal core (the pair and both TIAs) simulates the drawn core's extraction
-(Magic, C only, fingers merged; "extracted"), the other blocks their schematics with estimated
-wire loads (kit models, sg13_lv, rppd, MIM, standard cells at transistor level, the SAR through
-d_cosim). Corners of the locked limits: tt (1.2 V), slow (ss, 1.08 V, wcs passives), fast (ff,
-1.32 V, bcs passives), each at -20, 27 and 85 C where the row says so. Only the model row's
-first figure is the model's.
+91dfac6 with an empty HOME (SIGNOFF OPEN, every failure on the pending list; 35 minutes on 8
+cores): every bench that holds the signal core (the pair and both TIAs) simulates the drawn
+core's extraction (Magic, C only, fingers merged; "extracted"), the other blocks their
+schematics with estimated wire loads (kit models, sg13_lv, rppd, MIM, standard cells at
+transistor level, the SAR through d_cosim). Corners of the locked limits: tt (1.2 V), slow (ss,
+1.08 V, wcs passives), fast (ff, 1.32 V, bcs passives), each at -20, 27 and 85 C where the row
+says so. Only the model rows' first figure is the model's.
 
 | row | bench | limit | tt 27 C | worst (where) | view | status |
 |---|---|---|---|---|---|---|
-| gain, each of three chained stages | chain | 18.5 to 21.5 dB | 20.39 dB | 20.08 / 20.56 dB (slow -20 C / fast -20 C) | extracted | met |
-| -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 220.5 MHz | 203.0 MHz (slow 85 C) | extracted | met (stretch 250 missed) |
-| HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -55.4 dBc | -54.1 dBc (tt -20 C) | extracted | met (stretch -55 missed at 2 points) |
-| noise at 10 MHz | noise | <= 8 nV/rtHz | 5.09 | 5.88 (slow 85 C) | extracted | met |
-| phase margin, each TIA loop | loop | >= 60 deg | 78.3 deg | 74.4 deg (fast -20 C) | extracted | met |
-| closed-loop peaking, each side | loop | <= 1 dB | 0.10 dB | 0.567 dB (slow 85 C, side p) | extracted | met |
-| offset after calibration, ten seeds | cal | +-2 mV | | -0.65 mV (slow, seed 10) | extracted | met |
-| supply current, one stage with SAR | idd | <= 6 mA | 2.09 mA | (tt only) | extracted | met |
-| trim reach | dac | >= 15 mV | 16.30 mV | 15.76 mV (fast 27 C) | extracted | met |
-| trim step | dac | <= 0.5 mV | 0.520 mV | 0.533 mV (tt -20 C) | extracted | missed (pending, three attempts) |
-| trim step, ten seeds | dac | <= 0.5 mV | | 0.987 mV (slow, seed 10) | extracted | missed (pending, three attempts) |
-| comparator offset sigma, 20 seeds | comp | <= 8 mV | | 1.87 mV (slow) | schematic | met |
+| gain, each of three chained stages | chain | 18.5 to 21.5 dB | 20.40 dB | 20.08 / 20.57 dB | extracted | met |
+| -3 dB bandwidth, 1 pF | bw | >= 150 MHz | 216.9 MHz | 199.5 MHz (slow 85 C) | extracted | met (stretch 250 missed) |
+| HD3, 20 MHz, 0.4 Vpp out | hd3 | <= -45 dBc | -58.5 dBc | -54.5 dBc (fast -20 C) | extracted | met (stretch -55 missed at 2 points) |
+| noise at 10 MHz | noise | <= 8 nV/rtHz | 5.08 | 5.87 (slow 85 C) | extracted | met |
+| phase margin, each TIA loop | loop | >= 60 deg | 78.8 deg | 74.6 deg (fast -20 C) | extracted | met |
+| closed-loop peaking, each side | loop | <= 1 dB | 0.14 dB | 0.700 dB (slow 85 C, side p) | extracted | met |
+| offset after calibration, ten seeds | cal | +-2 mV | | -0.65 mV (slow) | extracted | met |
+| supply current, one stage with SAR | idd | <= 6 mA | 2.58 mA | (tt only) | extracted | met |
+| trim reach | dac | >= 15 mV | 16.26 mV | 15.73 mV (fast 27 C) | extracted | met |
+| trim step | dac | <= 0.5 mV | 0.519 mV | 0.532 mV (tt -20 C) | extracted | missed (pending, three attempts) |
+| trim step, ten seeds | dac | <= 0.5 mV | | 0.985 mV (slow, seed 10) | extracted | missed, out of reach (three attempt records) |
+| comparator offset sigma, 20 seeds, at the stage's output common mode | comp | <= 8 mV | | 1.79 mV (slow) | schematic | met |
 | whole stage at typical | func | 18.5 to 21.5 dB | 20.39 dB | | extracted | met |
-| whole stage at every corner | func | 18.5 to 21.5 dB | 20.39 dB | 20.06 dB (slow) | extracted | met |
+| whole stage at every corner | func | 18.5 to 21.5 dB | 20.39 dB | 20.07 dB (slow) | extracted | met |
 | start-up, 10 ns and 10 us ramps | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
-| model's gain at 10 MHz less the transistors' | model | +-0.3 dB | -0.0018 dB | -0.0028 dB (fast) | model against extracted | met |
-| failed checks of the SAR bench | sar_tb | <= 0 | 0 | (one run, 82 cases and 16 forced) | logic and model | met |
-| reset release to done, 25 MHz | sar_tb | <= 1000 ns | 280 ns | | logic and model | met |
+| model's gain at 10 MHz less the transistors' | model | +-0.3 dB | -0.0010 dB | -0.0021 dB | model against extracted | met |
+| failed checks of the SAR bench | sar_tb | <= 0 | 0 | (one run, 87 cases and 16 forced) | logic and model | met |
+| reset release to done, 25 MHz, every stage of a chain | sar_tb | <= 1000 ns | | 63860 ns (stage 3; stage 1 280 ns) | logic and model | missed (pending, two attempts) |
 | outputs unknown after reset | sar_reset | <= 0 | 0 | | logic (Icarus) | met |
 | violations after detailed routing | sar_flow | <= 0 | 0 | | logic (OpenROAD) | met |
-| worst setup / hold slack, 5 % derate | sar_flow | >= 0 ns | | 7.665 / 0.133 ns (slow / fast) | logic (OpenSTA) | met |
+| worst setup / hold slack, 5 % derate | sar_flow | >= 0 ns | | 6.994 / 0.122 ns (slow / fast) | logic (OpenSTA) | met |
 | trim reference start-up (project's row) | startup | <= 1000 ns | 556 ns | 613 ns (fast, 10 ns) | schematic | met |
-| headroom (project's row) | margins | >= 50 mV | 69.7 mV | 56.7 mV (slow 85 C) | schematic | met |
-| CM window (project's row) | margins | >= 50 mV | 69.7 mV | 60.9 mV (slow 85 C) | schematic | met |
-| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 87.4 deg | 73.3 deg (fast 85 C) | extracted | met |
-| headroom with mismatch, ten seeds (project's row) | margins | >= 50 mV | | 26.0 mV (slow 85 C, seed 9) | schematic | missed (pending, attempt 1) |
-| CM window with mismatch, ten seeds (project's row) | margins | >= 50 mV | | 53.3 mV (slow 85 C, seed 4) | schematic | met |
-| model's -3 dB bandwidth less the transistors' (project's row) | model | +-10 % | +4.65 % | +4.66 % (fast) | model against extracted | met |
+| headroom (project's row) | margins | >= 50 mV | 73.1 mV | 51.2 mV (slow 85 C) | schematic | met |
+| CM window (project's row) | margins | >= 50 mV | 73.1 mV | 64.5 mV (slow 85 C) | schematic | met |
+| CM loops' phase margin (project's row) | cmloop | >= 60 deg | 69.3 deg | 67.8 deg (fast 85 C) | extracted | met |
+| headroom with mismatch, ten seeds (project's row) | margins | >= 50 mV | | 29.5 mV (slow 85 C, seed 10) | schematic | missed (pending, attempt 1) |
+| CM window with mismatch, ten seeds (project's row) | margins | >= 50 mV | | 52.2 mV (slow 85 C, seed 2) | schematic | met |
+| model's -3 dB bandwidth less the transistors' (project's row) | model | +-10 % | +4.71 % | +4.73 % | model against extracted | met |
 
 The planted faults each turn a passing row into a failing one in the same run: startup_open
 (the start-up injector's drain on a misspelt node: startup), rb_unit_missing (the reference's
@@ -112,11 +112,12 @@ Rf left off: LVS) in signoff/amp_core.toml.
 
 The drawn core alone (`signoff run signoff/amp_core.toml`, the same CI run: SIGNOFF PASS): DRC
 0, LVS match, dp 69.1 fF and dn 69.6 fF of extracted wiring (0.70 %, the project's row
-dpdn_balance, limit 3 %), 24,729 um^2. Other figures of the same run: output common mode 0.627
-to 0.719 V over the nine points; k 1.068 to 1.095; calibration code 23 for the func bench's 4 mV
-source offset at every corner, done 250 ns after reset release, largest line after done 0.002 uV
-input-referred; raw offset before trim (ten seeds, slow) -2.87 to +4.55 mV; the model's
-parameters at each corner (gm_pair 3.45 to 4.45 mS, Rf 3.21 to 3.84 kOhm, loop gain 13 to 14).
+dpdn_balance, limit 3 %), 24,729 um^2. Other figures of the same run: output common mode 0.631
+to 0.724 V over the nine points; calibration code 23 for the func bench's 4 mV source offset
+at every corner, done 250 ns after reset release, largest line after done 0.002 uV
+input-referred; raw offset before trim (ten seeds, slow) -2.86 to +4.56 mV (sigma 2.05 mV); the
+comparator's input common mode 0.679 to 0.722 V (the stage's output common mode at slow -20 C,
+20 seeds).
 
 Records outside CI (docs/design.md, sections 11 to 14):
 
@@ -158,7 +159,8 @@ OPEN means that everything that failed stands in signoff/pending.
     make test    # the tests: measurement scripts (pytest) and the SAR smoke test in ngspice
 
 `.ci/run` installs what it uses, runs `signoff run` on each configuration in signoff/ beside
-`make test`, and prints signoff/pending (24 minutes on 8 cores at 5b5c3ca). `make signoff` runs the sign-off
+`make test`, and prints signoff/pending (35 minutes on 8 cores at 91dfac6, over the 30 it aims
+at: the comparator path's devices in every stage made each run some 20 % longer). `make signoff` runs the sign-off
 alone; `make layout` builds the drawn core into build/layout; `make gmid` prints the kit gm/Id
 sweep that docs/design.md uses. Records outside CI: `make crossings`, `make chain-seeds`,
 `make chain-cal`, `make noise-cal` (stage 2 calibrated through stage 1 with noise put in),

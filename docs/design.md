@@ -238,8 +238,9 @@ seeds at slow, -20 and 85 C (rows headroom_mismatch and cm_window_mismatch, sect
 
 ### 5.2 The pair's window under mismatch
 
-A new draw. Each device added to the stage's hierarchy draws the seeds anew (ngspice takes the
-mismatch of every device from one random sequence in netlist order). With cmp_lp in amp
+A new draw. ngspice takes the mismatch of every device from one random sequence in netlist
+order, so a device added to the stage moves the draws of every device after it: the later
+blocks of its stage and every later stage. With cmp_lp in amp
 (section 13.4) the ten seeds at slow 85 C put stage 2's pair of seed 2 at 46.7 mV from the
 floor of its window, under the row cm_window_mismatch's 50 mV (CI's run of `.ci/run` at
 2fb5ac5, margins; 53.3 mV at least with the earlier draw). The row had held by the draw:
@@ -582,7 +583,10 @@ in CI's signoff run at c006017. The change is a new mismatch draw, not the vref 
 same change split amp into amp and amp_rest, which moves every device's draw for the same
 seed, and on the same seeds vref on the stage's own vcm and on the next stage's vcm agree
 within 25 uV (the design review after the chain's repairs, its scratch runs; not rerun here).
-Each new device in the stage's hierarchy (cmp_lp, section 13.4) draws the seeds anew again.
+A device added to the stage moves the draws of every device after it in the netlist (the
+later blocks of its stage and every later stage: section 5.2); the cal bench's raw offset,
+drawn in stage 1's core before cmp_lp, kept -2.86 to +4.56 mV, sigma 2.05 mV (CI's signoff run
+at 91dfac6).
 The trim's reach (15.8 mV or more) covers over 7 sigma of either draw.
 
 ## 12. The model (model/amp_model.sv)

@@ -49,7 +49,7 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | R15 the planned trim reference off the specification's devices | not handled here: the pnpMPA way is withdrawn; attempt four (Iu = a V0/R0 + b Iref on sg13_lv devices, rppd and MIM) is the next work | none yet | open | trim_step and trim_step_mismatch stay pending (three attempt records, records/attempts/) |
 | R16 the chain's drift is each stage's own offset moving | a drift bench: the three-stage chain calibrated at 27 C by the trim search, codes held, then -20 and 85 C, ten seeds at tt and slow; the datasheet's recalibration rule from it | `make chain-drift` at dda1c6b (records/chain_drift.toml: ten seeds at tt and at slow, extracted core; docs/design.md, section 15) | stage 1's own offset -0.84 to +0.33 mV at 27, -20 and 85 C (row drift_offset1, +-2 mV: met); stage 3's input -64.0 to +46.5 mV and the output's DC -638 to +486 mV (tt, 85 / -20 C); every seed within +-125 mV of output DC for 10.5 to 14.4 C from 27 C: the datasheet's rule, recalibrate each 10 C | a continuous offset loop for the chain is a later mode |
 | R17 headroom under mismatch weighed on one term of three | in part, for the pair's window (cm_window_mismatch missed at 46.7 mV after cmp_lp's devices drew the seeds anew): the replica's own offset cut (four pair units, its amplifier's pair and the loop's error pair at four times their area, the X0 generator at four times its area and density) and X0 2 % higher; the TIA load's density and the reference's units not touched | margins with ten seeds and cmloop at the three corners (cells of baada35; docs/design.md, section 5.2) | cm_window_mismatch 52.2 mV least: met; headroom 51.2 mV nominal at slow 85 C: met; CM loops' PM 67.8 deg or more; headroom_mismatch 29.5 mV least at slow 85 C: missed, pending | headroom_mismatch (attempts two and three: the load's density, the reference's units); Iref's spread moves X0 more than the tail's Vdsat |
-| Lesser (after the chain's repairs): comp at 0.75 V | comp's input common mode is the stage's output common mode at the corner, from the reference and replica (an operating point first, then the ramp) | comp (signoff run) | COMP_RESULT | |
+| Lesser (after the chain's repairs): comp at 0.75 V | comp's input common mode is the stage's output common mode at the corner, from the reference and replica (an operating point first, then the ramp) | comp, 20 seeds at slow -20 C (CI's signoff run at 91dfac6) | input common mode 0.679 to 0.722 V, offset sigma 1.79 mV (1.87 at 0.75 V): met | |
 | Lesser (after the chain's repairs): the counted search sized on half an LSB | the sizing budgets the residue the search really leaves (up to the mid-code step with mismatch, 0.987 mV) with the comparator's offset and the vote | make model-cal-noise | as R14 | the residue is not centred: recorded |
 | Lesser (after the chain's repairs): the raw offset's growth | a new mismatch draw of amp's new hierarchy, not the vref wiring (the review's scratch runs); design notes 11.5, the datasheet and R10 corrected | read | corrected | |
 | Lesser: the stage never powered up on the 10 ns ramp at fast | cal bench (10 ns ramp, 1 us to reset release) at fast, nominal devices | `signoff sim signoff/amp.toml cal --corner fast --samples 0` (extracted core, at 7fd3585) | done 241 ns after release, code 31, offset after -0.25 mV, gain 20.31 dB | not with mismatch at fast |
