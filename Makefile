@@ -158,11 +158,11 @@ sar-smoke: sar build/sar/sar_reset_tb.vvp
 #                     netlist, cells/sar_cal_gl.spice): the lines after done with the host's
 #                     clock running (bench spur) and held low (spur_stopped), records/spur.toml,
 #                     at SPUR_CORNER (tt); the figures in each run folder's post.log
-#   make noise-cal    stage 2 fed through stage 1 and calibrated by its counted search with
-#                     seeded noise at the chain's input (records/noise_cal.toml, slow, nominal
-#                     devices): avg2 = 3 with the noise off and on (the codes must agree), and
-#                     one decision a bit with the noise on (avg2 = 0, the contrast); the figures
-#                     in each run folder's post.log
+#   make noise-cal    stage 2 fed through stage 1 and calibrated by its search with seeded
+#                     noise at the chain's input (records/noise_cal.toml, slow, nominal
+#                     devices): at the chain's straps with the noise off and on (the codes must
+#                     agree), and one decision a bit on the unfiltered path with the noise on
+#                     (the contrast); the figures in each run folder's post.log
 #   make chain-drift  the three-stage chain calibrated at 27 C by the trim search, codes held,
 #                     then at -20 and 85 C (records/chain_drift.toml), ten mismatch seeds at tt and
 #                     at slow; tools/chain_drift.py prints each figure's range over the seeds and
@@ -199,7 +199,8 @@ chain-drift: layout
 	done; echo $$rc > build/chain-drift.rc; } 2>&1 | tee build/chain-drift.log; \
 	exit $$(cat build/chain-drift.rc)
 
-# Three ngspice runs, one core each: nscale 0 and 1 at avg2 = 3, then nscale 1 at avg2 = 0.
+# Three ngspice runs, one core each: nscale 0 and 1 at the chain's straps (lp2 1, set2 10,
+# avg2 0), then nscale 1 with one decision a bit on the unfiltered path (lp2 0, set2 0).
 noise-cal: sar layout
 	{ rc=0; \
 	  signoff sim records/noise_cal.toml noise_cal --corner slow --samples 0 -j 2 \

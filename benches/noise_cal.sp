@@ -15,8 +15,9 @@ noise_cal: a stage fed through a stage, calibrated by its counted search with se
 * seeded by signoff's .option seed of the run (seed 1 for the nominal devices).
 * Stages 1 and 2 are calibrated in sequence by their SARs (rtl/sar_chain.sv through one
 * d_cosim instance; stage 3's SAR is held in reset), stage 3 is stage 2's load at its reset
-* code; stage 1 counts one decision a bit, stage 2 N2 = 2**avg2 (the straps from bench
-* sources through the harness's kit input buffers). Otherwise as the chain_cal bench: supply
+* code; stage 1 counts one decision a bit, stage 2 N2 = 2**avg2 after set2 settling clocks,
+* its comparator path band-limited when lp2 = 1 (the straps from bench sources, avg2 and set2
+* through the harness's kit input buffers). Otherwise as the chain_cal bench: supply
 * ramp over 10 ns through 1 ohm, stage 1's rst_n 1 us after the supply reaches 90 %, the
 * offsets in a quiet window after stage 2's done, then a 10 MHz tone of 0.2 mV peak.
 * tools/chain_cal.py prints each calibrated stage's code, offsets, decisions_per_bit,
