@@ -37,6 +37,8 @@ foreach k 1 2 3
   echo "code = $&code"
 end
 
+* the temperature steps' operating points at the trim search's aid, rshunt 1 GOhm
+option rshunt=1e9
 foreach t 27 -20 85
   option temp=$t
   echo "temp_c = $t"
