@@ -125,7 +125,7 @@ Records outside CI (docs/design.md, sections 11 to 14):
 |---|---|---|---|
 | the chain's calibration with each stage's noise, 200 mismatch seeds at slow, each stage's offset left at its own input (+-2 mV; the target fails beyond it) | `make model-cal-noise` (records/model_cal_noise.csv, at 57a8ec3) | model | lp 0 / 1 / 1, settle 0 / 10 / 10, avg 0 / 0 / 8: worst 1.094 mV, 0 of 200 seeds failed, stages done 0.28 / 2.68 / 63.88 us after their own release, the chain 66.84 us; one decision a bit without the low pass: 122 of 200 failed (stage 3 -11.96 to +14.18 mV) |
 | each stage's calibration time at the straps a chain prescribes | `make sar-tb` (at a0a7ca4) | logic and model | 280 / 2680 / 63860 ns, the chain 66.82 us; failures 0 |
-| the chain calibrated at 27 C, codes held, at -20 and 85 C, ten seeds at tt and at slow | `make chain-drift` (records/chain_drift.toml, at dda1c6b) | extracted core | stage 1 -0.84 to +0.33 mV (row drift_offset1, met); stage 3's input -64.0 to +46.5 mV, output DC -638 to +486 mV: recalibrate each 10 C (datasheet, Calibration) |
+| the chain calibrated at 27 C, codes held, at -20 and 85 C, ten seeds at tt and at slow | `make chain-drift` (records/chain_drift.toml, at 7ef7c20) | extracted core | stage 1 -0.84 to +0.33 mV (row drift_offset1, met); stage 3's input -63.5 to +46.9 mV, output DC -633 to +491 mV: recalibrate each 10 C (datasheet, Calibration) |
 | stage 2 calibrated through stage 1 with stage 1's input-referred noise put in, slow, nominal devices | `make noise-cal` (at d8501fc; the unfiltered run at 2de852b) | extracted core | lp 1, settle 10, one decision a bit: code 36 with and without the noise, -0.352 mV; one decision a bit on the unfiltered path: code 39, +1.208 mV |
 | the lines after done, the logic's routed netlist at transistor level, three stages, tt | `make spur` | extracted core | clock running 0.000121 uV (stage 1) and 0.000241 uV (chain), 75 MHz; clock held low 0.0000033 uV |
 | the chain calibrated by its SARs (lp 0 / 1 / 1, settle 0 / 10 / 10, stage 3 at one decision a bit), slow, nominal devices | `signoff sim records/chain_cal.toml chain_cal --corner slow --samples 0` (at d8501fc) | extracted core | codes 31 / 36 / 38, offsets -0.262 / -0.337 / -0.047 mV, done 5.60 us after release, 60.03 dB |

@@ -151,8 +151,8 @@ calibration's result stays inside its own row (offset after calibration +-2 mV) 
   stays within the swing where HD3 is at most -45 dBc: recalibrate whenever the die
   temperature has moved 10 C from that of the last calibration (`make chain-drift`: the chain
   calibrated at 27 C by the trim search, codes held, ten seeds at tt and at slow, extracted
-  core; every seed stays within the budget for 10.5 to 14.4 C; 7.7 C at 3 sigma of the seeds'
-  slopes, an estimate). Stage 1's own offset stays within -0.84 to +0.33 mV at -20 and 85 C
+  core, at 7ef7c20; every seed stays within the budget for 10.8 to 14.5 C; 7.7 C at 3 sigma of
+  the seeds' slopes, an estimate). Stage 1's own offset stays within -0.84 to +0.33 mV at -20 and 85 C
   (row drift_offset1, records/chain_drift.toml). To recalibrate: sensor drive off (inputs at
   common mode); clk running at 25 MHz; stage 1's rst_n low for at least one clock period
   (stages 2 and 3 follow through the cascade of done), then high; wait 66.84 us or for the

@@ -1146,31 +1146,34 @@ libraries) gave each device the same current whether the temperature came from `
 | out_lin_mv | in3_mv times G_3: what a linear stage 3 would give; the rule below uses it |
 | dc_gain | G_k, once a stage |
 
-`make chain-drift` at commit dda1c6b: ten mismatch seeds (1 to 10) at tt (1.2 V) and at slow
-(ss, 1.08 V, wcs passives), extracted core, other blocks schematic; 11 minutes a corner on
-three cores, 2.2 to 3.4 minutes a seed. Ranges over the ten seeds (seeds at the two ends):
+The bench as `make chain-drift` runs it, at 7ef7c20 (the replica's new sizes, section 5.2, and
+the operating points of the temperature steps at the trim search's aid, rshunt 1 GOhm: without
+it slow seed 9's operating point at -20 C failed; failures): ten mismatch seeds (1 to 10) at
+tt (1.2 V) and at slow (ss, 1.08 V, wcs passives), extracted core, other blocks schematic;
+five and a half minutes a corner on eight cores. Ranges over the ten seeds (seeds at the two
+ends):
 
 tt
 
 | T (C) | stage 1 (mV) | stage 2 (mV) | stage 3 (mV) | drift 1 / 2 / 3 from 27 C (mV) | stage 3's input (mV) | output DC (mV) |
 |---|---|---|---|---|---|---|
-| 27 | -0.51 to -0.06 | +0.41 to +4.95 | -0.07 to +4.98 | 0 | -0.5 to -0.1 | -5 to -1 |
-| -20 | -0.56 to +0.19 | +0.55 to +5.01 | -0.19 to +5.06 | -0.30 to +0.42 / -0.09 to +0.28 / -0.15 to +0.22 | -32.6 (8) to +46.5 (10) | -331 to +486 |
-| 85 | -0.84 to +0.14 | +0.22 to +4.98 | +0.18 to +4.97 | -0.60 to +0.40 / -0.39 to +0.21 / -0.22 to +0.34 | -64.0 (10) to +45.9 (8) | -638 to +463 |
+| 27 | -0.51 to -0.06 | +0.41 to +4.95 | +1.85 to +4.97 | 0 | -0.7 to -0.1 | -7 to -1 |
+| -20 | -0.56 to +0.19 | +0.54 to +5.01 | +1.83 to +5.06 | -0.30 to +0.42 / -0.09 to +0.26 / -0.17 to +0.34 | -33.2 (8) to +46.9 (10) | -337 to +491 |
+| 85 | -0.84 to +0.14 | +0.22 to +4.98 | +1.70 to +4.96 | -0.60 to +0.40 / -0.38 to +0.21 / -0.27 to +0.35 | -63.5 (10) to +45.6 (8) | -633 to +459 |
 
 slow
 
 | T (C) | stage 1 (mV) | stage 2 (mV) | stage 3 (mV) | drift 1 / 2 / 3 from 27 C (mV) | stage 3's input (mV) | output DC (mV) |
 |---|---|---|---|---|---|---|
-| 27 | -0.62 to -0.05 | +0.21 to +6.44 | +0.03 to +4.09 | 0 | -0.5 to -0.0 | -5 to -0 |
-| -20 | -0.57 to +0.33 | +0.11 to +6.51 | -0.19 to +4.04 | -0.23 to +0.39 / -0.10 to +0.21 / -0.22 to +0.18 | -24.7 (8) to +39.9 (10) | -246 to +406 |
-| 85 | -0.80 to -0.00 | +0.38 to +6.41 | +0.36 to +4.23 | -0.56 to +0.34 / -0.34 to +0.24 / -0.18 to +0.34 | -57.4 (10) to +37.3 (8) | -515 to +368 |
+| 27 | -0.62 to -0.05 | +0.21 to +6.42 | +0.35 to +4.39 | 0 | -0.4 to -0.0 | -4 to -0 |
+| -20 | -0.57 to +0.33 | +0.11 to +6.49 | +0.23 to +4.17 | -0.23 to +0.39 / -0.10 to +0.21 / -0.22 to +0.15 | -24.5 (8) to +39.8 (10) | -244 to +405 |
+| 85 | -0.79 to +0.00 | +0.32 to +6.39 | +0.34 to +4.80 | -0.56 to +0.34 / -0.34 to +0.25 / -0.18 to +0.41 | -57.4 (10) to +37.6 (8) | -511 to +370 |
 
-Codes 23 to 37 (stage 1), 32 to 48, 28 to 44; DC gains 9.16 to 11.25. Stage 1 stays within
+Codes 23 to 37 (stage 1), 32 to 48, 28 to 45; DC gains 9.17 to 11.29. Stage 1 stays within
 -0.84 to +0.33 mV at every temperature (row drift_offset1 of records/chain_drift.toml, +-2 mV,
 met at both corners). Its drift, -0.60 to +0.42 mV, reaches stage 3's input some hundred times:
 at 85 C seven seeds of ten at each corner put the output beyond the budget below, and tt seed
-10 puts -64 mV at stage 3's input (-638 mV out, stage 3 compressed; -670 mV linear). The drift
+10 puts -63.5 mV at stage 3's input (-633 mV out, stage 3 compressed; -665 mV linear). The drift
 does not follow the code: tt seed 10 holds stage 1 at code 32, the trim near its zero, and
 drifts most; it is the raw offset's own temperature coefficient, which a trim current that
 follows gm_pair (section 6.1) would not remove.
@@ -1190,8 +1193,9 @@ not include.
 Rule: recalibrate when the die temperature has moved 10 C from that of the last calibration.
 Each seed's out_lin_mv taken linear in temperature from 27 C to each end (tools/chain_drift.py,
 which `make chain-drift` runs on each corner), the largest step that keeps every seed inside
-+-125 mV is 12.1 C colder and 10.5 C hotter at tt, 14.4 and 12.0 C at slow, every one set by
-seed 10. A copy of the deck at 27, 17 and 37 C (scratch, tt, the same ten seeds) checked the
++-125 mV is 11.8 C colder and 10.8 C hotter at tt, 14.5 and 11.9 C at slow, every one set by
+seed 10 (at dda1c6b, before the replica's new sizes: 12.1 / 10.5 and 14.4 / 12.0 C). A copy of
+the deck at 27, 17 and 37 C (scratch, tt, the same ten seeds, at dda1c6b) checked the
 line: every seed's output within 10 mV of it, seed 10 at -118.5 mV (37 C) and +107.1 mV (17 C),
 inside the budget. Sensitivity: +-90 mV (the HD2 estimate at -45 dBc) gives 7.4 C, +-200 mV
 (+-20 mV at stage 3's input) 17.0 C (tt, hot). Ten seeds set the rule; 3 sigma of their slopes

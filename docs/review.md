@@ -47,7 +47,7 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | R13 the model agrees only where fitted | the model bench also runs the model's -3 dB bandwidth against a transistor run of the bw bench's set-up (benches/model_bw.sp); project row model_bw (+-10 %) | model at tt, slow, fast (signoff run) | bw_err_pct +4.65 / +3.80 / +4.66 % (tt / slow / fast; `signoff sim signoff/amp.toml model` at each corner), model_gain within 0.003 dB: met; the noise term within 4.6 to 6.1 % of the transistors' integrated output noise | HD3 at 20 MHz: the model's static curve is 2.6 to 7 dB below the transistors' (datasheet, Model) |
 | R14 the calibration time judged at one strap | sar_tb's cal_time_ns (the sar_time row) is the longest over every strap a chain prescribes (stage 1, 2 and 3) and it prints each stage's time and the chain's; a first-order low pass between the outputs and the StrongARM of stages 2 and 3 (cells/cmp_lp.spice, strap lp, tau 43 to 62 ns), sar_cal's settle strap (clocks not counted after each code change), the straps sized on the residue the search really leaves (lp 0 / 1 / 1, settle 0 / 10 / 10, avg 0 / 0 / 8) | sar_tb (`make sar-tb` at a0a7ca4); `make model-cal-noise` (200 seeds, slow, records/model_cal_noise.csv at 57a8ec3); noise_cal with the low pass (stage 2 through stage 1, slow, noise put in); bw and loop at tt with the new cell on the outputs; sar_reset, sar_flow | cal_time_ns 280 / 2680 / 63860 ns (stages 1 / 2 / 3), the chain 66.82 us, where counted decisions on the unfiltered path took 245.8 us at stage 3; sar_tb failures 0 (87 + 16 cases); model: 0 of 200 seeds beyond 2 mV, stage 3 -1.094 to +0.441 mV at its input (one decision a bit without the low pass: 122 of 200); transistors (make noise-cal at d8501fc, stage 2 through stage 1, noise put in, slow): stage 2 at lp 1, settle 10, one decision a bit ends on code 36 with and without the noise (-0.352 / -0.338 mV); the chain calibrated by its SARs at these straps (nominal, slow): codes 31 / 36 / 38, offsets within -0.34 to -0.05 mV; bw 217.7 MHz at tt 27 C (220.5 before); flow setup 6.994 / hold 0.122 ns | sar_time missed for stage 3 (bound 0.88 us a bit at its noise): pending with two attempts; a centred residue would shorten stage 3 about four times |
 | R15 the planned trim reference off the specification's devices | not handled here: the pnpMPA way is withdrawn; attempt four (Iu = a V0/R0 + b Iref on sg13_lv devices, rppd and MIM) is the next work | none yet | open | trim_step and trim_step_mismatch stay pending (three attempt records, records/attempts/) |
-| R16 the chain's drift is each stage's own offset moving | a drift bench: the three-stage chain calibrated at 27 C by the trim search, codes held, then -20 and 85 C, ten seeds at tt and slow; the datasheet's recalibration rule from it | `make chain-drift` at dda1c6b (records/chain_drift.toml: ten seeds at tt and at slow, extracted core; docs/design.md, section 15) | stage 1's own offset -0.84 to +0.33 mV at 27, -20 and 85 C (row drift_offset1, +-2 mV: met); stage 3's input -64.0 to +46.5 mV and the output's DC -638 to +486 mV (tt, 85 / -20 C); every seed within +-125 mV of output DC for 10.5 to 14.4 C from 27 C: the datasheet's rule, recalibrate each 10 C | a continuous offset loop for the chain is a later mode |
+| R16 the chain's drift is each stage's own offset moving | a drift bench: the three-stage chain calibrated at 27 C by the trim search, codes held, then -20 and 85 C, ten seeds at tt and slow; the datasheet's recalibration rule from it | `make chain-drift` at 7ef7c20 (records/chain_drift.toml: ten seeds at tt and at slow, extracted core; docs/design.md, section 15) | stage 1's own offset -0.84 to +0.33 mV at 27, -20 and 85 C (row drift_offset1, +-2 mV: met); stage 3's input -63.5 to +46.9 mV and the output's DC -633 to +491 mV (tt, 85 / -20 C); every seed within +-125 mV of output DC for 10.8 to 14.5 C from 27 C: the datasheet's rule, recalibrate each 10 C | a continuous offset loop for the chain is a later mode |
 | R17 headroom under mismatch weighed on one term of three | in part, for the pair's window (cm_window_mismatch missed at 46.7 mV after cmp_lp's devices drew the seeds anew): the replica's own offset cut (four pair units, its amplifier's pair and the loop's error pair at four times their area, the X0 generator at four times its area and density) and X0 2 % higher; the TIA load's density and the reference's units not touched | margins with ten seeds and cmloop at the three corners (cells of baada35; docs/design.md, section 5.2) | cm_window_mismatch 52.2 mV least: met; headroom 51.2 mV nominal at slow 85 C: met; CM loops' PM 67.8 deg or more; headroom_mismatch 29.5 mV least at slow 85 C: missed, pending | headroom_mismatch (attempts two and three: the load's density, the reference's units); Iref's spread moves X0 more than the tail's Vdsat |
 | Lesser (after the chain's repairs): comp at 0.75 V | comp's input common mode is the stage's output common mode at the corner, from the reference and replica (an operating point first, then the ramp) | comp, 20 seeds at slow -20 C (CI's signoff run at 91dfac6) | input common mode 0.679 to 0.722 V, offset sigma 1.79 mV (1.87 at 0.75 V): met | |
 | Lesser (after the chain's repairs): the counted search sized on half an LSB | the sizing budgets the residue the search really leaves (up to the mid-code step with mismatch, 0.987 mV) with the comparator's offset and the vote | make model-cal-noise | as R14 | the residue is not centred: recorded |

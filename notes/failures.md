@@ -625,7 +625,7 @@ bit settles its decisions may take the previous code's sign (that run had no noi
 ## The chain's offset drifts out of the output's budget after calibration
 Symptom: the chain calibrated at 27 C with codes held (make chain-drift, ten seeds at tt and at
 slow): at 85 C seven seeds of ten at each corner put the output's DC beyond +-125 mV; tt seed 10
-put -64 mV at stage 3's input (-638 mV out).
+put -63.5 mV at stage 3's input (-633 mV out).
 Cause: each stage's own offset drifts with temperature (stage 1: -0.60 to +0.42 mV from 27 C to
 -20 and 85 C) and stage 1's reaches stage 3's input some hundred times. It does not follow the
 trim code (seed 10's stage 1 sits at code 32 and drifts most): the raw offset's own temperature
@@ -644,3 +644,15 @@ Fix: the replica's pair units, its amplifier's pair and the loop's error pair at
 their area, the X0 generator at four times its area and density, X0 2 % higher: 52.2 mV at
 least (design notes 5.2), for 5.5 mV of the load's nominal headroom at slow 85 C (51.2 mV). Not
 fixed: Iref's own spread (design review R17).
+
+## The drift bench hung on a failed operating point
+Symptom: `make chain-drift` after the replica's new sizes: slow seed 9 ran 17 minutes where the
+others took three; its log shows the -20 C operating point failing (gmin and source stepping,
+then the transient op), NaN node voltages, and the null search's arithmetic failing after it.
+Cause: the temperature steps' operating points ran at the configuration's 1 TOhm rshunt, where
+the trim search takes its own at 1 GOhm (benches/trim_search.inc); a failed op in a control
+loop does not stop ngspice in batch mode, so the bench went on from garbage.
+Fix: the temperature steps at the trim search's aid, 1 GOhm: every seed of both corners ran
+(five and a half minutes a corner on eight cores); stage 1's ranges as in the run before the
+new sizes, the rule's steps within 0.3 C of it. Not fixed: a failed op still does not end the run at once (benches/op_checked.inc
+prints it and the run fails later or hangs until signoff's time-out).
