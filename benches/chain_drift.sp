@@ -59,8 +59,7 @@ foreach t 27 -20 85
     else
       if $nn >= 10
         echo "chain_drift: no null of stage 3's input in 10 steps, output $&vo3 V"
-        let stop = v(failed_null)
-        set fin = 1
+        quit 1
       end
       let vx = ($vxs) - vo3 / 10
       set vxs = "$&vx"
@@ -86,7 +85,7 @@ foreach t 27 -20 85
   strcmp same "$curplot" "$prevplot"
   if $same = 0
     echo "chain_drift: the ac analysis failed (current plot still $curplot)"
-    let stop = v(failed_ac)
+    quit 1
   end
   let g1 = real((v(o1p) - v(o1n)) / (v(i1p) - v(i1n)))
   let g2 = real((v(o2p) - v(o2n)) / (v(o1p) - v(o1n)))

@@ -26,8 +26,9 @@ xsn5 sn4  sn5 vss rppd w=1u l=10u b=0
 xsn6 sn5  sn6 vss rppd w=1u l=10u b=0
 xsn7 sn6  sn7 vss rppd w=1u l=10u b=0
 xsn8 sn7  cms vss rppd w=1u l=10u b=0
-* error amplifier: nMOS pair (inputs at 0.7 to 0.75 V), 8u/4u each (4 fingers: a quarter of the
-* offset variance of 4u/2u, the output common mode under mismatch), ~4.5 uA a side. Its two drains sit at the same voltage when the loop settles: the mirror's diode ed
+* error amplifier: nMOS pair (inputs at 0.7 to 0.75 V), 8u/4u each (4 fingers: a quarter of
+* the offset variance of 4u/2u, for the output common mode under mismatch), ~4.5 uA a side.
+* Its two drains sit at the same voltage when the loop settles: the mirror's diode ed
 * and pcm are both a pbias-density pMOS Vsg below vdd, so drain-induced barrier lowering
 * (an 18 mV offset when this amplifier drove nMOS set sinks, fast -20 C, scratch run) and
 * the mirror's own Vds error cancel. The mirror's diode sits on the vref side, the output

@@ -8,22 +8,23 @@
 * vcm = X0 + Vgs(pair units at tail units' current, source at X0, drain near the TIA's Vgs):
 *   the same device, current, source and drain voltages as each unit of a real pair whose
 *   input sits at vcm, so the copy holds at every corner (the first cut's plain sink read the
-*   pair's current at another Vds). X0 = 1.02 ((3/7) I0 4 Rb + Iref Rb), ~0.2 V at tt: the tail's Vds
-*   must be at least its Vdsat + 50 mV at fast 85 C (0.17 + 0.05) and at most what leaves the
-*   TIA load 50 mV at slow 85 C (1.08 - Vgs_pair 0.51 - 0.1 swing - Vdsat_load 0.20 - 0.05 = 0.22), so
-*   X0 must not be lower at fast than at slow: Iref Rb rises from slow to fast (0.105 to 0.114 V
-*   at 85 C), I0 R0 does not (docs/design.md, section 3).
+*   pair's current at another Vds). X0 = 1.02 (3/7 I0 + Iref/16) x 8 rppd units, ~0.2 V at
+*   tt: the tail's Vds must be at least its Vdsat + 50 mV at fast 85 C (0.17 + 0.05) and at
+*   most what leaves the TIA load 50 mV at slow 85 C (1.08 - Vgs_pair 0.51 - 0.1 swing -
+*   Vdsat_load 0.20 - 0.05 = 0.22), so X0 must not be lower at fast than at slow: Iref Rb
+*   rises from slow to fast (0.105 to 0.114 V at 85 C), I0 R0 does not (docs/design.md,
+*   section 3).
 * A two-stage amplifier (pMOS input pair at X0, then an nMOS common source) drives vcm until the
 * tail unit's drain xs equals X0; the pair unit follows as a source follower inside that loop.
 * Junction areas: the kit's sg13_lv_* compute as/ad/ps/pd from w and ng (left at 0 here).
 .subckt vcm_replica vdd vss vcm fbr nbias pbias nref
-* ---- X0 = 1.02 ((3/7) I0 x 4 Rb + Iref Rb) -----------------------------------------------
-* Two currents into 8 of Rb's rppd unit as two strings of four (Rb): 12/7 of I0 (flat over
-* temperature) and Iref/4 (Iref Rb across the string: the core's level, which rises from slow
-* to fast), so that X0 leaves the tail Vdsat + 50 mV at fast 85 C and the TIA load 50 mV at
-* slow 85 C (docs/design.md, section 3: ~0.21 V at slow 85 C, ~0.22 V at fast 85 C). Every
-* device at four times its first area and its first density: a quarter of the mismatch
-* variance in X0 (the pair's window under mismatch, docs/design.md, section 5.1)
+* ---- X0 = 1.02 (3/7 I0 + Iref/16) x 8 rppd units ----------------------------------------
+* 12/7 I0 and Iref/4 into two strings of four of Rb's rppd unit in parallel (2 units): the X0
+* of 3/7 I0 and Iref/16 into 8 units in series. I0 is flat over temperature; Iref/16 x 8 units
+* is Iref Rb, the core's level, which rises from slow to fast, so that X0 leaves the tail
+* Vdsat + 50 mV at fast 85 C and the TIA load 50 mV at slow 85 C (docs/design.md, section 3:
+* ~0.21 V at slow 85 C, ~0.22 V at fast 85 C). Every device at four times its first area and
+* its first density: a quarter of the mismatch variance in X0 (docs/design.md, section 5.2)
 * 12/7 I0: four nref units (4u/2u, the reference's own diode size) carry 4 I0; a 28:12 pMOS
 * mirror at L 2u returns 12/7 of I0
 xni  pi nref vss vss sg13_lv_nmos w=16u l=2u ng=8

@@ -1044,8 +1044,9 @@ apart then carry nearly all of the band's information (correlation 0.40 to 0.53 
 next), so N of them vote like an integrator of N x 40 ns, less the sign's pi/2. The strap lp
 (a pin of amp) switches it: lp low bypasses the resistors by transmission gates and floats the
 capacitors' bottom plates, so stage 1 keeps its half-period settling and its one-decision
-search. The resistors' noise (29 nV/rtHz a side at the output) and the MIMs' kT/C (64 uV) are a
-tenth of a stage's own output noise or less. The StrongARM's kickback lands on 1 pF.
+search. The resistors' noise (29 nV/rtHz a side) is under a tenth of the ~0.5 uV/rtHz at stage
+2's output (stage 1's noise, amplified), and the MIMs' kT/C (64 uV) a tenth of stage 2's
+output noise in the path's band (estimates, not run). The StrongARM's kickback lands on 1 pF.
 
 sar_cal's settle[3:0] (S) adds S clocks at the start of each bit whose decisions are not
 counted, while the path follows the code change: done at rising edge 1 + 6 (S + N).
@@ -1063,9 +1064,11 @@ code change settles to a tenth of the vote's sigma):
 
 The chain is done 66.84 us after stage 1's release, against 248.0 us with counted decisions on
 the unfiltered path (attempt 1 of the sar_time row). At this budget the vote's sigma at stage 3
-is 0.127 to 0.146 mV and the sign vote's bound is some 57 us for six bits, so the path is as
-short as the sign vote allows; the next levers are a centred residue (half an LSB instead of a
-step in the budget, about four times shorter) and a linear average in place of the sign.
+is 0.127 to 0.146 mV; an integrator reaches 0.127 mV at slow in en^2 / (2 s^2) = 8.3 us a
+bit, some 50 us for six bits, and the vote of 256 comes within 1.11 of the integrator's sigma
+over its 10.24 us (section 12.2): the path is close to what the noise allows at this budget.
+The lever left is the budget: a centred residue (half an LSB instead of a step) would make
+stage 3 about four times shorter.
 
 Figures: sar_tb at a0a7ca4 (section 13, the model at tt): failures 0, cal_time_ns 280 / 2680 /
 63860 ns for stages 1 / 2 / 3. The model's chain with each stage's noise (`make

@@ -654,5 +654,8 @@ the trim search takes its own at 1 GOhm (benches/trim_search.inc); a failed op i
 loop does not stop ngspice in batch mode, so the bench went on from garbage.
 Fix: the temperature steps at the trim search's aid, 1 GOhm: every seed of both corners ran
 (five and a half minutes a corner on eight cores); stage 1's ranges as in the run before the
-new sizes, the rule's steps within 0.3 C of it. Not fixed: a failed op still does not end the run at once (benches/op_checked.inc
-prints it and the run fails later or hangs until signoff's time-out).
+new sizes, the rule's steps within 0.3 C of it. benches/op_checked.inc, and the drift bench's
+own checks (no null of stage 3's input in ten steps, a failed ac), now end ngspice with exit
+status 1 (`quit 1`) where they only printed an error and went on; a NaN output ends the drift
+bench through its null search. An op that fails into a new plot of its own is still not caught
+by op_checked (not reproduced here).
