@@ -52,6 +52,9 @@ SARs (section 14); figures from the model (model/amp_model.sv, section 12) say s
 | Lesser (after the chain's repairs): comp at 0.75 V | comp's input common mode is the stage's output common mode at the corner, from the reference and replica (an operating point first, then the ramp) | comp, 20 seeds at slow -20 C (CI's signoff run at 91dfac6) | input common mode 0.679 to 0.722 V, offset sigma 1.79 mV (1.87 at 0.75 V): met | |
 | Lesser (after the chain's repairs): the counted search sized on half an LSB | the sizing budgets the residue the search really leaves (up to the mid-code step with mismatch, 0.987 mV) with the comparator's offset and the vote | make model-cal-noise | as R14 | the residue is not centred: recorded |
 | Lesser (after the chain's repairs): the raw offset's growth | a new mismatch draw of amp's new hierarchy, not the vref wiring (the review's scratch runs); design notes 11.5, the datasheet and R10 corrected | read | corrected | |
+| Lesser (after the chain's repairs): the loop bench's untrimmed load stage | not handled here (the next work: its load stage trimmed as a chain would) | loop (CI's signoff run at 91dfac6) | peaking 0.700 dB on one side at slow 85 C (limit 1 dB): met | the load stage at its reset code, 0.3 V differential |
+| Lesser (after the chain's repairs): tools/gl2spice.py reads the flow's Verilog by hand | not handled here | make sar-gl (its output regenerated with the settle pins) | as before | Magic's extraction of the routed GDS in its place |
+| Lesser (after the chain's repairs): the house style | not handled here; the files new in this work (cells/cmp_lp.spice, benches/chain_drift.sp) follow it | read | in part | headers of cells, logic and benches |
 | Lesser: the stage never powered up on the 10 ns ramp at fast | cal bench (10 ns ramp, 1 us to reset release) at fast, nominal devices | `signoff sim signoff/amp.toml cal --corner fast --samples 0` (extracted core, at 7fd3585) | done 241 ns after release, code 31, offset after -0.25 mV, gain 20.31 dB | not with mismatch at fast |
 | Lesser: the trim search decided a bit on a failed op | benches/op_checked.inc: each op must make a new plot or the run fails; the search's ops at rshunt 1 GOhm (stated aid, then 1 TOhm again); the same for the dac bench and the model's trim table (benches/model_params.sp, whose code 41 at slow had taken a failed op: failures) | margins with ten seeds at slow -20 and 85 C (CI's signoff run at 5b5c3ca) | all 20 seeds' runs converged and gave figures | |
 | Lesser: margins built its own stage | margins includes cells/amp.spice; amp_sch (schematic pair and TIAs plus amp_rest) where it reads devices by name | margins (signoff run) | a change to amp reaches it (vref did) | |
